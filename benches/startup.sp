@@ -1,0 +1,18 @@
+* KHUB start-up from 0 V with a 100 us supply and reference ramp
+.include cells/khub_biquad.spice
+.include cells/khub.spice
+.include benches/fixture.spice
+Vsupply vdd 0 pwl(0 0 100u {vdd})
+Iref vdd iref pwl(0 0 100u 20n)
+Vdin din 0 dc 0
+
+* 15 ms covers the 10 ms limit with room to show the output staying put
+.control
+tran 10u 15m 0 10u uic
+let vocm = (v(outp) + v(outn)) / 2
+let isupply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vocm isupply v(vdd)
+.endc
+.end

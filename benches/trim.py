@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Trim search bench: one ngspice run per sample, figures on stdout."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from khub_meas import OutputError, read_wrdata  # noqa: E402
+from khub_meas import trim  # noqa: E402
+
+
+def fail(message):
+    print(f"trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        fail(f"{missing.args[0]} is not set (run through signoff)")
+
+    (run_dir / "trim.sp").write_text(trim.build_deck(header, netlist, ROOT))
+    (run_dir / ".spiceinit").write_text(trim.SPICEINIT)
+
+    # a noise file from an earlier run must never be read as this one's
+    noise_path = run_dir / "noise.txt"
+    noise_path.unlink(missing_ok=True)
+
+    try:
+        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir,
+                                capture_output=True, text=True)
+    except OSError as error:
+        fail(f"cannot start ngspice ({error})")
+    (run_dir / "trim.log").write_text(result.stdout)
+    (run_dir / "trim.err").write_text(result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}; see {run_dir / 'trim.err'}")
+
+    try:
+        trim.check_errors(result.stderr)
+        run = trim.parse_log(result.stdout)
+        noise = read_wrdata(noise_path) if run.code is not None else None
+        values = trim.figures(run, noise)
+    except OutputError as error:
+        fail(str(error))
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,29 @@
+"""Measurements on ngspice output for the KHUB filter benches."""
+
+from .spice import OutputError, read_figures, read_wrdata
+from .analysis import (
+    cutoff,
+    gain_at,
+    harmonics,
+    integrated_noise,
+    last_whole_periods,
+    settling_time,
+    time_average,
+    tone_amplitude,
+    worst_case,
+)
+
+__all__ = [
+    "OutputError",
+    "cutoff",
+    "gain_at",
+    "harmonics",
+    "integrated_noise",
+    "last_whole_periods",
+    "read_figures",
+    "read_wrdata",
+    "settling_time",
+    "time_average",
+    "tone_amplitude",
+    "worst_case",
+]

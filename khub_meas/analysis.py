@@ -1,0 +1,214 @@
+"""Figures of merit from frequency responses, transient records and corners."""
+
+import math
+
+import numpy as np
+
+
+def _log_interp(freq, values, at):
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), values))
+
+
+def gain_at(freq, gain_db, at):
+    """Gain in dB at one frequency, interpolated on a log frequency axis."""
+    return _log_interp(freq, np.asarray(gain_db, dtype=float), at)
+
+
+def cutoff(freq, gain_db, reference_hz=10.0, drop_db=3.0):
+    """First frequency above reference_hz where the gain falls drop_db below its value there.
+
+    The level is relative to the record's own gain at reference_hz, so a
+    filter with a passband loss still gives its true corner.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    target = gain_at(freq, gain_db, reference_hz) - drop_db
+
+    above = np.nonzero(freq > reference_hz)[0]
+    below_target = above[gain_db[above] < target]
+    if below_target.size == 0:
+        raise ValueError(f"gain never falls {drop_db} dB below its {reference_hz} Hz value")
+    index = below_target[0]
+
+    # the point before the crossing may be the reference itself
+    low_f = reference_hz if index == above[0] else freq[index - 1]
+    low_gain = target + drop_db if index == above[0] else gain_db[index - 1]
+    high_f, high_gain = freq[index], gain_db[index]
+    low_u, high_u = math.log10(low_f), math.log10(high_f)
+    crossing = low_u + (low_gain - target) / (low_gain - high_gain) * (high_u - low_u)
+
+    # A straight line between two points of a 50 per decade sweep misplaces the
+    # corner by about 0.03%, so refine it on a parabola through three points.
+    if index > above[0] and index + 1 < freq.size:
+        points = slice(index - 1, index + 2)
+        a, b, c = np.polyfit(np.log10(freq[points]), gain_db[points], 2)
+        roots = np.roots([a, b, c - target])
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= low_u) & (roots <= high_u)]
+        if roots.size == 1:
+            crossing = roots[0]
+    return float(10 ** crossing)
+
+
+def _uniform_step(time):
+    time = np.asarray(time, dtype=float)
+    if time.size < 4:
+        raise ValueError("record has fewer than four samples")
+    steps = np.diff(time)
+    step = float(np.median(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise ValueError("record is not uniformly sampled (linearize it first)")
+    return step
+
+
+def last_whole_periods(time, signals, frequency, periods=None):
+    """Cut the last whole periods of frequency from a uniform record.
+
+    Returns the time axis and the signals without the closing sample, which
+    belongs to the next period. With periods=None every whole period is kept.
+    """
+    time = np.asarray(time, dtype=float)
+    step = _uniform_step(time)
+    period = 1.0 / frequency
+    available = int(math.floor((time[-1] - time[0]) / period + 1e-6))
+    if available < 1:
+        raise ValueError(
+            f"record of {time[-1] - time[0]:.6g} s holds no whole period of {frequency} Hz")
+    if periods is None:
+        periods = available
+    if periods > available:
+        raise ValueError(f"record holds {available} whole periods, {periods} wanted")
+
+    start = time[-1] - periods * period
+    first = int(round((start - time[0]) / step))
+    if abs(time[first] - start) > 1e-3 * step:
+        raise ValueError(f"a period of {frequency} Hz is not a whole number of samples")
+    cut = slice(first, time.size - 1)
+    return time[cut], [np.asarray(signal, dtype=float)[cut] for signal in signals]
+
+
+def _phasor(time, signal, frequency):
+    step = _uniform_step(time)
+    cycles = len(time) * step * frequency
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise ValueError(f"record is {cycles:.4f} periods of {frequency} Hz, not a whole number")
+    if frequency >= 0.5 / step:
+        raise ValueError(f"{frequency} Hz lies above the Nyquist frequency of the record")
+    rotation = np.exp(-2j * math.pi * frequency * (np.asarray(time) - time[0]))
+    return 2.0 * np.mean(np.asarray(signal, dtype=float) * rotation)
+
+
+def tone_amplitude(time, signal, frequency):
+    """Peak amplitude of one tone in a uniform record of whole periods."""
+    return float(abs(_phasor(time, signal, frequency)))
+
+
+def harmonics(time, signal, fundamental, count=10):
+    """THD and the second and third harmonics, in dB below the fundamental.
+
+    The record must be uniform and hold whole periods of the fundamental.
+    THD sums harmonics 2 to count that lie below the Nyquist frequency.
+    """
+    step = float(np.median(np.diff(time)))
+    orders = [order for order in range(1, count + 1) if order * fundamental < 0.5 / step]
+    if len(orders) < 3:
+        raise ValueError("record is too coarse for the third harmonic")
+    amplitudes = {order: tone_amplitude(time, signal, order * fundamental) for order in orders}
+    base = amplitudes[1]
+    if base <= 0:
+        raise ValueError("no fundamental in the record")
+    distortion = math.sqrt(sum(amplitudes[order] ** 2 for order in orders[1:]))
+    return {
+        "fundamental": base,
+        "thd_db": 20 * math.log10(distortion / base),
+        "hd2_db": 20 * math.log10(amplitudes[2] / base),
+        "hd3_db": 20 * math.log10(amplitudes[3] / base),
+    }
+
+
+def integrated_noise(freq, density, low_hz, high_hz):
+    """RMS value of a noise density (per root hertz) integrated from low_hz to high_hz.
+
+    Each interval is taken as a power law, as ngspice does for its own totals,
+    so white and 1/f parts are integrated exactly on a coarse log sweep.
+    """
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    tolerance = 1e-6
+    if freq[0] > low_hz * (1 + tolerance) or freq[-1] < high_hz * (1 - tolerance):
+        raise ValueError(f"sweep {freq[0]} to {freq[-1]} Hz does not cover {low_hz} to {high_hz} Hz")
+    if np.any(power <= 0):
+        raise ValueError("noise density must be positive")
+    inside = (freq >= low_hz * (1 - tolerance)) & (freq <= high_hz * (1 + tolerance))
+    freq, power = freq[inside], power[inside]
+    if freq.size < 2 or freq[0] > low_hz * (1 + tolerance) or freq[-1] < high_hz * (1 - tolerance):
+        raise ValueError(f"sweep has no points at {low_hz} and {high_hz} Hz")
+
+    total = 0.0
+    for f1, f2, p1, p2 in zip(freq[:-1], freq[1:], power[:-1], power[1:]):
+        ratio = f2 / f1
+        exponent = math.log(p2 / p1) / math.log(ratio)
+        if abs(exponent + 1) < 1e-9:
+            total += p1 * f1 * math.log(ratio)
+        else:
+            total += p1 * f1 / (exponent + 1) * (ratio ** (exponent + 1) - 1)
+    return math.sqrt(total)
+
+
+def settling_time(time, signal, target, band, start=0.0):
+    """Time after start from which the signal stays within target +- band to the end.
+
+    Raises ValueError when the last sample is still outside the band.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(signal, dtype=float) - target)
+    after = time >= start
+    if not np.any(after):
+        raise ValueError(f"record ends before {start} s")
+    if error[-1] > band:
+        raise ValueError(
+            f"signal ends {error[-1]:.4g} away from {target}, outside the band of {band}")
+    outside = np.nonzero(after & (error > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+def time_average(time, signal, start, stop):
+    """Average of a non-uniform record over start to stop, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"window {start} to {stop} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+def worst_case(values, bound):
+    """The corner whose value is worst for a bound, as (corner, value).
+
+    A "min" bound is worst at the smallest value and a "max" bound at the
+    largest. values maps corner names to figures.
+    """
+    if bound not in ("min", "max"):
+        raise ValueError(f"bound must be 'min' or 'max', not {bound!r}")
+    if not values:
+        raise ValueError("no corners to compare")
+    worst = None
+    for corner, value in values.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"corner {corner} has no finite value ({value})")
+        if worst is None:
+            worst = (corner, value)
+        elif (bound == "min" and value < worst[1]) or (bound == "max" and value > worst[1]):
+            worst = (corner, value)
+    return worst

@@ -1,0 +1,224 @@
+"""Cutoff trim search: the ngspice deck and the reading of its output."""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .analysis import integrated_noise
+from .spice import OutputError, read_figures
+
+TARGET_HZ = 250.0
+CODES = range(8)
+DEFAULT_CODE = 3
+NOISE_BAND_HZ = (0.5, 250.0)
+NOISE_POINTS = 500
+FC_WINDOW = 0.10
+VCM_TARGET_V = 0.5
+VCM_WINDOW_V = 0.05
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set num_threads=1
+set numdgt=10
+"""
+
+# A decade sweep stops short of its end frequency, so .noise runs a linear
+# sweep whose points land on both band edges (0.5 Hz steps).
+#
+# A failed meas leaves its vector as it was, so every per-code figure gets its
+# own name and a sentinel first: the gain starts at -1000 dB and fc at -1 Hz.
+# The best distance is carried as printed text, so a code must beat it by
+# 1 mHz, which keeps the lower code on a tie as nearest_code does.
+_CONTROL = """\
+.control
+set wr_singlescale
+set wr_vecnames
+set best = -1
+set best_distance = 1e30
+
+foreach k {codes}
+  alterparam code = $k
+  reset
+  ac dec 50 1 2k
+  let gain = vdb(outp, outn)
+  let gain_10hz_db_code$k = -1000
+  let fc_hz_code$k = -1
+  meas ac gain_10hz_db_code$k find gain at=10
+  let target = gain_10hz_db_code$k - 3
+  meas ac fc_hz_code$k when gain=target fall=1
+  if gain_10hz_db_code$k > -999
+    if fc_hz_code$k > 0
+      let distance = abs(fc_hz_code$k - {target})
+      if distance < $best_distance - 1e-3
+        set best_distance = "$&distance"
+        set best = $k
+      end
+    end
+  end
+end
+
+echo "trim_code = $best"
+if $best >= 0
+  alterparam code = $best
+  reset
+  noise v(outp,outn) vdin lin {noise_points} {noise_low} {noise_high}
+  let total = inoise_total
+  echo "trim_noise_total = $&total"
+  setplot previous
+  wrdata noise.txt inoise_spectrum
+  op
+  let vcm = (v(outp) + v(outn)) / 2
+  let offset = v(outp) - v(outn)
+  echo "trim_vcm_v = $&vcm"
+  echo "trim_offset_v = $&offset"
+end
+echo "trim_complete = 1"
+.endc
+.end
+"""
+
+
+def build_deck(header, netlist, root):
+    """Deck for one sample: every code's .ac, then .noise and .op at the best code."""
+    root = Path(root).resolve()
+    lines = [
+        "* KHUB trim search",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {root / 'cells' / 'khub_biquad.spice'}",
+        f".include {root / 'cells' / 'khub.spice'}",
+        f".include {root / 'benches' / 'fixture.spice'}",
+        "Vsupply vdd 0 {vdd}",
+        "Iref vdd iref 20n",
+        "Vdin din 0 dc 0 ac 1",
+        "",
+    ]
+    control = _CONTROL.format(
+        codes=" ".join(str(code) for code in CODES),
+        target=f"{TARGET_HZ:g}",
+        noise_low=f"{NOISE_BAND_HZ[0]:g}",
+        noise_high=f"{NOISE_BAND_HZ[1]:g}",
+        noise_points=NOISE_POINTS,
+    )
+    return "\n".join(lines) + "\n" + control
+
+
+_MEAS_FAILURE = re.compile(r"^Error: measure\s+(gain_10hz_db|fc_hz)_code\d\b")
+
+
+def check_errors(stderr):
+    """Raise on any ngspice error other than a per-code measure that found nothing."""
+    for line in stderr.splitlines():
+        line = line.strip()
+        if line.lower().startswith("error") and not _MEAS_FAILURE.match(line):
+            raise OutputError(f"ngspice: {line}")
+
+
+@dataclass
+class TrimRun:
+    gain_db: dict = field(default_factory=dict)
+    fc_hz: dict = field(default_factory=dict)
+    code: int = None
+    noise_total_v: float = None
+    vcm_v: float = None
+    offset_v: float = None
+
+    @property
+    def measured(self):
+        return sorted(code for code in self.fc_hz if code in self.gain_db)
+
+
+def nearest_code(fc_hz, target=TARGET_HZ):
+    """Code whose cutoff is nearest the target; the lower code wins a tie."""
+    if not fc_hz:
+        return None
+    return min(sorted(fc_hz), key=lambda code: abs(fc_hz[code] - target))
+
+
+def parse_log(stdout):
+    """Read the trim deck's output into a TrimRun.
+
+    A code without both of its figures is left out. The output must reach its
+    closing line, and the code that ngspice chose must be the nearest one.
+    """
+    figures = read_figures(stdout, "trim output")
+    if figures.get("trim_complete") != 1:
+        raise OutputError("trim output is truncated (no trim_complete line)")
+    if "trim_code" not in figures:
+        raise OutputError("trim output has no trim_code line")
+
+    run = TrimRun()
+    for code in CODES:
+        gain = figures.get(f"gain_10hz_db_code{code}")
+        fc = figures.get(f"fc_hz_code{code}")
+        if gain is None or fc is None or fc <= 0:
+            continue
+        run.gain_db[code] = gain
+        run.fc_hz[code] = fc
+
+    chosen = int(figures["trim_code"])
+    expected = nearest_code(run.fc_hz)
+    if expected is None:
+        if chosen != -1:
+            raise OutputError(f"ngspice chose code {chosen} but no code was measured")
+        return run
+    if chosen not in run.fc_hz:
+        raise OutputError(f"ngspice chose code {chosen}, which has no measured cutoff")
+    if abs(run.fc_hz[chosen] - TARGET_HZ) > abs(run.fc_hz[expected] - TARGET_HZ) + 1e-3:
+        raise OutputError(f"ngspice chose code {chosen}, but code {expected} is nearer {TARGET_HZ:g} Hz")
+    run.code = chosen
+
+    for name in ("trim_noise_total", "trim_vcm_v", "trim_offset_v"):
+        if name not in figures:
+            raise OutputError(f"trim output has no {name} line for code {chosen}")
+    run.noise_total_v = figures["trim_noise_total"]
+    run.vcm_v = figures["trim_vcm_v"]
+    run.offset_v = figures["trim_offset_v"]
+    return run
+
+
+def figures(run, noise=None):
+    """Figures of one sample, in printing order.
+
+    noise is the wrdata record of inoise_spectrum at the chosen code. Our own
+    integral must agree with ngspice's inoise_total to 1%, which catches a
+    noise file left over from another run or cut short.
+    """
+    if run.code is None:
+        return {"in_window": 0}
+    if noise is None:
+        raise OutputError("no noise record for the chosen code")
+
+    scale = next(iter(noise))
+    if "inoise_spectrum" not in noise:
+        raise OutputError("noise record has no inoise_spectrum")
+    try:
+        noise_v = integrated_noise(noise[scale], noise["inoise_spectrum"], *NOISE_BAND_HZ)
+    except ValueError as error:
+        raise OutputError(f"noise record: {error}") from None
+    if not math.isclose(noise_v, run.noise_total_v, rel_tol=0.01):
+        raise OutputError(
+            f"integrated noise {noise_v:.4g} V disagrees with ngspice's {run.noise_total_v:.4g} V")
+
+    fc = run.fc_hz[run.code]
+    in_window = (abs(fc - TARGET_HZ) <= FC_WINDOW * TARGET_HZ
+                 and abs(run.vcm_v - VCM_TARGET_V) <= VCM_WINDOW_V)
+    result = {
+        "code": run.code,
+        "fc_hz": fc,
+        "gain_10hz_db": run.gain_db[run.code],
+        "noise_uvrms": noise_v * 1e6,
+        "vcm_v": run.vcm_v,
+        "offset_mv": run.offset_v * 1e3,
+        "in_window": int(in_window),
+    }
+    for code in run.measured:
+        result[f"fc_code{code}_hz"] = run.fc_hz[code]
+    if 7 in run.fc_hz and DEFAULT_CODE in run.fc_hz:
+        result["span_up"] = run.fc_hz[7] / run.fc_hz[DEFAULT_CODE]
+    if 0 in run.fc_hz and DEFAULT_CODE in run.fc_hz:
+        result["span_down"] = run.fc_hz[0] / run.fc_hz[DEFAULT_CODE]
+    return result

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Writes the synthetic test inputs in this folder (python3 tests/cases/make_cases.py)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+
+def wrdata(name, columns, text_edit=None):
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[key], dtype=float) for key in names])
+    lines = [" " + "".join(f"{key:<18s}" for key in names)]
+    for row in table:
+        lines.append("".join(f"{value: .10e} " for value in row))
+    text = "\n".join(lines) + "\n"
+    if text_edit:
+        text = text_edit(text)
+    (HERE / name).write_text(text)
+
+
+def butterworth_db(freq, corner):
+    s = 1j * freq / corner
+    return 20 * np.log10(np.abs(1 / (s * s + math.sqrt(2) * s + 1)))
+
+
+# frequency responses, 50 points a decade
+freq = 10 ** np.arange(0, 4.0001, 0.02)
+wrdata("butterworth_250hz.txt", {"frequency": freq, "gain": butterworth_db(freq, 250.0)})
+wrdata("butterworth_minus4db.txt",
+       {"frequency": freq, "gain": butterworth_db(freq, 250.0) - 4.0})
+
+# a 1 Hz first-order high-pass in front gives a rising -3 dB edge below 10 Hz
+wide = 10 ** np.arange(-1, 4.0001, 0.02)
+highpass_db = 20 * np.log10(np.abs((1j * wide / 1.0) / (1 + 1j * wide / 1.0)))
+wrdata("bandpass_1hz_250hz.txt",
+       {"frequency": wide, "gain": butterworth_db(wide, 250.0) + highpass_db})
+
+# 20 Hz tone, 100 mV peak, HD2 at -46 dB and HD3 at -52 dB, with a start-up
+# transient that has died out before the last whole period
+step = 20e-6
+time = np.arange(0, 0.1100001, step)
+second = 0.1 * 10 ** (-46 / 20)
+third = 0.1 * 10 ** (-52 / 20)
+out = (0.1 * np.sin(2 * math.pi * 20 * time)
+       + second * np.sin(2 * math.pi * 40 * time + 0.3)
+       + third * np.sin(2 * math.pi * 60 * time + 1.1)
+       + 0.05 * np.exp(-time / 1e-3))
+din = 0.1 * np.sin(2 * math.pi * 20 * time)
+tone = {"time": time, "v(outp,outn)": out, "v(din)": din}
+wrdata("tone_20hz.txt", tone)
+wrdata("tone_20hz_truncated.txt", tone, lambda text: text[: len(text) * 2 // 3])
+wrdata("tone_20hz_garbled.txt", tone,
+       lambda text: text.replace(text.splitlines()[1200].split()[1], "9.8x31e-02", 1))
+
+# 40 Hz at 0 dB and 2 kHz at -36 dB, 50 mV peak each, last 40 Hz period only
+step = 5e-6
+time = np.arange(0.025, 0.0500001, step)
+din = 0.05 * np.sin(2 * math.pi * 40 * time) + 0.05 * np.sin(2 * math.pi * 2000 * time)
+out = (0.05 * np.sin(2 * math.pi * 40 * time - 0.2)
+       + 0.05 * 10 ** (-36 / 20) * np.sin(2 * math.pi * 2000 * time - 3.0))
+wrdata("tran_40hz_2khz.txt", {"time": time, "v(outp,outn)": out, "v(din)": din})
+
+# start-up: enters the 50 mV band at 1 ms, overshoots to 0.56 V at 2 ms and is
+# back at 0.5 V by 3 ms, so it settles where it falls through 0.55 V
+time = np.arange(0, 0.0150001, 10e-6)
+vocm = np.interp(time, [0, 1e-4, 1e-3, 2e-3, 3e-3, 0.015], [0, 0, 0.46, 0.56, 0.5, 0.5])
+supply = np.minimum(time / 1e-4, 1.0) * 1.3
+current = np.full_like(time, 1e-6)
+wrdata("startup_overshoot.txt", {"time": time, "vocm": vocm, "isupply": current, "v(vdd)": supply})
+wrdata("startup_unsettled.txt",
+       {"time": time, "vocm": np.minimum(vocm, 0.4), "isupply": current, "v(vdd)": supply})
+
+# input-referred noise, white 1.5 uV/rtHz plus 1e-10 V^2 of flicker, on the
+# trim bench's linear sweep of 500 points from 0.5 to 250 Hz
+freq = np.linspace(0.5, 250.0, 500)
+wrdata("trim_noise.txt", {"frequency": freq, "inoise_spectrum": np.sqrt(1e-10 / freq + 2.25e-12)})
+
+
+# trim search output in the form ngspice prints it; None marks a failed meas
+def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None):
+    lines = ["", "Note: Compatibility modes selected: hs a", "", "", "Circuit: * KHUB trim search", ""]
+    for code, (gain, fc) in enumerate(zip(gains, cutoffs)):
+        if code == cut_after:
+            break
+        if code:
+            lines += ["Reset re-loads circuit * KHUB trim search", "", "Circuit: * KHUB trim search", ""]
+        lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+                  "Using SPARSE 1.3 as Direct Linear Solver", "", "No. of Data Rows : 167"]
+        if gain is not None:
+            lines.append(f"gain_10hz_db_code{code:<2d} =  {gain:.6e}")
+        if fc is not None:
+            lines.append(f"fc_hz_code{code:<9d} =  {fc:.6e}")
+    if tail:
+        lines.append(f"trim_code = {chosen}")
+        if chosen >= 0:
+            lines += ["Reset re-loads circuit * KHUB trim search", "",
+                      "No. of Data Rows : 500", "", "No. of Data Rows : 1",
+                      "trim_noise_total = 3.439246216e-05",
+                      "No. of Data Rows : 1",
+                      "trim_vcm_v = 0.5031",
+                      "trim_offset_v = 0.0021"]
+        lines += ["trim_complete = 1", "Note: Simulation executed from .control section"]
+    text = "\n".join(lines) + "\n"
+    if edit:
+        text = edit(text)
+    (HERE / name).write_text(text)
+
+
+sweep = [178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]
+trim_log("trim_low_gain.log", [-4.03, -4.02, -4.02, -4.01, -4.01, -4.00, -4.00, -3.99], sweep, 4)
+trim_log("trim_missing_code.log", [0.02] * 8,
+         [201.0, 214.5, 226.2, 238.0, None, 265.0, 279.9, 294.1], 3)
+trim_log("trim_no_code.log", [0.01] * 8, [None] * 8, -1)
+trim_log("trim_truncated.log", [0.02] * 8, sweep, 4, tail=False, cut_after=6)
+trim_log("trim_garbled.log", [0.02] * 8, sweep, 4,
+         edit=lambda text: text.replace("2.463000e+02", "2.46#000e+02"))
+trim_log("trim_wrong_choice.log", [0.02] * 8, sweep, 5)

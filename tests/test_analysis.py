@@ -1,0 +1,156 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from khub_meas import (
+    cutoff,
+    gain_at,
+    harmonics,
+    integrated_noise,
+    last_whole_periods,
+    read_wrdata,
+    settling_time,
+    time_average,
+    tone_amplitude,
+    worst_case,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def relative_corner(corner, reference=10.0):
+    # |H|^2 = 1 / (1 + (f/fc)^4), solved for 3 dB below its value at the reference
+    ratio4 = (1 + (reference / corner) ** 4) * 10 ** 0.3 - 1
+    return corner * ratio4 ** 0.25
+
+
+def response(name):
+    record = read_wrdata(CASES / name, ["gain"])
+    return record["frequency"], record["gain"]
+
+
+# frequency response
+
+def test_butterworth_gain_at_10hz():
+    freq, gain = response("butterworth_250hz.txt")
+    exact = -10 * math.log10(1 + (10 / 250) ** 4)
+    assert gain_at(freq, gain, 10.0) == pytest.approx(exact, abs=1e-6)
+
+
+def test_butterworth_cutoff():
+    freq, gain = response("butterworth_250hz.txt")
+    assert cutoff(freq, gain) == pytest.approx(relative_corner(250.0), rel=2e-4)
+
+
+def test_cutoff_is_relative_to_passband_gain():
+    freq, gain = response("butterworth_minus4db.txt")
+    assert gain_at(freq, gain, 10.0) == pytest.approx(-4.0, abs=1e-4)
+    assert cutoff(freq, gain) == pytest.approx(relative_corner(250.0), rel=2e-4)
+
+
+def test_cutoff_ignores_rising_edge_below_reference():
+    freq, gain = response("bandpass_1hz_250hz.txt")
+    fc = cutoff(freq, gain)
+    assert 240 < fc < 252
+
+
+def test_cutoff_without_crossing_raises():
+    freq, gain = response("butterworth_250hz.txt")
+    inside = freq < 200
+    with pytest.raises(ValueError):
+        cutoff(freq[inside], gain[inside])
+
+
+# tones
+
+def test_harmonics_of_synthetic_tone():
+    record = read_wrdata(CASES / "tone_20hz.txt", ["v(outp,outn)", "v(din)"])
+    time, (out,) = last_whole_periods(record["time"], [record["v(outp,outn)"]], 20.0, periods=1)
+    assert len(time) == 2500
+    result = harmonics(time, out, 20.0)
+    assert result["fundamental"] == pytest.approx(0.1, rel=1e-5)
+    assert result["hd2_db"] == pytest.approx(-46.0, abs=0.01)
+    assert result["hd3_db"] == pytest.approx(-52.0, abs=0.01)
+    expected = 20 * math.log10(math.hypot(10 ** (-46 / 20), 10 ** (-52 / 20)))
+    assert result["thd_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_tone_needs_whole_periods():
+    time = np.arange(0, 0.03, 1e-5)
+    with pytest.raises(ValueError):
+        tone_amplitude(time, np.sin(2 * math.pi * 40 * time), 40.0)
+
+
+def test_two_tone_amplitudes():
+    record = read_wrdata(CASES / "tran_40hz_2khz.txt", ["v(outp,outn)", "v(din)"])
+    time, (out, into) = last_whole_periods(
+        record["time"], [record["v(outp,outn)"], record["v(din)"]], 40.0, periods=1)
+    assert tone_amplitude(time, into, 40.0) == pytest.approx(0.05, rel=1e-6)
+    assert tone_amplitude(time, into, 2000.0) == pytest.approx(0.05, rel=1e-6)
+    loss = 20 * math.log10(tone_amplitude(time, out, 2000.0) / tone_amplitude(time, into, 2000.0))
+    assert loss == pytest.approx(-36.0, abs=1e-3)
+
+
+def test_short_record_has_no_whole_period():
+    time = np.arange(0, 0.04, 2e-5)
+    with pytest.raises(ValueError):
+        last_whole_periods(time, [np.sin(2 * math.pi * 20 * time)], 20.0)
+
+
+# noise
+
+def test_integrated_noise_white_and_flicker():
+    record = read_wrdata(CASES / "trim_noise.txt", ["inoise_spectrum"])
+    exact = math.sqrt(1e-10 * math.log(250 / 0.5) + 2.25e-12 * (250 - 0.5))
+    rms = integrated_noise(record["frequency"], record["inoise_spectrum"], 0.5, 250.0)
+    assert rms == pytest.approx(exact, rel=5e-3)
+
+
+def test_integrated_noise_of_pure_flicker_is_exact():
+    freq = np.logspace(math.log10(0.5), math.log10(250), 30)
+    rms = integrated_noise(freq, np.sqrt(1e-10 / freq), 0.5, 250.0)
+    assert rms == pytest.approx(math.sqrt(1e-10 * math.log(500)), rel=1e-9)
+
+
+def test_integrated_noise_needs_whole_band():
+    freq = np.linspace(0.5, 200, 100)
+    with pytest.raises(ValueError):
+        integrated_noise(freq, np.full_like(freq, 1e-6), 0.5, 250.0)
+
+
+# settling and averages
+
+def test_settling_after_overshoot():
+    record = read_wrdata(CASES / "startup_overshoot.txt")
+    settle = settling_time(record["time"], record["vocm"], 0.5, 0.05, start=1e-4)
+    assert settle == pytest.approx(2e-3 + 1e-3 / 6 - 1e-4, rel=1e-6)
+
+
+def test_settling_never_reached_raises():
+    record = read_wrdata(CASES / "startup_unsettled.txt")
+    with pytest.raises(ValueError):
+        settling_time(record["time"], record["vocm"], 0.5, 0.05, start=1e-4)
+
+
+def test_time_average_on_uneven_grid():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    assert time_average(time, 2 * time, 1.0, 3.0) == pytest.approx(4.0)
+
+
+# worst corner
+
+@pytest.mark.parametrize("order", [["tt", "slow", "fast"], ["fast", "slow", "tt"]])
+def test_worst_case_for_both_bounds(order):
+    figures = {"tt": 250.0, "slow": 231.5, "fast": 268.2}
+    values = {corner: figures[corner] for corner in order}
+    assert worst_case(values, "min") == ("slow", 231.5)
+    assert worst_case(values, "max") == ("fast", 268.2)
+
+
+def test_worst_case_rejects_missing_value():
+    with pytest.raises(ValueError):
+        worst_case({"tt": 1.0, "slow": float("nan")}, "max")
+    with pytest.raises(ValueError):
+        worst_case({}, "min")
