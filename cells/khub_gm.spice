@@ -66,14 +66,22 @@ XMRR2a rr2 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.
 XMRR2b itune itune rr2 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica unit, lower
 
 * outp: mirror sink, bias source and CMFB sink
-XMDp1 ma ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
-XMDp2 ma ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMDp3 ma ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMDp4 ma ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMOp1 outp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
-XMOp2 outp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-XMOp3 outp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-XMOp4 outp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMDp1 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
+XMDCp1 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMDp2 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCp2 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMDp3 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCp3 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMDp4 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCp4 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOp1 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
+XMOCp1 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMOp2 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCp2 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOp3 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCp3 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOp4 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCp4 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMSp1 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 40 nA against 28.6 nA of mirror
 XMSp2 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp3 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -82,28 +90,48 @@ XMSp5 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 
 XMSp6 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp7 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp8 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMKp1 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
-XMKp2 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp3 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp4 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp5 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp6 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp7 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp8 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp9 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp10 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp11 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKp12 outp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKp1 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
+XMKCp1 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, W/L 64 times the unit, for output resistance
+XMKp2 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp2 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp3 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp3 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp4 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp4 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp5 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp5 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp6 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp6 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp7 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp7 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp8 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp8 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp9 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp9 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp10 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp10 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp11 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp11 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKp12 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCp12 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 
 * outn: mirror sink, bias source and CMFB sink
-XMDn1 mb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
-XMDn2 mb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMDn3 mb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMDn4 mb mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
-XMOn1 outn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
-XMOn2 outn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-XMOn3 outn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
-XMOn4 outn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMDn1 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
+XMDCn1 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMDn2 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCn2 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMDn3 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCn3 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMDn4 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
+XMDCn4 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOn1 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
+XMOCn1 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMOn2 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCn2 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOn3 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCn3 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
+XMOn4 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+XMOCn4 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMSn1 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 40 nA against 28.6 nA of mirror
 XMSn2 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn3 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -112,18 +140,30 @@ XMSn5 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 
 XMSn6 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn7 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn8 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMKn1 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
-XMKn2 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn3 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn4 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn5 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn6 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn7 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn8 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn9 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn10 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn11 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKn12 outn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKn1 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
+XMKCn1 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, W/L 64 times the unit, for output resistance
+XMKn2 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn2 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn3 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn3 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn4 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn4 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn5 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn5 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn6 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn6 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn7 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn7 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn8 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn8 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn9 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn9 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn10 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn10 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn11 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn11 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMKn12 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+XMKCn12 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 
 * CMFB pairs, each with its own tail and well
 XMTp1 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA tail
@@ -138,8 +178,10 @@ XMCn1b vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 
 XMCn1c vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCn1d vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCn2 cmo vcm tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference side into the cmo diode
-XMCD1 cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units against twelve in each sink
-XMCD2 cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMCD1 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units against twelve in each sink
+XMCDC1 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, matches the sink stacks
+XMCD2 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
+XMCDC2 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 
 * wire-load estimates
 Cwsp sp vss 3f
