@@ -52,11 +52,12 @@ def test_cutoff_outside_window_is_flagged():
     assert trim.figures(run, read_wrdata(CASES / "trim_noise.txt"))["in_window"] == 0
 
 
-def test_noise_file_must_match_ngspice_total():
+def test_noise_record_cut_short_fails():
     run = trim.parse_log((CASES / "trim_low_gain.log").read_text())
-    run.noise_total_v *= 1.5
+    record = read_wrdata(CASES / "trim_noise.txt")
+    short = {name: values[:-40] for name, values in record.items()}
     with pytest.raises(OutputError):
-        trim.figures(run, read_wrdata(CASES / "trim_noise.txt"))
+        trim.figures(run, short)
 
 
 def test_error_lines():
