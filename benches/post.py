@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,11 +29,19 @@ VCM_BAND_V = 0.05
 POWER_WINDOW_S = 2e-3
 
 
-def thd(folder):
-    record = read_wrdata(folder / "thd.txt", [OUT, IN])
+def thd(folder, name="thd.txt"):
+    record = read_wrdata(folder / name, [OUT, IN])
     time, (out,) = last_whole_periods(record["time"], [record[OUT]], 20.0, periods=1)
     result = harmonics(time, out, 20.0)
     return {name: result[name] for name in ("thd_db", "hd2_db", "hd3_db")}
+
+
+def thd_codes(folder):
+    values = {}
+    for code in (0, 7):
+        for name, value in thd(folder, f"thd_code{code}.txt").items():
+            values[name.replace("_db", f"_code{code}_db")] = value
+    return values
 
 
 def tran(folder):
@@ -64,7 +73,45 @@ def startup(folder):
     return {"settle_ms": settle * 1e3, "power_uw": power * 1e6}
 
 
-BENCHES = {"thd": thd, "tran": tran, "startup": startup}
+def noise_top(folder, shown=6):
+    """Output noise of each device group, largest first.
+
+    A group is one device kind of one cell (gm1 mirror diodes, bias splitter
+    sinks), with its flicker and its white part apart.
+    """
+    path = folder / "noise_devices.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise OutputError(f"{path}: {error}") from None
+    pattern = re.compile(r"^onoise_total\.m\.xkhub\.(\S+)\.m\S+?\.(\w+)\s*=\s*(\S+)\s*$")
+    groups = {}
+    total = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("onoise_total ="):
+            total = float(line.split("=")[1])
+            continue
+        match = pattern.match(line)
+        if not match:
+            continue
+        path_name, source, value = match.groups()
+        cell, _, device = path_name.rpartition(".")
+        cell = cell.rpartition(".")[2] or "bias"
+        kind = re.sub(r"\d+[a-d]?$", "", device.lstrip("x"))
+        kind = kind[:-1] if kind[-1] in "pn" and cell != "xbias" else kind
+        key = f"{cell}.{kind}.{'flicker' if source == '1overf' else 'white'}"
+        groups[key] = groups.get(key, 0.0) + float(value) ** 2
+    if total is None or not groups:
+        raise OutputError(f"{path}: no integrated noise contributions")
+
+    ranked = sorted(groups.items(), key=lambda item: item[1], reverse=True)
+    for key, power in ranked[:shown]:
+        print(f"# {key}: {100 * power / total ** 2:.1f}% of output noise power")
+    return {"out_noise_uvrms": total * 1e6, "top_share_pct": 100 * ranked[0][1] / total ** 2}
+
+
+BENCHES = {"thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup, "noise_top": noise_top}
 
 
 def main():
