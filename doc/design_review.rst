@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any design work, by revie
      - Breaking one of the three node-1 CMFB loops alone returns L/(1+2L), which never crosses unity.
      - moderate
      - The cmloop bench breaks all three at once from one source. 2.9 pF of MIM per side at node 1 sets the dominant pole.
-     - cmloop.pm_deg for node 1 and node 2 at every corner (74 to 83 degrees). The cross-check by a common-mode current step was not run.
+     - cmloop.pm_deg for node 1 and node 2 at every corner (73.6 to 83.1 degrees). The cross-check by a common-mode current step was not run.
    * - R9
      - The sign-off corners pair high capacitance with cold and low with hot, which cancel. The crossings do not, and land near 195 and 311 Hz.
      - moderate

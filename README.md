@@ -53,8 +53,8 @@ Every figure below is from one whole `signoff run signoff/khub.toml` on 2026-12-
 | input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 77.9 | 70.5 | 90.6 | missed, pending |
 | supply power (uW) | at most 3 | 1.23 | | | met |
 | 40 Hz gain in transient (dB) | -1 to +1 | -0.37 | | | met |
-| 2 kHz against 40 Hz (dB) | at least 30 | 36.5 | | 35.3 | met |
-| CM loop phase margin (deg) | at least 45 | 78.6 | 81.1 | 73.6 | met |
+| 2 kHz against 40 Hz (dB) | at least 30 | 35.8 | 36.5 | 35.3 | met |
+| CM loop phase margin, worst loop (deg) | at least 45 | 78.5 | 81.0 | 73.6 | met |
 | start-up (ms) | at most 10 | 0.95 | 1.12 | 0.78 | met |
 | model against transistors (%) | at most 3 | | | | not built, pending |
 
