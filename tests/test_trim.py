@@ -17,7 +17,7 @@ def figures_of(log):
 
 
 def test_low_gain_sample_still_trims():
-    values = figures_of("trim_low_gain.log")
+    values = figures_of("trim_low_gain.out")
     assert values["code"] == 4
     assert values["fc_hz"] == pytest.approx(246.3)
     assert values["gain_10hz_db"] == pytest.approx(-4.01)
@@ -29,7 +29,7 @@ def test_low_gain_sample_still_trims():
 
 
 def test_code_with_failed_measure_is_left_out():
-    values = figures_of("trim_missing_code.log")
+    values = figures_of("trim_missing_code.out")
     assert "fc_code4_hz" not in values
     assert values["fc_code3_hz"] == pytest.approx(238.0)
     assert values["fc_code5_hz"] == pytest.approx(265.0)
@@ -37,23 +37,23 @@ def test_code_with_failed_measure_is_left_out():
 
 
 def test_sample_without_measured_code():
-    assert figures_of("trim_no_code.log") == {"in_window": 0}
+    assert figures_of("trim_no_code.out") == {"in_window": 0}
 
 
-@pytest.mark.parametrize("log", ["trim_truncated.log", "trim_garbled.log", "trim_wrong_choice.log"])
+@pytest.mark.parametrize("log", ["trim_truncated.out", "trim_garbled.out", "trim_wrong_choice.out"])
 def test_damaged_output_fails(log):
     with pytest.raises(OutputError):
         trim.parse_log((CASES / log).read_text())
 
 
 def test_cutoff_outside_window_is_flagged():
-    run = trim.parse_log((CASES / "trim_low_gain.log").read_text())
+    run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
     run.fc_hz[run.code] = 280.0
     assert trim.figures(run, read_wrdata(CASES / "trim_noise.txt"))["in_window"] == 0
 
 
 def test_noise_record_cut_short_fails():
-    run = trim.parse_log((CASES / "trim_low_gain.log").read_text())
+    run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
     record = read_wrdata(CASES / "trim_noise.txt")
     short = {name: values[:-40] for name, values in record.items()}
     with pytest.raises(OutputError):

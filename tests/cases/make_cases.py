@@ -98,7 +98,6 @@ def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None)
         if chosen >= 0:
             lines += ["Reset re-loads circuit * KHUB trim search", "",
                       "No. of Data Rows : 500", "", "No. of Data Rows : 1",
-                      "trim_noise_total = 3.439246216e-05",
                       "No. of Data Rows : 1",
                       "trim_vcm_v = 0.5031",
                       "trim_offset_v = 0.0021"]
@@ -110,11 +109,11 @@ def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None)
 
 
 sweep = [178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]
-trim_log("trim_low_gain.log", [-4.03, -4.02, -4.02, -4.01, -4.01, -4.00, -4.00, -3.99], sweep, 4)
-trim_log("trim_missing_code.log", [0.02] * 8,
+trim_log("trim_low_gain.out", [-4.03, -4.02, -4.02, -4.01, -4.01, -4.00, -4.00, -3.99], sweep, 4)
+trim_log("trim_missing_code.out", [0.02] * 8,
          [201.0, 214.5, 226.2, 238.0, None, 265.0, 279.9, 294.1], 3)
-trim_log("trim_no_code.log", [0.01] * 8, [None] * 8, -1)
-trim_log("trim_truncated.log", [0.02] * 8, sweep, 4, tail=False, cut_after=6)
-trim_log("trim_garbled.log", [0.02] * 8, sweep, 4,
+trim_log("trim_no_code.out", [0.01] * 8, [None] * 8, -1)
+trim_log("trim_truncated.out", [0.02] * 8, sweep, 4, tail=False, cut_after=6)
+trim_log("trim_garbled.out", [0.02] * 8, sweep, 4,
          edit=lambda text: text.replace("2.463000e+02", "2.46#000e+02"))
-trim_log("trim_wrong_choice.log", [0.02] * 8, sweep, 5)
+trim_log("trim_wrong_choice.out", [0.02] * 8, sweep, 5)
