@@ -28,4 +28,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Open
 
 - **Noise:** 78 uV rms at tt, 70.5 at slow and 91 at fast, against 70. The mirror diodes and outputs under M1 and MN must stay in weak inversion to keep their input under 0.3 V at fast, so each one carries full shot noise. They are the largest groups in the noise_top bench. The plan's noise estimate left them out. The row is pending.
-- **THD at code 000 at slow:** -39.0 dB against the -40 dB goal. r is 2.5 rather than the planned 4, so the followers compress more at low current. The goal is pending.
+- **THD at code 000 at slow:** -39.0 dB against the -40 dB project row thd_code000. r is 2.5 rather than the planned 4, so the followers compress more at low current. The row is pending.
