@@ -183,13 +183,4 @@ XMCDC1 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.5
 XMCD2 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
 XMCDC2 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
 
-* wire-load estimates
-Cwsp sp vss 3f
-Cwsn sn vss 3f
-Cwmid mid vss 3f
-Cwma ma vss 3f
-Cwmb mb vss 3f
-Cwtp tp vss 3f
-Cwtn tn vss 3f
-
 .ends khub_gm
