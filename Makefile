@@ -1,16 +1,32 @@
 # KHUB build and checks
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/khub.toml
+SWEEPS := benches/sweeps.toml
+JOBS ?= 2
 
-.PHONY: all gmid test signoff sim-tt crossings clean
+.PHONY: all gmid layout layout-png test signoff sim-tt crossings cmstep gm-mismatch clean
 
-all: gmid
+all: gmid layout
 
 # gm/ID tables for sizing, at the three sign-off corners
 gmid: build/gmid/.done
 build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build/gmid
 	touch $@
+
+# Magic exits 0 even when the script stops on an error, so the GDS is removed
+# first and must exist afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/khub_gm.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khub_gm.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s build/layout/khub_gm.gds || { tail -20 build/layout/magic.log; exit 1; }
+	grep '^khub_gm:' build/layout/magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/khub_gm.gds doc/khub_gm_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -20,17 +36,26 @@ signoff:
 
 # every bench once at typical, for a quick look while designing
 sim-tt:
-	for bench in ac trim thd tran cmloop startup gm_dc gm_headroom gm_cm bias_dc; do \
+	for bench in ac trim thd tran cmloop startup startup_late gm_dc gm_headroom gm_cm bias_dc; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# capacitance against temperature, the crossings that the sign-off corners do not pair
+# The targets below run outside CI, on the corners and rows of $(SWEEPS).
+
+# crossings that the sign-off corners do not pair, with each block's shortest bench
 crossings:
-	signoff sim $(CONFIG) ac --corner slow --at temp=70
-	signoff sim $(CONFIG) ac --corner fast --at temp=0
-	signoff sim $(CONFIG) ac --corner fast --at vdd=1.2
-	signoff sim $(CONFIG) trim --corner slow --at temp=70 --samples 0
-	signoff sim $(CONFIG) trim --corner fast --at temp=0 --samples 0
+	signoff sim $(SWEEPS) ac trim gm_dc gm_headroom bias_dc \
+		--corner slow_hot,fast_cold,fast_low_supply --samples 0 -j $(JOBS) \
+		--out build/signoff/crossings
+
+# common-mode current steps against the loop-gain bench
+cmstep:
+	signoff sim $(SWEEPS) cmloop cmstep --corner fast -j $(JOBS) --out build/signoff/cmstep
+
+# Gm spread of one khub_gm over 300 mismatch samples
+gm-mismatch:
+	signoff sim $(SWEEPS) gm_dc --corner tt --samples 300 -j $(JOBS) --out build/signoff/gm_mismatch
+	$(PYTHON) scripts/gm_spread.py build/signoff/gm_mismatch/spec/values.csv --samples 300
 
 clean:
 	rm -rf build

@@ -104,7 +104,9 @@ let dev = (i(vt4)/itune_mean - 1)*100
 set devv = "$&dev"
 echo "itune4_dev_pct = $devv"
 
-* compliance: each pin group swept from 0.3 V to vdd - 0.3 V at code 011
+* compliance at code 011, each pin group swept up to vdd - 0.3 V
+* The itune pins start at 0.25 V, because the replica diode in khub_gm holds them at
+* 0.286 V at fast with a 0.45 V input common mode.
 set b1 = "$&i(vb1)"
 set b2 = "$&i(vb2)"
 set b3 = "$&i(vb3)"
@@ -123,7 +125,7 @@ let worst_bias = max(worst_bias, vecmax(abs(i(vb3)/$b3 - 1)))
 let worst_bias = max(worst_bias, vecmax(abs(i(vb4)/$b4 - 1)))
 set worstb = "$&worst_bias"
 
-dc vpint 0.3 $topv 0.01
+dc vpint 0.25 $topv 0.01
 let worst_tune = vecmax(abs(i(vt1)/$t1 - 1))
 let worst_tune = max(worst_tune, vecmax(abs(i(vt2)/$t2 - 1)))
 let worst_tune = max(worst_tune, vecmax(abs(i(vt3)/$t3 - 1)))

@@ -16,6 +16,8 @@ Einn inn ic vd 0 -0.5
 Voutp outp 0 0.5
 Voutn outn 0 0.5
 
+* The unit lists ($mmp, $mrpa and the others) come from benches/probes.py, which finds
+* each khub_gm group in the netlist by its nets, so the extracted cell is probed too.
 .control
 set pfet = msky130_fd_pr__pfet_01v8_lvt
 
@@ -23,20 +25,31 @@ set pfet = msky130_fd_pr__pfet_01v8_lvt
 op
 let supply_na = -i(vdd) * 1e9
 let gmf = 0
-foreach unit mmp1 mmp2 mmp3 m1p1 m1p2 m1p3 mnp1
-  let gmf = gmf + @m.xdut.x{$unit}.{$pfet}[gm]
+foreach unit $mmp $m1p $mnp
+  let gmf = gmf + @m.xdut.{$unit}.{$pfet}[gm]
 end
 let gmf_ns = gmf * 1e9
 echo "supply_na = $&supply_na"
 echo "gmf_ns = $&gmf_ns"
 
-* small signal, with the MR half currents for g0MR
-save all @m.xdut.xmrp1a.{$pfet}[id] @m.xdut.xmrp2a.{$pfet}[id] @m.xdut.xmrp3a.{$pfet}[id]
-save @m.xdut.xmrn1a.{$pfet}[id] @m.xdut.xmrn2a.{$pfet}[id] @m.xdut.xmrn3a.{$pfet}[id]
+* small signal, with the currents of the MR halves at sp and sn for g0MR
+save all
+foreach unit $mrpa $mrna
+  save @m.xdut.{$unit}.{$pfet}[id]
+end
 dc Vd -1m 1m 1m
 let gm = (i(voutp)[2] - i(voutp)[0]) / 2m
-let iplus = @m.xdut.xmrp1a.{$pfet}[id] + @m.xdut.xmrp2a.{$pfet}[id] + @m.xdut.xmrp3a.{$pfet}[id]
-let iminus = @m.xdut.xmrn1a.{$pfet}[id] + @m.xdut.xmrn2a.{$pfet}[id] + @m.xdut.xmrn3a.{$pfet}[id]
+
+* ngspice gives [id] along the channel in the device's own operating mode, so a
+* half extracted with drain and source swapped adds the same current.
+let iplus = 0 * v(xdut.sp)
+foreach unit $mrpa
+  let iplus = iplus + @m.xdut.{$unit}.{$pfet}[id]
+end
+let iminus = 0 * v(xdut.sn)
+foreach unit $mrna
+  let iminus = iminus + @m.xdut.{$unit}.{$pfet}[id]
+end
 let imr = (iplus - iminus) / 2
 let vmr = v(xdut.sp) - v(xdut.sn)
 let g0mr = (imr[2] - imr[0]) / (vmr[2] - vmr[0])

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,7 +14,9 @@ from khub_meas import (  # noqa: E402
     harmonics,
     last_whole_periods,
     read_wrdata,
+    second_order_margin,
     settling_time,
+    step_ringing,
     time_average,
     tone_amplitude,
 )
@@ -27,6 +28,12 @@ RAMP_S = 100e-6
 VCM_TARGET_V = 0.5
 VCM_BAND_V = 0.05
 POWER_WINDOW_S = 2e-3
+IREF_LATE_S = 3e-3
+
+# common-mode current steps, node 1 first, each judged from 0.5 ms before it
+NODE1_STEP_S = 1e-3
+OUTPUT_STEP_S = 3e-3
+STEP_LEAD_S = 0.5e-3
 
 
 def thd(folder, name="thd.txt"):
@@ -73,45 +80,45 @@ def startup(folder):
     return {"settle_ms": settle * 1e3, "power_uw": power * 1e6}
 
 
-def noise_top(folder, shown=6):
-    """Output noise of each device group, largest first.
+def startup_late(folder):
+    record = read_wrdata(folder / "startup_late.txt", ["vocm", "n1cm"])
+    time = record["time"]
+    values = {}
+    for name, node, label in (("settle_ms", "vocm", "output"), ("node1_settle_ms", "n1cm", "node 1")):
+        try:
+            settle = settling_time(time, record[node], VCM_TARGET_V, VCM_BAND_V, start=RAMP_S)
+        except ValueError as error:
+            raise ValueError(f"{label} common mode never settles ({error})") from None
+        values[name] = settle * 1e3
+    late = time >= IREF_LATE_S
+    values["vocm_peak_v"] = float(record["vocm"][late].max())
+    values["node1_peak_v"] = float(record["n1cm"][late].max())
+    return values
 
-    A group is one device kind of one cell (gm1 mirror diodes, bias splitter
-    sinks), with its flicker and its white part apart.
-    """
-    path = folder / "noise_devices.txt"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OutputError(f"{path}: {error}") from None
-    pattern = re.compile(r"^onoise_total\.m\.xkhub\.(\S+)\.m\S+?\.(\w+)\s*=\s*(\S+)\s*$")
-    groups = {}
-    total = None
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("onoise_total ="):
-            total = float(line.split("=")[1])
+
+def cmstep(folder):
+    record = read_wrdata(folder / "cmstep.txt", ["n1cm", "vocm"])
+    time = record["time"]
+    values = {}
+    steps = (("n1", "n1cm", NODE1_STEP_S, OUTPUT_STEP_S), ("out", "vocm", OUTPUT_STEP_S, math.inf))
+    for prefix, node, step_at, stop in steps:
+        inside = (time >= step_at - STEP_LEAD_S) & (time < stop)
+        shape = step_ringing(time[inside], record[node][inside], step_at)
+        values[f"{prefix}_step_mv"] = shape["step"] * 1e3
+        values[f"{prefix}_overshoot_pct"] = shape["overshoot_pct"]
+        if shape["zeta"] is None:
+            print(f"# {prefix}: no ringing above 0.2% of the step, so the damping ratio is above about 0.5")
             continue
-        match = pattern.match(line)
-        if not match:
-            continue
-        path_name, source, value = match.groups()
-        cell, _, device = path_name.rpartition(".")
-        cell = cell.rpartition(".")[2] or "bias"
-        kind = re.sub(r"\d+[a-d]?$", "", device.lstrip("x"))
-        kind = kind[:-1] if kind[-1] in "pn" and cell != "xbias" else kind
-        key = f"{cell}.{kind}.{'flicker' if source == '1overf' else 'white'}"
-        groups[key] = groups.get(key, 0.0) + float(value) ** 2
-    if total is None or not groups:
-        raise OutputError(f"{path}: no integrated noise contributions")
-
-    ranked = sorted(groups.items(), key=lambda item: item[1], reverse=True)
-    for key, power in ranked[:shown]:
-        print(f"# {key}: {100 * power / total ** 2:.1f}% of output noise power")
-    return {"out_noise_uvrms": total * 1e6, "top_share_pct": 100 * ranked[0][1] / total ** 2}
+        margin, crossover = second_order_margin(shape["zeta"], shape["ring_hz"])
+        values[f"{prefix}_ring_hz"] = shape["ring_hz"]
+        values[f"{prefix}_zeta"] = shape["zeta"]
+        values[f"{prefix}_pm_est_deg"] = margin
+        values[f"{prefix}_ugf_est_hz"] = crossover
+    return values
 
 
-BENCHES = {"thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup, "noise_top": noise_top}
+BENCHES = {"thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
+           "startup_late": startup_late, "cmstep": cmstep}
 
 
 def main():

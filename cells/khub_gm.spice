@@ -1,12 +1,14 @@
 * khub_gm: current-division transconductor with differential-pair CMFB
 .subckt khub_gm vdd vss inp inn outp outn vcm ibias itune cmo cmc
 
-* bias diode, 5 nA per unit
-XMBD1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt unit, low gm/ID, pin above 0.5 V at slow
-XMBD2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second unit
+* bias diode, 2.5 nA per unit
+XMBD1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt unit in weak inversion, so MBP keeps 4 UT at slow
+XMBD2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XMBD3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
+XMBD4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode unit
 
 * p follower: MBP feeds 60 nA, 10 nA of it leaves through MR as itune
-XMBPp1 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12 bias units
+XMBPp1 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 24 bias units
 XMBPp2 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPp3 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPp4 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -18,16 +20,35 @@ XMBPp9 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 a
 XMBPp10 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPp11 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPp12 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMMp1 vss inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division, 240 um2 for flicker and matching
-XMMp2 vss inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division unit
-XMMp3 vss inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division unit
-XM1p1 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XMBPp13 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp14 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp15 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp16 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp17 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp18 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp19 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp20 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp21 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp22 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp23 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPp24 sp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMMp1 vss inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M = 1, division to ground, 240 um2 for flicker and matching
+XM1p1 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ N = 12 unit paths, so the mirror current per nS of Gm stays low
 XM1p2 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
 XM1p3 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p4 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p5 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p6 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p7 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p8 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p9 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p10 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p11 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1p12 ma inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
 XMNp1 mb inp sp sp sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cancellation, to the other output
 
 * n follower: MBP feeds 60 nA, 10 nA of it leaves through MR as itune
-XMBPn1 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12 bias units
+XMBPn1 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 24 bias units
 XMBPn2 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPn3 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPn4 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -39,31 +60,64 @@ XMBPn9 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 a
 XMBPn10 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPn11 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMBPn12 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMMn1 vss inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division, 240 um2 for flicker and matching
-XMMn2 vss inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division unit
-XMMn3 vss inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ division unit
-XM1n1 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XMBPn13 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn14 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn15 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn16 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn17 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn18 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn19 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn20 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn21 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn22 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn23 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMBPn24 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMMn1 vss inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M = 1, division to ground, 240 um2 for flicker and matching
+XM1n1 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ N = 12 unit paths, so the mirror current per nS of Gm stays low
 XM1n2 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
 XM1n3 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n4 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n5 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n6 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n7 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n8 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n9 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n10 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n11 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
+XM1n12 mb inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit path
 XMNn1 ma inn sn sn sky130_fd_pr__pfet_01v8_lvt w=20 l=12 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cancellation, to the other output
 
 * MR halves and their replica, well at mid
-XMRp1a rp1 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three replica units per half set g0MR
-XMRp1b mid itune rp1 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L = 40 as two in series
-XMRp2a rp2 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, upper
-XMRp2b mid itune rp2 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, lower
-XMRp3a rp3 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, upper
-XMRp3b mid itune rp3 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, lower
-XMRn1a rn1 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three replica units per half set g0MR
-XMRn1b mid itune rn1 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L = 40 as two in series
-XMRn2a rn2 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, upper
-XMRn2b mid itune rn2 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, lower
-XMRn3a rn3 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, upper
-XMRn3b mid itune rn3 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MR unit, lower
-XMRR1a rr1 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica at IC about 0.35, 480 um2 against MR
-XMRR1b itune itune rr1 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica unit, lower
-XMRR2a rr2 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica unit, upper
-XMRR2b itune itune rr2 mid sky130_fd_pr__pfet_01v8_lvt w=6 l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica unit, lower
+XMRp1a rp1 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six series pairs against three in the replica set g0MR
+XMRp1b mid itune rp1 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow units put MR in moderate inversion, which keeps Gm flat over 100 mV
+XMRp2a rp2 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRp2b mid itune rp2 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRp3a rp3 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRp3b mid itune rp3 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRp4a rp4 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRp4b mid itune rp4 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRp5a rp5 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRp5b mid itune rp5 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRp6a rp6 itune sp mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRp6b mid itune rp6 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRn1a rn1 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six series pairs against three in the replica set g0MR
+XMRn1b mid itune rn1 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow units put MR in moderate inversion, which keeps Gm flat over 100 mV
+XMRn2a rn2 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRn2b mid itune rn2 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRn3a rn3 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRn3b mid itune rn3 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRn4a rn4 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRn4b mid itune rn4 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRn5a rn5 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRn5b mid itune rn5 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRn6a rn6 itune sn mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, upper
+XMRn6b mid itune rn6 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MR unit, lower
+XMRR1a rr1 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica, same unit as MR
+XMRR1b itune itune rr1 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica unit, lower
+XMRR2a rr2 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica unit, upper
+XMRR2b itune itune rr2 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica unit, lower
+XMRR3a rr3 itune mid mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica unit, upper
+XMRR3b itune itune rr3 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica unit, lower
 
 * outp: mirror sink, bias source and CMFB sink
 XMDp1 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
@@ -75,14 +129,14 @@ XMDCp3 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64
 XMDp4 ydp ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
 XMDCp4 ma ma ydp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOp1 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
-XMOCp1 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMOCp1 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode for output resistance
 XMOp2 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCp2 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOp3 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCp3 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOp4 yop ma vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCp4 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
-XMSp1 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 40 nA against 28.6 nA of mirror
+XMSp1 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nA against 46.4 nA of mirror, about 9 nA left for the sink
 XMSp2 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp3 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp4 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -90,30 +144,24 @@ XMSp5 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 
 XMSp6 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp7 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSp8 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMKp1 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
-XMKCp1 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, W/L 64 times the unit, for output resistance
-XMKp2 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp2 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp3 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp3 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp4 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp4 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp5 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp5 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp6 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp6 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp7 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp7 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp8 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp8 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp9 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp9 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp10 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp10 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp11 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp11 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKp12 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCp12 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMSp9 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp10 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp11 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp12 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp13 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp14 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp15 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp16 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp17 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp18 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp19 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp20 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp21 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSp22 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMKp1 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units against one in the cmo diode, 8 nA at balance; small gates keep the cmo pole above the CM crossover
+XMKCp1 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-cascode, W/L 76 times the unit, for output resistance
+XMKp2 ykp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
+XMKCp2 outp cmc ykp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
 
 * outn: mirror sink, bias source and CMFB sink
 XMDn1 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak-inversion lvt diode, under 0.3 V at fast
@@ -125,14 +173,14 @@ XMDCn3 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64
 XMDn4 ydn mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode unit
 XMDCn4 mb mb ydn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOn1 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with the diode, 256 um2 units for flicker
-XMOCn1 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode, W/L 32 times the unit, holds the unit drain near 0.12 V
+XMOCn1 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ self-cascode for output resistance
 XMOn2 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCn2 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOn3 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCn3 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
 XMOn4 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 XMOCn4 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode unit
-XMSn1 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 40 nA against 28.6 nA of mirror
+XMSn1 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nA against 46.4 nA of mirror, about 9 nA left for the sink
 XMSn2 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn3 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn4 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
@@ -140,47 +188,63 @@ XMSn5 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 
 XMSn6 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn7 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
 XMSn8 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
-XMKn1 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 11.4 nA difference, 60 nA at full CMFB drive
-XMKCn1 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, W/L 64 times the unit, for output resistance
-XMKn2 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn2 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn3 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn3 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn4 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn4 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn5 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn5 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn6 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn6 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn7 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn7 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn8 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn8 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn9 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn9 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn10 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn10 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn11 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn11 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-XMKn12 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
-XMKCn12 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMSn9 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn10 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn11 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn12 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn13 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn14 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn15 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn16 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn17 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn18 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn19 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn20 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn21 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMSn22 outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias unit
+XMKn1 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units against one in the cmo diode, 8 nA at balance; small gates keep the cmo pole above the CM crossover
+XMKCn1 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-cascode, W/L 76 times the unit, for output resistance
+XMKn2 ykn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
+XMKCn2 outn cmc ykn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
 
 * CMFB pairs, each with its own tail and well
-XMTp1 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA tail
-XMCp1a vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output side, four units against one so the sinks can overpower the sources
+XMTp1 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 nA tail in eight units, for a 4 nA cmo diode
+XMTp2 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp3 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp4 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp5 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp6 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp7 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTp8 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMCp1a vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output side, nine units against one so the sinks reach 80 nA with the outputs high
 XMCp1b vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCp1c vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCp1d vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCp1e vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCp1f vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCp1g vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCp1h vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCp1i vss outp tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCp2 cmo vcm tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference side into the cmo diode
-XMTn1 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA tail
-XMCn1a vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output side, four units against one so the sinks can overpower the sources
+XMTn1 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 nA tail in eight units, for a 4 nA cmo diode
+XMTn2 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn3 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn4 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn5 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn6 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn7 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMTn8 tn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail unit
+XMCn1a vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output side, nine units against one so the sinks reach 80 nA with the outputs high
 XMCn1b vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCn1c vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCn1d vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCn1e vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCn1f vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCn1g vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCn1h vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
+XMCn1i vss outn tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ output-side unit
 XMCn2 cmo vcm tn tn sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference side into the cmo diode
-XMCD1 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units against twelve in each sink
-XMCDC1 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-cascode, matches the sink stacks
-XMCD2 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
-XMCDC2 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+XMCD1 ycd cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit against two in each sink
+XMCDC1 cmo cmo ycd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-cascode, matches the sink stacks
 
 .ends khub_gm

@@ -179,6 +179,70 @@ def settling_time(time, signal, target, band, start=0.0):
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
 
 
+def step_ringing(time, signal, step_at, floor=2e-3):
+    """Overshoot, ringing frequency and damping ratio of a step response.
+
+    The response is scaled between its mean before step_at and the mean of
+    the last tenth of the record. Each half period between two crossings of
+    the final value gives one extremum. The first one is left out of the
+    damping fit, because a disturbance injected inside the loop adds a zero
+    that raises the first peak but not the later decay. Extrema smaller than
+    floor (of the step) end the fit. ring_hz and zeta are None when fewer
+    than three extrema remain, which happens for a damping ratio above about 0.5.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = time < step_at
+    tail = time >= time[-1] - 0.1 * (time[-1] - step_at)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(tail) < 2 or time[-1] <= step_at:
+        raise ValueError(f"record needs samples before and well after the step at {step_at} s")
+    initial = float(np.mean(signal[before]))
+    final = float(np.mean(signal[tail]))
+    step = final - initial
+    if step == 0:
+        raise ValueError("the response has no step")
+
+    after = ~before
+    times = time[after]
+    error = (signal[after] - initial) / step - 1
+    crossings = np.nonzero(np.sign(error[1:]) != np.sign(error[:-1]))[0] + 1
+    extrema = []
+    for first, last in zip(crossings[:-1], crossings[1:]):
+        index = first + int(np.argmax(np.abs(error[first:last])))
+        if extrema and abs(error[index]) < floor:
+            break
+        extrema.append((times[index], error[index]))
+
+    overshoot = 100 * max(float(np.max(error)), 0.0)
+    result = {"step": step, "overshoot_pct": overshoot, "ring_hz": None, "zeta": None}
+    later = extrema[1:]
+    if len(later) < 3:
+        return result
+    half_periods = np.diff([at for at, _ in later])
+    ring_hz = 1 / (2 * float(np.mean(half_periods)))
+    slope = np.polyfit(np.arange(len(later)), np.log([abs(value) for _, value in later]), 1)[0]
+    decrement = -float(slope)
+    if decrement <= 0:
+        raise ValueError("the ringing grows: the loop is unstable")
+    result["ring_hz"] = ring_hz
+    result["zeta"] = decrement / math.sqrt(math.pi ** 2 + decrement ** 2)
+    return result
+
+
+def second_order_margin(zeta, ring_hz):
+    """Phase margin (deg) and unity-gain frequency of the two-pole loop that rings so.
+
+    The loop is wn^2 / (s (s + 2 zeta wn)), whose closed-loop poles ring at
+    wn sqrt(1 - zeta^2).
+    """
+    if not 0 < zeta < 1:
+        raise ValueError(f"damping ratio {zeta} does not ring")
+    natural_hz = ring_hz / math.sqrt(1 - zeta ** 2)
+    crossover = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    margin = math.degrees(math.atan(2 * zeta / crossover))
+    return margin, natural_hz * crossover
+
+
 def time_average(time, signal, start, stop):
     """Average of a non-uniform record over start to stop, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

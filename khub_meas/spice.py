@@ -94,13 +94,12 @@ def read_wrdata(path, names=None):
     return columns
 
 
-def read_figures(text, where="output"):
-    """Collect "name = value" lines, as meas, print and echo write them.
+def read_figure_lines(text, where="output"):
+    """Every "name = value" line, as meas, print and echo write them, in order.
 
-    Every such line must carry one finite number, and no name may appear
-    twice, because a repeated name usually means a stale value.
+    Every such line must carry one finite number. A name may repeat.
     """
-    figures = {}
+    figures = []
     for number, line in enumerate(text.splitlines(), start=1):
         match = _FIGURE.match(line)
         if not match:
@@ -108,7 +107,18 @@ def read_figures(text, where="output"):
         name, value = match.group(1), match.group(2).strip()
         if not value or len(value.split()) != 1:
             raise OutputError(f"{where}: line {number} '{line.strip()}' has no single value")
+        figures.append((name, _number(value, f"{where}: line {number}")))
+    return figures
+
+
+def read_figures(text, where="output"):
+    """Collect "name = value" lines by name.
+
+    No name may appear twice, because a repeated name usually means a stale value.
+    """
+    figures = {}
+    for name, value in read_figure_lines(text, where):
         if name in figures:
-            raise OutputError(f"{where}: {name} is printed twice (line {number})")
-        figures[name] = _number(value, f"{where}: line {number}")
+            raise OutputError(f"{where}: {name} is printed twice")
+        figures[name] = value
     return figures

@@ -11,7 +11,9 @@ from khub_meas import (
     integrated_noise,
     last_whole_periods,
     read_wrdata,
+    second_order_margin,
     settling_time,
+    step_ringing,
     time_average,
     tone_amplitude,
     worst_case,
@@ -137,6 +139,62 @@ def test_settling_never_reached_raises():
 def test_time_average_on_uneven_grid():
     time = np.array([0.0, 1.0, 1.5, 4.0])
     assert time_average(time, 2 * time, 1.0, 3.0) == pytest.approx(4.0)
+
+
+# step response of a common-mode loop
+
+def ringing_step(zeta, natural_hz, lift=3.0, step_at=1e-3, stop=3e-3, step=0.5e-6):
+    # second-order closed-loop poles; lift stands for the zero that raises the first peak
+    time = np.arange(0.5e-3, stop, step)
+    sigma = zeta * 2 * math.pi * natural_hz
+    ringing = 2 * math.pi * natural_hz * math.sqrt(abs(1 - zeta ** 2))
+    after = np.clip(time - step_at, 0, None)
+    if zeta < 1:
+        shape = np.cos(ringing * after) - lift * np.sin(ringing * after)
+    else:
+        shape = np.cosh(ringing * after) + sigma / ringing * np.sinh(ringing * after)
+    response = 0.5 + 3e-3 * (1 - np.exp(-sigma * after) * shape)
+    return time, response
+
+
+@pytest.mark.parametrize("zeta", [0.17, 0.35])
+def test_step_ringing_recovers_damping(zeta):
+    time, response = ringing_step(zeta, 11.8e3)
+    shape = step_ringing(time, response, 1e-3)
+    assert shape["step"] == pytest.approx(3e-3, rel=1e-3)
+    assert shape["zeta"] == pytest.approx(zeta, rel=0.01)
+    assert shape["ring_hz"] == pytest.approx(11.8e3 * math.sqrt(1 - zeta ** 2), rel=0.01)
+    assert shape["overshoot_pct"] > 100
+
+
+def test_step_ringing_of_a_damped_loop_gives_no_ratio():
+    time, response = ringing_step(1.5, 11.8e3)
+    shape = step_ringing(time, response, 1e-3)
+    assert shape["zeta"] is None and shape["ring_hz"] is None
+    assert shape["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_ringing_needs_a_record_around_the_step():
+    time, response = ringing_step(0.17, 11.8e3)
+    with pytest.raises(ValueError):
+        step_ringing(time, response, 0.4e-3)
+    with pytest.raises(ValueError):
+        step_ringing(time, np.full_like(time, 0.5), 1e-3)
+
+
+def test_second_order_margin_matches_the_loop():
+    zeta, natural_hz = 0.3, 10e3
+    margin, crossover = second_order_margin(zeta, natural_hz * math.sqrt(1 - zeta ** 2))
+
+    # the loop wn^2 / (s (s + 2 zeta wn)) evaluated at its own crossover
+    wn = 2 * math.pi * natural_hz
+    s = 2j * math.pi * crossover
+    loop = wn ** 2 / (s * (s + 2 * zeta * wn))
+    assert abs(loop) == pytest.approx(1, rel=1e-9)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(loop)), abs=1e-6)
+    assert second_order_margin(0.5, 1.0)[0] == pytest.approx(51.83, abs=0.01)
+    with pytest.raises(ValueError):
+        second_order_margin(1.2, 1.0)
 
 
 # worst corner

@@ -73,6 +73,34 @@ wrdata("startup_overshoot.txt", {"time": time, "vocm": vocm, "isupply": current,
 wrdata("startup_unsettled.txt",
        {"time": time, "vocm": np.minimum(vocm, 0.4), "isupply": current, "v(vdd)": supply})
 
+# start-up with the reference 3 ms late: both nodes wait near 0.07 V, overshoot and
+# fall back through 0.55 V at 4.5385 ms (outputs) and 4.1583 ms (node 1)
+vocm = np.interp(time, [0, 1e-4, 3.1e-3, 3.8e-3, 4.6e-3, 0.015], [0, 0.07, 0.07, 1.15, 0.5, 0.5])
+node1 = np.interp(time, [0, 1e-4, 3.1e-3, 3.7e-3, 4.2e-3, 0.015], [0, 0.07, 0.07, 1.10, 0.5, 0.5])
+latched = np.interp(time, [0, 1e-4, 3.1e-3, 3.8e-3, 0.015], [0, 0.07, 0.07, 1.23, 1.23])
+wrdata("startup_late.txt", {"time": time, "vocm": vocm, "n1cm": node1})
+wrdata("startup_late_latched.txt", {"time": time, "vocm": latched, "n1cm": latched})
+wrdata("startup_late_node1_latched.txt", {"time": time, "vocm": vocm, "n1cm": latched})
+
+
+# common-mode current steps: node 1 rings (zeta 0.17, 11.8 kHz natural) from 1 ms
+# and the outputs settle without ringing (zeta 1.5) from 3 ms
+def step_response(time, start, height, zeta, natural_hz, lift=3.0):
+    sigma = zeta * 2 * math.pi * natural_hz
+    ringing = 2 * math.pi * natural_hz * math.sqrt(abs(1 - zeta ** 2))
+    after = np.clip(time - start, 0, None)
+    if zeta < 1:
+        shape = np.cos(ringing * after) - lift * np.sin(ringing * after)
+    else:
+        shape = np.cosh(ringing * after) + sigma / ringing * np.sinh(ringing * after)
+    return height * (1 - np.exp(-sigma * after) * shape)
+
+
+time = np.arange(0.5e-3, 5.0000001e-3, 1e-6)
+wrdata("cmstep.txt", {"time": time,
+                      "n1cm": 0.498 + step_response(time, 1e-3, 3e-3, 0.17, 11.8e3),
+                      "vocm": 0.498 + step_response(time, 3e-3, 9e-3, 1.5, 11.8e3)})
+
 # input-referred noise, white 1.5 uV/rtHz plus 1e-10 V^2 of flicker, on the
 # trim bench's linear sweep of 500 points from 0.5 to 250 Hz
 freq = np.linspace(0.5, 250.0, 500)

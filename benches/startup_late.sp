@@ -1,0 +1,19 @@
+* KHUB start-up from 0 V with the reference current arriving 3 ms after the supply
+.include cells/khub_biquad.spice
+.include cells/khub.spice
+.include benches/fixture.spice
+Vsupply vdd 0 pwl(0 0 100u {vdd})
+Iref vdd iref pwl(0 0 3m 0 3.1m 20n)
+Vdin din 0 dc 0
+
+* Node 1 is recorded as well, because the common-mode latch met at power-up held node 1
+* near vdd together with the outputs. 15 ms leaves 12 ms after the reference arrives.
+.control
+tran 10u 15m 0 10u uic
+let vocm = (v(outp) + v(outn)) / 2
+let n1cm = (v(xkhub.xcore.xcore.n1p) + v(xkhub.xcore.xcore.n1n)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata startup_late.txt vocm n1cm
+.endc
+.end

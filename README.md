@@ -22,7 +22,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 | block | file | contents |
 |---|---|---|
-| khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB |
+| khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB, drawn by layout/khub_gm.tcl |
 | khub_bias | cells/khub_bias.spice | cascoded bias splitter with the trim |
 | khub_biquad | cells/khub_biquad.spice | four khub_gm, C1 and C2 as anti-parallel MIM halves, node-1 CM compensation |
 | khub | cells/khub.spice | top level |
@@ -40,7 +40,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/khub.toml` on 2026-12-24, on the schematic netlists (no block is drawn yet), at tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). The run leaves the full table in build/signoff/khub/spec/table.md.
+Every figure below is from one whole `signoff run signoff/khub.toml` on 2026-12-24, on the schematic netlists, at tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). The run leaves the full table in build/signoff/khub/spec/table.md.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -72,16 +72,23 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make layout` draws khub_gm into build/layout/khub_gm.gds, which signoff/khub_gm.toml checks (DRC, LVS, extraction and one row on the extracted cell). doc/layout.md describes the drawing.
+
+## Device probes
+
+The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm and the MR currents), gm_headroom (Vds and Vdsat) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p3), and noise_top adds the two halves of a cell under one kind (xgm3.mo). khub_bias stays a schematic and its noise is grouped by instance name as before.
+
+Capacitors are left out of the groups, and a transistor whose drain and source share a net is taken as a shorted dummy. Any other element, a transistor that fits no group or two, and a group without a device stop the bench with an error, as does a noise record whose contributions do not add up to its total within 1%. The MR halves and the replica differ only in their series nodes (rp1 to rp3, rn1 to rn3, rr1 and rr2), so those net names must survive the extraction.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits |
-| benches/ | ngspice decks, the trim search and the post-processing of the transient benches |
-| khub_meas/ | measurement code: ngspice readers, cutoff, THD, noise, settling, worst case |
-| scripts/ | the gm/ID sweep |
+| layout/ | the Magic script that draws khub_gm |
+| benches/ | ngspice decks, the trim search, the runner of the device-probe benches and the post-processing of the transient benches |
+| khub_meas/ | measurement code: ngspice and netlist readers, khub_gm device groups, cutoff, THD, noise and its groups, settling, worst case |
+| scripts/ | the gm/ID sweep and the layout picture |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the khub_gm layout |
