@@ -39,7 +39,7 @@ Plan review
      - Passband gain is gm1/gm4 and is not trimmed, so 3% Gm sigma loses about one sample in four.
      - serious
      - Large follower and mirror units, MR and replica of one unit size, bias outputs matched to 0.5%. Gm sigma is 1.28% of the mean over 20 samples at tt.
-     - trim at slow with 40 samples (passband_gain_mismatch). ``make gm-mismatch`` runs gm_dc on 300 samples outside CI. Its result is in the README.
+     - trim at slow with 40 samples (passband_gain_mismatch). ``make gm-mismatch`` runs gm_dc on 300 samples outside CI (1.19% sigma/mean on the extracted cell, README).
    * - R6
      - THD of -39 dB at fast, hot, low code with MR near IC 0.1.
      - serious
@@ -54,7 +54,7 @@ Plan review
      - Breaking one of the three node-1 CMFB loops alone returns L/(1+2L), which never crosses unity.
      - moderate
      - The cmloop bench breaks all three at once and drives them from one source. The breaks use voltage and current injection, because voltage injection alone hid the sink-gate load on cmo and overstated the margin by about 55 degrees in the first cut. 11.7 pF of MIM per side at node 1 sets the dominant pole there.
-     - cmloop.pm_deg for node 1 and the output at every corner (61.3, 62.2 and 60.8 degrees worst at tt, slow and fast). ``make cmstep`` steps a common-mode current into node 1 and into the outputs at fast, outside CI.
+     - cmloop.pm_deg for node 1 and the output at every corner (61.3, 62.2 and 60.8 degrees worst at tt, slow and fast). ``make cmstep`` steps a common-mode current into node 1 and into the outputs at fast, outside CI (8.4% and 12.9% overshoot, no ringing).
    * - R9
      - The sign-off corners pair high capacitance with cold and low with hot, which cancel. The crossings do not, and land near 195 and 311 Hz.
      - moderate
@@ -89,17 +89,17 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
      - Noise missed the limit (77.9, 70.5 and 90.6 uV rms at tt, slow and fast). At fast the output noise power split into mirror outputs 27%, mirror diodes 27%, MS 23%, MK 12% and followers 9%, because every output device carried shot noise on a standing current four to six times the peak signal current.
      - serious
      - M:N:1 = 1:12:1, MS cut to the mirror current plus 8.6 nA, MK at 8 nA, then Gm (139 nS), C1 and C2 scaled about twice. The candidates below were simulated first.
-     - trim.noise_uvrms at every corner (54.5 uV rms at fast). noise_top at fast lists the largest groups.
+     - trim.noise_uvrms at every corner (48.3, 45.2 and 54.5 uV rms at tt, slow and fast). noise_top at fast lists the largest groups.
    * - S2
      - THD -42.35 dB at slow and -38.96 dB at slow at code 000. HD3 dominated.
      - serious
      - r was not the lever. MR and replica moved to moderate inversion (0.42/20 units), which cut the chord Gm error at 100 mV from 6.3% to 2.7%.
-     - thd at every corner (-51.3 dB at tt, -52.0 at fast), thd_codes and project rows thd_code000 and thd_code111 (-46.7 and -51.5 dB at slow).
+     - thd at every corner (-51.7, -50.4 and -52.0 dB at tt, slow and fast), thd_codes and project rows thd_code000 and thd_code111 (-46.7 and -51.5 dB at slow).
    * - S3
      - Passband gain under mismatch: worst -0.899 dB of 40 samples at slow, nominal -0.20 dB from finite output conductance.
      - serious
      - The larger Gm makes the cells' output conductance count for less, so the nominal gain at slow is -0.15 dB. Gm sigma fell from 1.81% to 1.28% of the mean (20 samples at tt).
-     - passband_gain_mismatch (40 samples at slow): worst -0.54 dB, sigma 0.19 dB, nominal -0.15 dB. ``make gm-mismatch`` for the 300-sample Gm run.
+     - passband_gain_mismatch (40 samples at slow): worst -0.54 dB, sigma 0.19 dB, nominal -0.15 dB. ``make gm-mismatch`` for the 300-sample Gm run (1.19%).
    * - S4
      - Untrimmed output offset sigma 15.75 mV over the 40 slow samples, not reported.
      - moderate
@@ -109,7 +109,7 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
      - Reference current late: the output common mode overshot to 1.15 V before settling at 4.4 ms at slow.
      - moderate
      - No change to the circuit. A latch would need a clamp, and none appeared.
-     - startup_late bench at every corner with iref 3 ms after the supply, project rows startup_late and startup_late_node1 at most 10 ms (4.04, 4.10 and 3.83 ms at tt, slow and fast, output common mode peaking at 0.90, 0.98 and 0.75 V).
+     - startup_late bench at every corner with iref 3 ms after the supply, project rows startup_late and startup_late_node1 at most 10 ms (4.01, 4.10 and 3.83 ms at tt, slow and fast in the whole CI run, output common mode peaking at 0.92, 0.98 and 0.75 V).
    * - S6
      - The itune pin sat at 0.286 V at fast with a 0.45 V input common mode, below the 0.3 V floor of bias_compliance.
      - moderate
@@ -184,8 +184,8 @@ Each candidate was simulated with ``signoff sim`` on the schematic at the corner
      - 139, 2.1
      - 54.5 (extracted core)
      - -46.7 (extracted core)
-     - 1.49
+     - 1.54 (whole CI run)
      - 1.28
      - 61 (extracted core)
 
-A shows that the ratios alone take noise only part of the way, and that r does not buy linearity while MR is in weak inversion. B and C move MR to moderate inversion, which gives most of the THD margin, and C spends the power saved by 1:12:1 on Gm and capacitance until noise meets its target. C was built, with one change. Its CMFB (9:1 pairs on 5 nA tails, sinks of 1/16) left the cmo pole under the common-mode crossover, and the filter oscillated in common mode with a 100 mV input. The built cell has 20 nA tails, two 0.42/16 sinks against one diode and 11.7 pF of node-1 compensation per side, which costs 0.1 uW. Its power at tt is from the startup bench before the tails went from 15 to 20 nA. The whole run's figure is in the README.
+A shows that the ratios alone take noise only part of the way, and that r does not buy linearity while MR is in weak inversion. B and C move MR to moderate inversion, which gives most of the THD margin, and C spends the power saved by 1:12:1 on Gm and capacitance until noise meets its target. C was built, with one change. Its CMFB (9:1 pairs on 5 nA tails, sinks of 1/16) left the cmo pole under the common-mode crossover, and the filter oscillated in common mode with a 100 mV input. The built cell has 20 nA tails, two 0.42/16 sinks against one diode and 11.7 pF of node-1 compensation per side, which costs 0.16 uW.

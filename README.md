@@ -1,6 +1,6 @@
 # KHUB
 
-KHUB is the anti-alias low-pass filter of a wearable ECG patch in SKY130. It sits between the biopotential preamplifier and the ADC driver. It is a fully differential second-order Butterworth Gm-C filter with a 250 Hz cutoff, running from 1.2 to 1.5 V at 0 to 70 C on about 1.2 uW. Its four transconductors use current division with current cancellation. A pfet follower pair drives a linearising pfet MR, and MR's signal current splits 3:3:1 into division, unit and cancellation devices. A bias splitter with a 3-bit trim on static pins sets the cutoff.
+KHUB is the anti-alias low-pass filter of a wearable ECG patch in SKY130. It sits between the biopotential preamplifier and the ADC driver. It is a fully differential second-order Butterworth Gm-C filter with a 250 Hz cutoff, running from 1.2 to 1.5 V at 0 to 70 C on about 1.5 uW. Its four transconductors use current division with current cancellation. A pfet follower pair drives a linearising pfet MR in moderate inversion, and MR's signal current splits 1:12:1 into division, unit and cancellation devices. A bias splitter with a 3-bit trim on static pins sets the cutoff.
 
 ```
                  iref (20 nA)     trim2..trim0
@@ -24,7 +24,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 |---|---|---|
 | khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB, drawn by layout/khub_gm.tcl |
 | khub_bias | cells/khub_bias.spice | cascoded bias splitter with the trim |
-| khub_biquad | cells/khub_biquad.spice | four khub_gm, C1 and C2 as anti-parallel MIM halves, node-1 CM compensation |
+| khub_biquad | cells/khub_biquad.spice | four khub_gm, C1 (17 + 17) and C2 (42 + 42) as anti-parallel halves of 1.46 pF MIM units, node-1 CM compensation (8 units per side) |
 | khub | cells/khub.spice | top level |
 
 ## Ports
@@ -40,27 +40,50 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/khub.toml` on 2026-12-24, on the schematic netlists, at tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). The run leaves the full table in build/signoff/khub/spec/table.md.
+Every figure below is from one whole `.ci/run` on a clean clone with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending rows failing, khub_gm SIGNOFF PASS, 16.2 minutes on 8 cores). The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| cutoff at code 011 (Hz) | 190 to 320 | 249.9 | 232.9 | 262.7 | met |
-| trimmed cutoff (Hz) | 230 to 270 | 249.9 | 252.5 | 240.5 | met |
-| gain at 10 Hz (dB) | -1 to +1 | -0.13 | -0.20 | -0.08 | met |
-| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.90 to +0.36 | | met |
+| cutoff at code 011 (Hz) | 190 to 320 | 248.7 | 233.6 | 257.2 | met |
+| trimmed cutoff (Hz) | 230 to 270 | 248.7 | 249.7 | 257.2 | met |
+| gain at 10 Hz (dB) | -1 to +1 | -0.10 | -0.15 | -0.06 | met |
+| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.54 to +0.32 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |
-| THD, 20 Hz, 100 mV peak (dB) | at most -40 | -44.2 | -42.4 | -46.2 | met (stretch -50 missed) |
-| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 77.9 | 70.5 | 90.6 | missed, pending |
-| supply power (uW) | at most 3 | 1.23 | | | met |
-| 40 Hz gain in transient (dB) | -1 to +1 | -0.37 | | | met |
-| 2 kHz against 40 Hz (dB) | at least 30 | 35.8 | 36.5 | 35.3 | met |
-| CM loop phase margin, worst loop (deg) | at least 45 | 78.5 | 81.0 | 73.6 | met |
-| start-up (ms) | at most 10 | 0.95 | 1.12 | 0.78 | met |
+| THD, 20 Hz, 100 mV peak (dB) | at most -40 | -51.7 | -50.4 | -52.0 | met (stretch -50 met) |
+| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 48.3 | 45.2 | 54.5 | met (stretch 40 missed) |
+| supply power (uW) | at most 3 | 1.54 | | | met |
+| 40 Hz gain in transient (dB) | -1 to +1 | -0.21 | | | met |
+| 2 kHz against 40 Hz (dB) | at least 30 | 35.5 | 36.2 | 35.2 | met |
+| CM loop phase margin, worst loop (deg) | at least 45 | 61.3 | 62.2 | 60.8 | met |
+| start-up (ms) | at most 10 | 1.01 | 1.10 | 0.82 | met |
 | model against transistors (%) | at most 3 | | | | not built, pending |
 
-The project's own rows from the plan review are in the same run. The saturation margin is at least 4.8 UT, the Gm change with input common mode is at most 0.001 %/mV, and the trim span at every corner is 0.74 to 1.32 times the default cutoff. THD at code 111 is -45.6 dB at slow. THD at code 000 is -39.0 dB at slow, which misses its -40 dB bound and is pending. doc/design_review.rst maps every review finding to the bench that covers it, and doc/failures.md lists the design failures met on the way.
+The project's own rows are in the same run:
 
-The capacitor crossings that the sign-off corners do not pair (`make crossings`, run on 2026-12-24, schematic) give an untrimmed cutoff of 211.8 Hz at ss, 1.2 V, 70 C with capacitance high, 289.4 Hz at ff, 1.5 V, 0 C with capacitance low, and 261.8 Hz at ff, 1.2 V, 70 C. The trim search brings the first two to 246.9 Hz (code 101) and 240.0 Hz (code 001).
+| row | bound | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| saturation margin (UT) | at least 4 | 9.49 | 6.75 | 4.03 | met |
+| itune pin, inputs at 0.45 V (V) | at least 0.25 | 0.103 | 0.102 | 0.096 | missed, pending |
+| Gm change with input CM (%/mV) | within 0.3 | 0.0002 | 0.0032 | 0.0004 | met |
+| trim span up, code 111 over 011 | at least 1.21 | 1.256 | 1.260 | 1.248 | met |
+| trim span down, code 000 over 011 | at most 0.84 | 0.776 | 0.776 | 0.778 | met |
+| THD at code 000 (dB) | at most -40 | -48.3 | -46.7 | -50.0 | met |
+| THD at code 111 (dB) | at most -40 | -51.2 | -51.5 | -49.1 | met |
+| start-up, iref 3 ms late, outputs (ms) | at most 10 | 4.01 | 4.10 | 3.83 | met |
+| start-up, iref 3 ms late, node 1 (ms) | at most 10 | 3.96 | 4.11 | 3.84 | met |
+| bias output error down to 0.25 V on itune (%) | at most 1 | 0.031 | 0.027 | 0.038 | met |
+| output noise at code 011 (uV rms) | at most 70, stretch | 43.6 | 40.9 | 49.4 | met |
+| untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.27 | | missed by 3% |
+
+The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +3.3 mV, a sigma of 8.27 mV and a range of -16.0 to +17.0 mV. It is reported and not judged. The itune pin sits near 0.1 V, below the range over which bias_dc holds the bias splitter, because the replica of MR is in moderate inversion for linearity. signoff/pending gives the three attempts made on it.
+
+Outside CI, on the same design and on 2026-12-25:
+
+- `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
+- `make crossings` gives an untrimmed cutoff of 201.8 Hz at ss, 1.2 V, 70 C with capacitance high, 292.7 Hz at ff, 1.5 V, 0 C with capacitance low, and 201.8 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 246.7 Hz (code 111), 250.0 Hz (code 001) and 252.0 Hz (code 111), with 54.0, 46.4 and 52.8 uV rms of noise. The target exits non-zero because the itune pin row misses at those corners too.
+- `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.4% at node 1 and 12.9% at the outputs, with no ringing above 0.2% of the step, which agrees with the 60.8 degrees of the cmloop bench.
+
+khub_gm is drawn in 325.9 x 310.1 um (101067 um², from `signoff run signoff/khub_gm.toml` in the same CI run), so the four cells take about 0.40 mm². The MIM arrays, C1, C2 and the node-1 compensation, hold 134 units of 26.85 um, about 0.097 mm² of plate before spacing and wiring. Area is reported, never judged. doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 
 ## Running it
 
@@ -72,13 +95,13 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make layout` draws khub_gm into build/layout/khub_gm.gds, which signoff/khub_gm.toml checks (DRC, LVS, extraction and one row on the extracted cell). doc/layout.md describes the drawing.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make layout` draws khub_gm into build/layout/khub_gm.gds, which signoff/khub_gm.toml checks (DRC, LVS, extraction and one row on the extracted cell). doc/layout.md describes the drawing. Three targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples) and `make cmstep` (common-mode current steps against the loop-gain bench).
 
 ## Device probes
 
-The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm and the MR currents), gm_headroom (Vds and Vdsat) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p3), and noise_top adds the two halves of a cell under one kind (xgm3.mo). khub_bias stays a schematic and its noise is grouped by instance name as before.
+The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm and the MR currents), gm_headroom (Vds and Vdsat) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p12), and noise_top adds the two halves of a cell under one kind (xgm3.mo). khub_bias stays a schematic and its noise is grouped by instance name as before.
 
-Capacitors are left out of the groups, and a transistor whose drain and source share a net is taken as a shorted dummy. Any other element, a transistor that fits no group or two, and a group without a device stop the bench with an error, as does a noise record whose contributions do not add up to its total within 1%. The MR halves and the replica differ only in their series nodes (rp1 to rp3, rn1 to rn3, rr1 and rr2), so those net names must survive the extraction.
+Capacitors are left out of the groups, and a transistor whose drain and source share a net is taken as a shorted dummy. Any other element, a transistor that fits no group or two, and a group without a device stop the bench with an error, as does a noise record whose contributions do not add up to its total within 1%. The MR halves and the replica differ only in their series nodes (rp1 to rp6, rn1 to rn6, rr1 to rr3), so those net names must survive the extraction. The drawing labels every net, and the extraction keeps the schematic's names.
 
 ## Layout of the repository
 
