@@ -17,7 +17,7 @@ from khub_meas.spice import read_figure_lines  # noqa: E402
 FIGURES = {
     "gm_dc": ("supply_na", "gmf_ns", "gm_ns", "gm_sign", "g0mr_ns", "r_ratio",
               "gm50_ns", "gm100_ns", "gm100_pct"),
-    "gm_headroom": ("mirror_unit_margin_mv", "margin_mv", "margin_ut"),
+    "gm_headroom": ("mirror_unit_margin_mv", "itune_pin_v", "margin_mv", "margin_ut"),
     "noise_top": (),
 }
 NOISE_FILE = "noise_devices.txt"

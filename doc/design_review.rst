@@ -38,7 +38,7 @@ Plan review
    * - R5
      - Passband gain is gm1/gm4 and is not trimmed, so 3% Gm sigma loses about one sample in four.
      - serious
-     - Large follower and mirror units, MR and replica of one unit size, bias outputs matched to 0.5%. Gm sigma is 1.28% of the mean over 20 samples at tt.
+     - Large follower and mirror units, MR and replica of one unit size, bias outputs matched to 0.5%. Gm sigma is 1.28% of the mean over 20 samples at tt (schematic).
      - trim at slow with 40 samples (passband_gain_mismatch). ``make gm-mismatch`` runs gm_dc on 300 samples outside CI (1.19% sigma/mean on the extracted cell, README).
    * - R6
      - THD of -39 dB at fast, hot, low code with MR near IC 0.1.
@@ -98,7 +98,7 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
    * - S3
      - Passband gain under mismatch: worst -0.899 dB of 40 samples at slow, nominal -0.20 dB from finite output conductance.
      - serious
-     - The larger Gm makes the cells' output conductance count for less, so the nominal gain at slow is -0.15 dB. Gm sigma fell from 1.81% to 1.28% of the mean (20 samples at tt).
+     - The larger Gm makes the cells' output conductance count for less, so the nominal gain at slow is -0.15 dB. Gm sigma fell from 1.81% to 1.28% of the mean (20 samples at tt, schematic).
      - passband_gain_mismatch (40 samples at slow): worst -0.54 dB, sigma 0.19 dB, nominal -0.15 dB. ``make gm-mismatch`` for the 300-sample Gm run (1.19%).
    * - S4
      - Untrimmed output offset sigma 15.75 mV over the 40 slow samples, not reported.
@@ -119,7 +119,7 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
      - The signed-off cutoff and gain come from meas lines that no test runs, and 12 of 48 code mutations went uncaught.
      - moderate
      - Open. The measurement code is reworked together with the model.
-     - pytest. Listed in signoff/pending with the model.
+     - pytest. The measurement-tests row in signoff/pending.
    * - S8
      - noise_top had no truncation check.
      - moderate

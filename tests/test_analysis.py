@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,9 @@ from khub_meas import (
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+
+from shapes import step_response  # noqa: E402
 
 
 def relative_corner(corner, reference=10.0):
@@ -144,17 +148,8 @@ def test_time_average_on_uneven_grid():
 # step response of a common-mode loop
 
 def ringing_step(zeta, natural_hz, lift=3.0, step_at=1e-3, stop=3e-3, step=0.5e-6):
-    # second-order closed-loop poles; lift stands for the zero that raises the first peak
     time = np.arange(0.5e-3, stop, step)
-    sigma = zeta * 2 * math.pi * natural_hz
-    ringing = 2 * math.pi * natural_hz * math.sqrt(abs(1 - zeta ** 2))
-    after = np.clip(time - step_at, 0, None)
-    if zeta < 1:
-        shape = np.cos(ringing * after) - lift * np.sin(ringing * after)
-    else:
-        shape = np.cosh(ringing * after) + sigma / ringing * np.sinh(ringing * after)
-    response = 0.5 + 3e-3 * (1 - np.exp(-sigma * after) * shape)
-    return time, response
+    return time, 0.5 + step_response(time, step_at, 3e-3, zeta, natural_hz, lift)
 
 
 @pytest.mark.parametrize("zeta", [0.17, 0.35])

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from shapes import step_response
+
 HERE = Path(__file__).resolve().parent
 
 
@@ -85,17 +87,6 @@ wrdata("startup_late_node1_latched.txt", {"time": time, "vocm": vocm, "n1cm": la
 
 # common-mode current steps: node 1 rings (zeta 0.17, 11.8 kHz natural) from 1 ms
 # and the outputs settle without ringing (zeta 1.5) from 3 ms
-def step_response(time, start, height, zeta, natural_hz, lift=3.0):
-    sigma = zeta * 2 * math.pi * natural_hz
-    ringing = 2 * math.pi * natural_hz * math.sqrt(abs(1 - zeta ** 2))
-    after = np.clip(time - start, 0, None)
-    if zeta < 1:
-        shape = np.cos(ringing * after) - lift * np.sin(ringing * after)
-    else:
-        shape = np.cosh(ringing * after) + sigma / ringing * np.sinh(ringing * after)
-    return height * (1 - np.exp(-sigma * after) * shape)
-
-
 time = np.arange(0.5e-3, 5.0000001e-3, 1e-6)
 wrdata("cmstep.txt", {"time": time,
                       "n1cm": 0.498 + step_response(time, 1e-3, 3e-3, 0.17, 11.8e3),

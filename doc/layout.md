@@ -59,4 +59,4 @@ A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNO
 
 signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances. khub_bias and the capacitors stay schematic.
 
-Substrate ties sit only in the nfet guard rings of the lower arrays. The upper pfet rows are up to about 150 um from the nearest p-tap. The DRC deck has no rule for this, but it is a latch-up risk to close before the block goes on a chip.
+Substrate ties sit only in the nfet guard rings of the lower arrays. The upper pfet rows are up to about 150 um from the nearest p-tap. The DRC deck has no rule for this, but it is a latch-up risk to close before the block goes on a chip, and it stands as substrate-ties in signoff/pending.
