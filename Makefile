@@ -5,16 +5,24 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/khub.toml
 SWEEPS := benches/sweeps.toml
 JOBS ?= 2
+RUN ?= build/signoff/khub
+GM_RUN ?= build/signoff/khub_gm
 
-.PHONY: all gmid layout layout-png test signoff sim-tt crossings cmstep gm-mismatch clean
+.PHONY: all gmid model layout layout-png test signoff sim-tt datasheet crossings cmstep gm-mismatch linearity ecg clean
 
-all: gmid layout
+all: gmid model layout
 
 # gm/ID tables for sizing, at the three sign-off corners
 gmid: build/gmid/.done
 build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py build/gmid
 	touch $@
+
+# Verilog-A model of khub_gm, loaded by the benches through [spice] osdi
+model: build/model/khub_gm.osdi
+build/model/khub_gm.osdi: model/khub_gm.va
+	mkdir -p build/model
+	openvaf model/khub_gm.va -o $@
 
 # Magic exits 0 even when the script stops on an error, so the GDS is removed
 # first and must exist afterwards.
@@ -34,9 +42,15 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# doc/datasheet.md tables and plots from the last whole run of $(CONFIG)
+datasheet:
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) scripts/datasheet.py --run $(RUN) --gm-run $(GM_RUN)
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --out doc
+
 # every bench once at typical, for a quick look while designing
 sim-tt:
-	for bench in ac trim thd tran cmloop startup startup_late gm_dc gm_headroom gm_cm bias_dc; do \
+	for bench in ac trim model thd tran cmloop startup startup_late gm_dc gm_headroom gm_cm bias_dc; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
@@ -52,10 +66,23 @@ crossings:
 cmstep:
 	signoff sim $(SWEEPS) cmloop cmstep --corner fast -j $(JOBS) --out build/signoff/cmstep
 
+# THD against amplitude and overload recovery, at tt and slow, for the datasheet
+linearity: model
+	signoff sim $(SWEEPS) linearity --corner tt,slow --samples 0 -j $(JOBS) --out build/signoff/linearity
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity/spec/linearity --out doc
+
 # Gm spread of one khub_gm over 300 mismatch samples
 gm-mismatch:
 	signoff sim $(SWEEPS) gm_dc --corner tt --samples 300 -j $(JOBS) --out build/signoff/gm_mismatch
 	$(PYTHON) scripts/gm_spread.py build/signoff/gm_mismatch/spec/values.csv --samples 300
+
+# A minute of synthetic ECG through the model filter at each corner's trimmed code,
+# and doc/ecg_record.png from the tt record
+ecg: model
+	signoff sim $(SWEEPS) ecg --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/signoff/ecg
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/ecg_plot.py build/signoff/ecg/spec/ecg/tt doc/ecg_record.png
 
 clean:
 	rm -rf build

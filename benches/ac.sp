@@ -6,11 +6,11 @@ Vsupply vdd 0 {vdd}
 Iref vdd iref 20n
 Vdin din 0 dc 0 ac 1
 
+* The cutoff and the 10 Hz gain come from this record (post.py ac).
 .control
 ac dec 50 1 10k
-let gain = vdb(outp, outn)
-meas ac gain_10hz_db find gain at=10
-let target = gain_10hz_db - 3
-meas ac fc_hz when gain=target fall=1
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt vdb(outp,outn)
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the thd, tran and startup benches."""
+"""Figures from the wrdata records of the ac, thd, tran and startup benches."""
 
 import math
 import os
@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from khub_meas import (  # noqa: E402
     OutputError,
+    cutoff,
+    gain_at,
     harmonics,
     last_whole_periods,
     read_wrdata,
@@ -20,6 +22,7 @@ from khub_meas import (  # noqa: E402
     time_average,
     tone_amplitude,
 )
+from khub_meas.spice import read_response  # noqa: E402
 
 OUT = "v(outp,outn)"
 IN = "v(din)"
@@ -34,6 +37,11 @@ IREF_LATE_S = 3e-3
 NODE1_STEP_S = 1e-3
 OUTPUT_STEP_S = 3e-3
 STEP_LEAD_S = 0.5e-3
+
+
+def ac(folder):
+    freq, gain = read_response(folder / "ac.txt")
+    return {"gain_10hz_db": gain_at(freq, gain, 10.0), "fc_hz": cutoff(freq, gain)}
 
 
 def thd(folder, name="thd.txt"):
@@ -117,7 +125,7 @@ def cmstep(folder):
     return values
 
 
-BENCHES = {"thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
+BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
            "startup_late": startup_late, "cmstep": cmstep}
 
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Benches that probe khub_gm devices, found in the netlist by their nets."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from khub_meas import OutputError  # noqa: E402
 from khub_meas.netlist import NetlistError, khub_gm_groups, probe_include, read_netlist  # noqa: E402
-from khub_meas.noise import noise_figures, noise_groups, ranked  # noqa: E402
-from khub_meas.spice import read_figure_lines  # noqa: E402
+from khub_meas.noise import summary  # noqa: E402
+from khub_meas.spice import bench_environment, read_figure_lines, run_deck  # noqa: E402
 
 FIGURES = {
     "gm_dc": ("supply_na", "gmf_ns", "gm_ns", "gm_sign", "g0mr_ns", "r_ratio",
@@ -40,24 +38,6 @@ def build_deck(bench, header, netlist, probes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(bench, run_dir, deck):
-    deck_path = run_dir / f"{bench}.sp"
-    deck_path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise OutputError(f"cannot start ngspice ({error})") from None
-    (run_dir / f"{bench}.log").write_text(result.stdout)
-    (run_dir / f"{bench}.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise OutputError(f"ngspice exited with {result.returncode}; see {run_dir / (bench + '.err')}")
-    for line in (result.stderr + result.stdout).splitlines():
-        if line.strip().lower().startswith("error"):
-            raise OutputError(f"ngspice: {line.strip()}")
-    return result.stdout
-
-
 def annotate(line, groups_of):
     """A note from the deck, with the group of every instance that it names."""
     return " ".join(f"{word} ({groups_of[word]})" if word in groups_of else word
@@ -70,11 +50,9 @@ def main():
         sys.exit(2)
     bench = sys.argv[1]
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        fail(bench, f"{missing.args[0]} is not set (run through signoff)")
+        run_dir, header, netlist = bench_environment()
+    except OutputError as error:
+        fail(bench, str(error))
 
     try:
         grouping = khub_gm_groups(read_netlist(netlist))
@@ -89,17 +67,16 @@ def main():
     (run_dir / NOISE_FILE).unlink(missing_ok=True)
 
     try:
-        output = simulate(bench, run_dir, build_deck(bench, header, netlist, probes))
+        output = run_deck(run_dir, bench, build_deck(bench, header, netlist, probes))
         figures = read_figure_lines(output, f"{bench} output")
         missing = sorted(set(FIGURES[bench]) - {name for name, _ in figures})
         if missing:
             raise OutputError(f"ngspice printed no {', '.join(missing)}")
         notes = [annotate(line, groups_of) for line in output.splitlines() if line.startswith("# ")]
         if bench == "noise_top":
-            total, groups = noise_groups(run_dir / NOISE_FILE, grouping.kinds())
-            for key, power in ranked(groups)[:SHOWN_GROUPS]:
-                notes.append(f"# {key}: {100 * power / total ** 2:.1f}% of output noise power")
-            figures += list(noise_figures(total, groups).items())
+            group_notes, noise = summary(run_dir / NOISE_FILE, grouping.kinds(), SHOWN_GROUPS)
+            notes += group_notes
+            figures += list(noise.items())
     except OutputError as error:
         fail(bench, str(error))
 

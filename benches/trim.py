@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim search bench: one ngspice run per sample, figures on stdout."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from khub_meas import OutputError, read_wrdata  # noqa: E402
 from khub_meas import trim  # noqa: E402
+from khub_meas.spice import bench_environment  # noqa: E402
 
 
 def fail(message):
@@ -20,18 +20,17 @@ def fail(message):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        fail(f"{missing.args[0]} is not set (run through signoff)")
+        run_dir, header, netlist = bench_environment()
+    except OutputError as error:
+        fail(str(error))
 
     (run_dir / "trim.sp").write_text(trim.build_deck(header, netlist, ROOT))
     (run_dir / ".spiceinit").write_text(trim.SPICEINIT)
 
-    # a noise file from an earlier run must never be read as this one's
+    # records from an earlier run must never be read as this one's
     noise_path = run_dir / "noise.txt"
-    noise_path.unlink(missing_ok=True)
+    for path in [noise_path, *trim.response_paths(run_dir).values()]:
+        path.unlink(missing_ok=True)
 
     try:
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir,
@@ -45,8 +44,9 @@ def main():
 
     try:
         trim.check_errors(result.stderr)
-        run = trim.parse_log(result.stdout)
-        noise = read_wrdata(noise_path) if run.code is not None else None
+        run = trim.confirm(trim.parse_log(result.stdout), trim.read_responses(run_dir))
+        noise = (read_wrdata(noise_path, ["inoise_spectrum"], scale="frequency")
+                 if run.code is not None else None)
         values = trim.figures(run, noise)
     except OutputError as error:
         fail(str(error))

@@ -118,18 +118,18 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
    * - S7
      - The signed-off cutoff and gain come from meas lines that no test runs, and 12 of 48 code mutations went uncaught.
      - moderate
-     - Open. The measurement code is reworked together with the model.
-     - pytest. The measurement-tests row in signoff/pending.
+     - The ac bench only writes its response, and benches/post.py takes the cutoff and 10 Hz gain from it with khub_meas.analysis. The trim deck still picks its code with meas lines, refined on the same three-point parabola as the Python cutoff, and writes every code's response. The bench recomputes each code's figures in Python, fails when a cutoff or gain differs by more than 0.1% or the chosen code is not Python's nearest, and prints Python's figures. Each mutation that S7 names now fails a test, as do two more (a code chosen with none measured, a missing operating point) and three found later (the tran gain taken against a fixed 50 mV, the startup_late peak window, the cmstep output window). Each was applied by hand, pytest was run against it, and it was undone.
+     - pytest (tests/test_trim.py, test_post.py, test_analysis.py, test_noise.py, test_probes.py), including an ngspice run of the trim control section on a behavioural filter with an exact tie and a fall-to-rise swap.
    * - S8
      - noise_top had no truncation check.
      - moderate
-     - The noise grouping moved into khub_meas. A record whose contributions do not add up to its total within 1%, an empty record, a NaN and a device outside every group all stop the bench.
-     - pytest (tests/test_noise.py with captured and cut records).
+     - The noise grouping and its summary moved into khub_meas. A record whose contributions do not add up to its total within 1%, an empty record, a NaN and a device outside every group all stop the bench. integrated_noise rejects empty, unequal, non-finite and non-rising spectra.
+     - pytest (tests/test_noise.py and test_analysis.py with captured, cut, empty, NaN and falling records).
    * - S9
      - Linear range and overload recovery are not reported.
      - minor
-     - Open. They go into the datasheet with the model.
-     - The datasheet row in signoff/pending.
+     - Reported in the datasheet from ``make linearity`` (benches/linearity.py). It fits the model at tt and slow, sweeps THD from 25 to 300 mV peak on the model filter with a transistor run at each end, and holds a 400 mV input for 10 ms on both filters before releasing it. On the model, THD reaches -40 dB near 194 mV at tt and 178 mV at slow. After the release the transistor outputs are back within 4 mV (1% of the step) in 4.9 ms at tt and 5.0 ms at slow. The output common mode sags to 0.31 V at tt and 0.32 V at slow while the input is held, and it is back within 50 mV of 0.5 V 1.8 ms after the release. Nothing latches.
+     - ``make linearity`` at tt and slow, doc/thd_amplitude.png and doc/overload_step.png.
 
 Noise and linearity candidates
 ------------------------------

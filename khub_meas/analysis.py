@@ -136,7 +136,16 @@ def integrated_noise(freq, density, low_hz, high_hz):
     so white and 1/f parts are integrated exactly on a coarse log sweep.
     """
     freq = np.asarray(freq, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
+    density = np.asarray(density, dtype=float)
+    if freq.size == 0 or density.size == 0:
+        raise ValueError("noise record is empty")
+    if freq.shape != density.shape:
+        raise ValueError(f"noise record has {freq.size} frequencies and {density.size} densities")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ValueError("noise record holds a value that is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("noise record frequencies do not rise strictly")
+    power = density ** 2
     tolerance = 1e-6
     if freq[0] > low_hz * (1 + tolerance) or freq[-1] < high_hz * (1 - tolerance):
         raise ValueError(f"sweep {freq[0]} to {freq[-1]} Hz does not cover {low_hz} to {high_hz} Hz")

@@ -18,6 +18,8 @@ def read_contributions(path):
     noise source, and {element: value} for each element outside a subcircuit.
     """
     text = read_text(path)
+    if not text.strip():
+        raise OutputError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise OutputError(f"{path}: truncated (last line has no end of line)")
     figures = read_figures(text, str(path))
@@ -94,3 +96,11 @@ def ranked(groups):
 def noise_figures(total, groups):
     return {"out_noise_uvrms": total * 1e6,
             "top_share_pct": 100 * ranked(groups)[0][1] / total ** 2}
+
+
+def summary(path, kinds, shown=6):
+    """Notes on the largest groups of a noise record, and the noise_top figures."""
+    total, groups = noise_groups(path, kinds)
+    notes = [f"# {key}: {100 * power / total ** 2:.1f}% of output noise power"
+             for key, power in ranked(groups)[:shown]]
+    return notes, noise_figures(total, groups)

@@ -1,7 +1,9 @@
 """Readers for ngspice wrdata files and "name = value" lines."""
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,9 @@ class OutputError(Exception):
 
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+
+# differential response in dB, as the ac and trim benches write it
+RESPONSE = "vdb(outp,outn)"
 
 
 def _number(text, where):
@@ -34,12 +39,13 @@ def read_text(path):
         raise OutputError(f"{path}: unreadable ({error})") from None
 
 
-def read_wrdata(path, names=None):
+def read_wrdata(path, names=None, scale=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict from column name to array. A complex vector gives two
     columns under one name, which come back as one complex array. With names
-    given, exactly those vectors must be present after the scale.
+    given, exactly those vectors must be present after the scale, and with
+    scale given, the first column must be that vector.
     """
     text = read_text(path)
     if not text.strip():
@@ -83,6 +89,8 @@ def read_wrdata(path, names=None):
             columns[name] = table[:, index]
             index += 1
 
+    if scale is not None and header[0] != scale:
+        raise OutputError(f"{path}: scale is {header[0]}, expected {scale}")
     scale = header[0]
     if np.any(np.diff(columns[scale].real) <= 0):
         raise OutputError(f"{path}: scale {scale} does not rise monotonically")
@@ -92,6 +100,12 @@ def read_wrdata(path, names=None):
         if found != list(names):
             raise OutputError(f"{path}: vectors {found}, expected {list(names)}")
     return columns
+
+
+def read_response(path):
+    """Frequency and differential gain in dB from an ac record, as two arrays."""
+    record = read_wrdata(path, [RESPONSE], scale="frequency")
+    return record["frequency"], record[RESPONSE]
 
 
 def read_figure_lines(text, where="output"):
@@ -122,3 +136,55 @@ def read_figures(text, where="output"):
             raise OutputError(f"{where}: {name} is printed twice")
         figures[name] = value
     return figures
+
+
+def bench_environment():
+    """Run folder, header and netlist of a command bench, as signoff sets them."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise OutputError(f"{missing.args[0]} is not set (run through signoff)") from None
+
+
+def model_environment(osdi, folder):
+    """Check that ngspice will load the model, and clear the run folder for it.
+
+    signoff's own .spiceinit, found through SPICE_USERINIT_DIR, loads the OSDI
+    library of [spice] osdi, so a run-folder .spiceinit must not shadow it.
+    Records of an earlier run are removed, so they are never read as this one's.
+    """
+    if not Path(osdi).is_file():
+        raise OutputError(f"{osdi} is missing (make model)")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise OutputError("SPICE_USERINIT_DIR is not set, so ngspice would not load the model")
+    (Path(folder) / ".spiceinit").unlink(missing_ok=True)
+    for stale in Path(folder).glob("*.txt"):
+        stale.unlink()
+
+
+def run_deck(folder, name, deck, complete=None):
+    """Run one deck in batch mode in folder and return its output.
+
+    The deck goes to NAME.sp and ngspice's output to NAME.log and NAME.err. A
+    non-zero exit or any line starting with "error" raises OutputError, as does
+    an output that never prints "COMPLETE = 1" when complete is given.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise OutputError(f"cannot start ngspice ({error})") from None
+    (folder / f"{name}.log").write_text(result.stdout)
+    (folder / f"{name}.err").write_text(result.stderr)
+    if result.returncode != 0:
+        raise OutputError(f"ngspice exited with {result.returncode} on {name}; see {folder / (name + '.err')}")
+    for line in (result.stderr + result.stdout).splitlines():
+        if line.strip().lower().startswith("error"):
+            raise OutputError(f"ngspice on {name}: {line.strip()}")
+    if complete is not None and read_figures(result.stdout, f"{name} output").get(complete) != 1:
+        raise OutputError(f"{name} output is truncated (no {complete} line)")
+    return result.stdout

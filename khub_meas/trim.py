@@ -1,11 +1,12 @@
 """Cutoff trim search: the ngspice deck and the reading of its output."""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .analysis import integrated_noise
-from .spice import OutputError, read_figures
+from .analysis import cutoff, gain_at, integrated_noise
+from .spice import RESPONSE, OutputError, read_figures, read_response
 
 TARGET_HZ = 250.0
 CODES = range(8)
@@ -15,6 +16,14 @@ NOISE_POINTS = 500
 FC_WINDOW = 0.10
 VCM_TARGET_V = 0.5
 VCM_WINDOW_V = 0.05
+REFERENCE_HZ = 10.0
+TIE_HZ = 1e-3
+RESPONSE_FILE = "response_code{code}.txt"
+
+# ngspice's figures must match ours within 0.1%. Gains are compared as linear
+# ratios, because 0.1% of a figure near 0 dB is no tolerance at all.
+MEAS_TOLERANCE = 1e-3
+GAIN_TOLERANCE_DB = 20 * math.log10(1 + MEAS_TOLERANCE)
 
 SPICEINIT = """\
 set ngbehavior=hsa
@@ -28,9 +37,15 @@ set numdgt=10
 # sweep whose points land on both band edges (0.5 Hz steps).
 #
 # A failed meas leaves its vector as it was, so every per-code figure gets its
-# own name and a sentinel first: the gain starts at -1000 dB and fc at -1 Hz.
-# The best distance is carried as printed text, so a code must beat it by
-# 1 mHz, which keeps the lower code on a tie as nearest_code does.
+# own name and a sentinel first: the gain starts at -1000 dB and the crossing
+# at -1 Hz. The best distance is carried as printed text, so a code must beat
+# it by TIE_HZ, which keeps the lower code on a tie as nearest_code does.
+#
+# meas interpolates the crossing on a straight line in frequency, which reads
+# the corner about 0.02% low on this sweep. That is enough to pick another code
+# than our own figures on a near tie, so the crossing is refined on a parabola
+# through three points in log frequency, as khub_meas.analysis.cutoff does.
+# Indexing past the end of a vector returns its last value, hence the guard.
 _CONTROL = """\
 .control
 set wr_singlescale
@@ -42,18 +57,32 @@ foreach k {codes}
   alterparam code = $k
   reset
   ac dec 50 1 2k
-  let gain = vdb(outp, outn)
+  wrdata response_code{{$k}}.txt {response}
+  let gain = {response}
   let gain_10hz_db_code$k = -1000
-  let fc_hz_code$k = -1
-  meas ac gain_10hz_db_code$k find gain at=10
+  let fc_line_code$k = -1
+  meas ac gain_10hz_db_code$k find gain at={reference}
   let target = gain_10hz_db_code$k - 3
-  meas ac fc_hz_code$k when gain=target fall=1
+  meas ac fc_line_code$k when gain=target fall=1
   if gain_10hz_db_code$k > -999
-    if fc_hz_code$k > 0
-      let distance = abs(fc_hz_code$k - {target})
-      if distance < $best_distance - 1e-3
-        set best_distance = "$&distance"
-        set best = $k
+    if fc_line_code$k > 0
+      let index = floor(mean(real(frequency) lt fc_line_code$k) * length(gain) + 0.5)
+      if index < length(gain) - 1
+        let u = log10(real(frequency))
+        let step = (u[index + 1] - u[index - 1]) / 2
+        let slope = (gain[index + 1] - gain[index - 1]) / (2 * step)
+        let bend = (gain[index + 1] - 2 * gain[index] + gain[index - 1]) / (2 * step * step)
+        let rest = target - gain[index]
+        let discriminant = slope * slope + 4 * bend * rest
+        if discriminant >= 0
+          let fc_hz_code$k = 10 ^ (u[index] + 2 * rest / (slope - sqrt(discriminant)))
+          print fc_hz_code$k
+          let distance = abs(fc_hz_code$k - {target})
+          if distance < $best_distance - {tie}
+            set best_distance = "$&distance"
+            set best = $k
+          end
+        end
       end
     end
   end
@@ -78,6 +107,20 @@ echo "trim_complete = 1"
 """
 
 
+def control(codes=CODES):
+    """The deck's .control section: every code's .ac, then .noise and .op at the best code."""
+    return _CONTROL.format(
+        codes=" ".join(str(code) for code in codes),
+        response=RESPONSE,
+        reference=f"{REFERENCE_HZ:g}",
+        target=f"{TARGET_HZ:g}",
+        tie=f"{TIE_HZ:g}",
+        noise_low=f"{NOISE_BAND_HZ[0]:g}",
+        noise_high=f"{NOISE_BAND_HZ[1]:g}",
+        noise_points=NOISE_POINTS,
+    )
+
+
 def build_deck(header, netlist, root):
     """Deck for one sample: every code's .ac, then .noise and .op at the best code."""
     root = Path(root).resolve()
@@ -93,17 +136,10 @@ def build_deck(header, netlist, root):
         "Vdin din 0 dc 0 ac 1",
         "",
     ]
-    control = _CONTROL.format(
-        codes=" ".join(str(code) for code in CODES),
-        target=f"{TARGET_HZ:g}",
-        noise_low=f"{NOISE_BAND_HZ[0]:g}",
-        noise_high=f"{NOISE_BAND_HZ[1]:g}",
-        noise_points=NOISE_POINTS,
-    )
-    return "\n".join(lines) + "\n" + control
+    return "\n".join(lines) + "\n" + control()
 
 
-_MEAS_FAILURE = re.compile(r"^Error: measure\s+(gain_10hz_db|fc_hz)_code\d\b")
+_MEAS_FAILURE = re.compile(r"^Error: measure\s+(gain_10hz_db|fc_line)_code\d\b")
 
 
 def check_errors(stderr):
@@ -128,17 +164,25 @@ class TrimRun:
 
 
 def nearest_code(fc_hz, target=TARGET_HZ):
-    """Code whose cutoff is nearest the target; the lower code wins a tie."""
-    if not fc_hz:
-        return None
-    return min(sorted(fc_hz), key=lambda code: abs(fc_hz[code] - target))
+    """Code whose cutoff is nearest the target, picked as the deck picks it.
+
+    Codes are taken in rising order and a later one wins only when it is
+    nearer by more than TIE_HZ, so the lower code wins a tie.
+    """
+    best = None
+    for code in sorted(fc_hz):
+        distance = abs(fc_hz[code] - target)
+        if best is None or distance < best_distance - TIE_HZ:
+            best, best_distance = code, distance
+    return best
 
 
 def parse_log(stdout):
-    """Read the trim deck's output into a TrimRun.
+    """Read the trim deck's output into a TrimRun of ngspice's own figures.
 
-    A code without both of its figures is left out. The output must reach its
-    closing line, and the code that ngspice chose must be the nearest one.
+    A code without a cutoff is left out of fc_hz. The output must reach its
+    closing line, and the code that ngspice chose must be the nearest by its
+    own figures.
     """
     figures = read_figures(stdout, "trim output")
     if figures.get("trim_complete") != 1:
@@ -150,10 +194,11 @@ def parse_log(stdout):
     for code in CODES:
         gain = figures.get(f"gain_10hz_db_code{code}")
         fc = figures.get(f"fc_hz_code{code}")
-        if gain is None or fc is None or fc <= 0:
+        if gain is None:
             continue
         run.gain_db[code] = gain
-        run.fc_hz[code] = fc
+        if fc is not None and fc > 0:
+            run.fc_hz[code] = fc
 
     chosen = int(figures["trim_code"])
     expected = nearest_code(run.fc_hz)
@@ -163,7 +208,7 @@ def parse_log(stdout):
         return run
     if chosen not in run.fc_hz:
         raise OutputError(f"ngspice chose code {chosen}, which has no measured cutoff")
-    if abs(run.fc_hz[chosen] - TARGET_HZ) > abs(run.fc_hz[expected] - TARGET_HZ) + 1e-3:
+    if chosen != expected:
         raise OutputError(f"ngspice chose code {chosen}, but code {expected} is nearer {TARGET_HZ:g} Hz")
     run.code = chosen
 
@@ -173,6 +218,66 @@ def parse_log(stdout):
     run.vcm_v = figures["trim_vcm_v"]
     run.offset_v = figures["trim_offset_v"]
     return run
+
+
+def response_paths(folder):
+    return {code: Path(folder) / RESPONSE_FILE.format(code=code) for code in CODES}
+
+
+def read_responses(folder):
+    """Every code's response as the deck wrote it, {code: (frequency, gain in dB)}."""
+    return {code: read_response(path) for code, path in response_paths(folder).items()}
+
+
+def measure(responses):
+    """Our own 10 Hz gain and cutoff of every code, as two dicts.
+
+    A response that never falls 3 dB below its 10 Hz gain has no cutoff and
+    is left out of the second dict, as the deck leaves out its code.
+    """
+    gains, cutoffs = {}, {}
+    for code, (freq, gain) in sorted(responses.items()):
+        try:
+            gains[code] = gain_at(freq, gain, REFERENCE_HZ)
+        except ValueError as error:
+            raise OutputError(f"response of code {code}: {error}") from None
+        try:
+            cutoffs[code] = cutoff(freq, gain, REFERENCE_HZ)
+        except ValueError:
+            continue
+    return gains, cutoffs
+
+
+def confirm(run, responses):
+    """A TrimRun that carries our figures, once ngspice's agree with them.
+
+    Every code that ngspice measured must be measured here too and the other
+    way round, each meas must agree within MEAS_TOLERANCE, and ngspice's
+    choice must be our nearest code.
+    """
+    if sorted(responses) != list(CODES):
+        raise OutputError(f"responses of codes {sorted(responses)}, expected {list(CODES)}")
+    gains, cutoffs = measure(responses)
+
+    for code in CODES:
+        if code not in run.gain_db:
+            raise OutputError(f"code {code}: ngspice printed no 10 Hz gain, the response gives "
+                              f"{gains[code]:.6g} dB")
+        if abs(run.gain_db[code] - gains[code]) > GAIN_TOLERANCE_DB:
+            raise OutputError(f"code {code}: ngspice's 10 Hz gain {run.gain_db[code]:.6g} dB differs "
+                              f"from the response's {gains[code]:.6g} dB")
+        if (code in run.fc_hz) != (code in cutoffs):
+            found, missed = ("ngspice", "the response") if code in run.fc_hz else ("the response", "ngspice")
+            raise OutputError(f"code {code}: {found} gives a cutoff and {missed} none")
+        if code in cutoffs and abs(run.fc_hz[code] - cutoffs[code]) > MEAS_TOLERANCE * cutoffs[code]:
+            raise OutputError(f"code {code}: ngspice's cutoff {run.fc_hz[code]:.6g} Hz differs from "
+                              f"the response's {cutoffs[code]:.6g} Hz by more than {MEAS_TOLERANCE:.1%}")
+
+    nearest = nearest_code(cutoffs)
+    if nearest != run.code:
+        raise OutputError(f"ngspice chose code {run.code}, but the responses put code {nearest} "
+                          f"nearest {TARGET_HZ:g} Hz")
+    return TrimRun(gain_db=gains, fc_hz=cutoffs, code=run.code, vcm_v=run.vcm_v, offset_v=run.offset_v)
 
 
 def figures(run, noise=None):

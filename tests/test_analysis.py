@@ -23,13 +23,7 @@ from khub_meas import (
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 
-from shapes import step_response  # noqa: E402
-
-
-def relative_corner(corner, reference=10.0):
-    # |H|^2 = 1 / (1 + (f/fc)^4), solved for 3 dB below its value at the reference
-    ratio4 = (1 + (reference / corner) ** 4) * 10 ** 0.3 - 1
-    return corner * ratio4 ** 0.25
+from shapes import relative_corner, step_response  # noqa: E402
 
 
 def response(name):
@@ -83,6 +77,16 @@ def test_harmonics_of_synthetic_tone():
     assert result["thd_db"] == pytest.approx(expected, abs=0.01)
 
 
+def test_thd_sums_every_harmonic_to_the_tenth():
+    record = read_wrdata(CASES / "tone_20hz_odd.txt", ["v(outp,outn)", "v(din)"])
+    time, (out,) = last_whole_periods(record["time"], [record["v(outp,outn)"]], 20.0, periods=1)
+    result = harmonics(time, out, 20.0)
+    expected = 10 * math.log10(sum(10 ** (level / 10) for level in (-50, -48, -55, -60, -66)))
+    assert result["thd_db"] == pytest.approx(expected, abs=0.01)
+    assert result["hd2_db"] == pytest.approx(-50.0, abs=0.01)
+    assert result["hd3_db"] == pytest.approx(-48.0, abs=0.01)
+
+
 def test_tone_needs_whole_periods():
     time = np.arange(0, 0.03, 1e-5)
     with pytest.raises(ValueError):
@@ -103,6 +107,12 @@ def test_short_record_has_no_whole_period():
     time = np.arange(0, 0.04, 2e-5)
     with pytest.raises(ValueError):
         last_whole_periods(time, [np.sin(2 * math.pi * 20 * time)], 20.0)
+
+
+def test_more_periods_than_recorded_raise():
+    time = np.arange(0, 0.1100001, 20e-6)
+    with pytest.raises(ValueError, match="holds 2 whole periods, 3 wanted"):
+        last_whole_periods(time, [np.sin(2 * math.pi * 20 * time)], 20.0, periods=3)
 
 
 # noise
@@ -126,6 +136,35 @@ def test_integrated_noise_needs_whole_band():
         integrated_noise(freq, np.full_like(freq, 1e-6), 0.5, 250.0)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("trim_noise_empty.txt", "empty"),
+    ("trim_noise_nan.txt", "not finite"),
+    ("trim_noise_falling.txt", "do not rise strictly"),
+])
+def test_integrated_noise_rejects_damaged_records(case, message):
+    # read without the wrdata reader, whose own checks would stop these first
+    lines = (CASES / case).read_text().splitlines()[1:]
+    table = np.array([[float(field) for field in line.split()] for line in lines]).reshape(-1, 2)
+    with pytest.raises(ValueError, match=message):
+        integrated_noise(table[:, 0], table[:, 1], 0.5, 250.0)
+
+
+def test_integrated_noise_needs_positive_density():
+    freq = np.linspace(0.5, 250, 500)
+    density = np.full_like(freq, 1e-6)
+    density[100] = 0.0
+    with pytest.raises(ValueError, match="must be positive"):
+        integrated_noise(freq, density, 0.5, 250.0)
+
+
+def test_integrated_noise_rejects_unequal_lengths():
+    freq = np.linspace(0.5, 250, 500)
+    with pytest.raises(ValueError, match="500 frequencies and 499 densities"):
+        integrated_noise(freq, np.full(499, 1e-6), 0.5, 250.0)
+    with pytest.raises(ValueError, match="empty"):
+        integrated_noise([], [], 0.5, 250.0)
+
+
 # settling and averages
 
 def test_settling_after_overshoot():
@@ -143,6 +182,15 @@ def test_settling_never_reached_raises():
 def test_time_average_on_uneven_grid():
     time = np.array([0.0, 1.0, 1.5, 4.0])
     assert time_average(time, 2 * time, 1.0, 3.0) == pytest.approx(4.0)
+    for start, stop in [(-1.0, 3.0), (1.0, 5.0), (3.0, 1.0)]:
+        with pytest.raises(ValueError):
+            time_average(time, 2 * time, start, stop)
+
+
+def test_tone_above_nyquist_raises():
+    time = np.arange(0, 0.05, 1e-3)
+    with pytest.raises(ValueError, match="Nyquist"):
+        tone_amplitude(time, np.sin(2 * math.pi * 20 * time), 600.0)
 
 
 # step response of a common-mode loop

@@ -4,7 +4,7 @@ import pytest
 
 from khub_meas import OutputError
 from khub_meas.netlist import khub_gm_groups, read_netlist
-from khub_meas.noise import noise_figures, noise_groups, ranked
+from khub_meas.noise import noise_figures, noise_groups, ranked, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -31,15 +31,42 @@ def test_groups_of_a_renumbered_cell(flat_kinds):
     assert figures["top_share_pct"] == pytest.approx(36.0)
 
 
+def test_summary_ranks_white_and_flicker_groups(flat_kinds):
+    notes, figures = summary(NOISE, flat_kinds, shown=6)
+    shares = [note[2:-len("% of output noise power")].split(": ") for note in notes]
+    assert [key for key, _ in shares[:3]] == ["xgm3.mo.white", "xgm1.md.white", "xa0.m.flicker"]
+    assert {key: float(share) for key, share in shares} == {
+        "xgm3.mo.white": 36.0, "xgm1.md.white": 25.0, "xa0.m.flicker": 6.0,
+        "xgm1.md.flicker": 5.0, "xgm1.m1.white": 5.0, "xgm1.m1.flicker": 5.0}
+    assert figures == pytest.approx({"out_noise_uvrms": 31.6228, "top_share_pct": 36.0}, rel=1e-5)
+
+
 def test_schematic_names_do_not_fit_the_flat_record():
     kinds = khub_gm_groups(read_netlist(ROOT / "cells" / "khub_gm.spice")).kinds()
     with pytest.raises(OutputError, match="is in no khub_gm group"):
         noise_groups(NOISE, kinds)
 
 
-def test_truncated_record_fails(flat_kinds):
-    with pytest.raises(OutputError, match="add up to"):
-        noise_groups(CASES / "noise_flat_truncated.txt", flat_kinds)
+@pytest.mark.parametrize("case, message", [
+    ("noise_flat_truncated.txt", "add up to 9.1% of the total"),
+    ("noise_flat_total_low.txt", "add up to 101.5% of the total"),
+    ("noise_flat_empty.txt", "empty file"),
+    ("noise_flat_nan.txt", "not finite"),
+])
+def test_captured_damage_fails(flat_kinds, case, message):
+    with pytest.raises(OutputError, match=message):
+        noise_groups(CASES / case, flat_kinds)
+    with pytest.raises(OutputError, match=message):
+        summary(CASES / case, flat_kinds)
+
+
+def test_total_within_one_percent_passes(tmp_path, flat_kinds):
+    text = NOISE.read_text()
+    first = text.splitlines()[0]
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(text.replace(first, f"onoise_total = {1e-9 ** 0.5 * 0.995 ** 0.5:.10e}", 1))
+    total, _ = noise_groups(path, flat_kinds)
+    assert total ** 2 == pytest.approx(0.995e-9)
 
 
 def edited(tmp_path, edit):
@@ -58,7 +85,7 @@ def edited(tmp_path, edit):
     (lambda text: text.replace("1.0000000000e-05", "nan", 1), "not finite"),
     (lambda text: text.splitlines()[1] + "\n", "no onoise_total line"),
     (lambda text: text.rstrip("\n"), "truncated"),
-    (lambda text: "", "truncated"),
+    (lambda text: "", "empty file"),
 ])
 def test_damaged_record_fails(tmp_path, flat_kinds, edit, message):
     with pytest.raises(OutputError, match=message):
@@ -68,3 +95,17 @@ def test_damaged_record_fails(tmp_path, flat_kinds, edit, message):
 def test_missing_record_fails(tmp_path, flat_kinds):
     with pytest.raises(OutputError, match="no such file"):
         noise_groups(tmp_path / "noise_devices.txt", flat_kinds)
+
+
+def test_record_without_transistors_fails(tmp_path, flat_kinds):
+    lines = [line for line in NOISE.read_text().splitlines() if ".m." not in line]
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(OutputError, match="no transistor noise contributions"):
+        noise_groups(path, flat_kinds)
+
+
+def test_zero_total_fails(tmp_path, flat_kinds):
+    path = edited(tmp_path, lambda text: text.replace(text.splitlines()[0], "onoise_total = 0.0", 1))
+    with pytest.raises(OutputError, match="onoise_total is 0"):
+        noise_groups(path, flat_kinds)

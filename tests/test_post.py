@@ -22,11 +22,34 @@ def figures(stdout):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
 
 
+def test_ac_figures(tmp_path):
+    shutil.copy(CASES / "ac_response.txt", tmp_path / "ac.txt")
+    result = post("ac", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values == pytest.approx({"gain_10hz_db": -0.50001, "fc_hz": 233.6}, rel=2e-5)
+
+
 def test_thd_figures(tmp_path):
     shutil.copy(CASES / "tone_20hz.txt", tmp_path / "thd.txt")
     result = post("thd", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["hd2_db"] == pytest.approx(-46.0, abs=0.01)
+
+
+def test_thd_codes_read_their_own_records(tmp_path):
+    shutil.copy(CASES / "tone_20hz.txt", tmp_path / "thd_code0.txt")
+    shutil.copy(CASES / "tone_20hz_odd.txt", tmp_path / "thd_code7.txt")
+    shutil.copy(CASES / "tone_20hz_odd.txt", tmp_path / "thd.txt")
+    result = post("thd_codes", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hd2_code0_db"] == pytest.approx(-46.0, abs=0.01)
+    assert values["hd3_code0_db"] == pytest.approx(-52.0, abs=0.01)
+    assert values["hd2_code7_db"] == pytest.approx(-50.0, abs=0.01)
+    assert values["hd3_code7_db"] == pytest.approx(-48.0, abs=0.01)
+    assert values["thd_code7_db"] == pytest.approx(
+        10 * math.log10(sum(10 ** (level / 10) for level in (-50, -48, -55, -60, -66))), abs=0.01)
 
 
 def test_tran_figures(tmp_path):
@@ -45,6 +68,23 @@ def test_startup_figures(tmp_path):
     values = figures(result.stdout)
     assert values["settle_ms"] == pytest.approx(2.0667, abs=1e-3)
     assert values["power_uw"] == pytest.approx(1.3, rel=1e-6)
+
+
+def test_startup_power_is_the_last_two_milliseconds(tmp_path):
+    shutil.copy(CASES / "startup_decaying_current.txt", tmp_path / "startup.txt")
+    result = post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # 1.3 V times the mean of 1 uA + 0.5 uA exp(-t / 4 ms) from 13 to 15 ms
+    mean = 1e-6 + 0.5e-6 * 4e-3 / 2e-3 * (math.exp(-13 / 4) - math.exp(-15 / 4))
+    assert figures(result.stdout)["power_uw"] == pytest.approx(1.3 * mean * 1e6, rel=1e-5)
+
+
+def test_startup_too_late_for_the_power_window_fails(tmp_path):
+    shutil.copy(CASES / "startup_settles_late.txt", tmp_path / "startup.txt")
+    result = post("startup", tmp_path)
+    assert result.returncode == 1
+    assert "too late for a 2 ms power window" in result.stderr
+    assert result.stdout == ""
 
 
 def test_startup_late_figures(tmp_path):
@@ -84,6 +124,8 @@ def test_cmstep_figures(tmp_path):
 
 
 @pytest.mark.parametrize("bench, case", [
+    ("ac", None), ("ac", "response_garbled.txt"), ("ac", "response_swapped_rows.txt"),
+    ("ac", "butterworth_250hz.txt"), ("ac", "response_flat.txt"), ("ac", "tone_20hz_truncated.txt"),
     ("thd", None), ("thd", "tone_20hz_truncated.txt"), ("thd", "tone_20hz_garbled.txt"),
     ("tran", None), ("startup", None), ("startup", "startup_unsettled.txt"),
     ("startup_late", None), ("startup_late", "startup_overshoot.txt"),
@@ -95,3 +137,58 @@ def test_bad_input_fails(tmp_path, bench, case):
     assert result.returncode == 1
     assert result.stderr.startswith(f"post {bench}: ")
     assert result.stdout == ""
+
+
+# windows and scales that the named cases leave free
+
+def rewrite(source, target, change):
+    """Copy a wrdata case with change(columns) applied to its columns."""
+    from khub_meas import read_wrdata
+
+    columns = read_wrdata(source)
+    change(columns)
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(f"{name:<17}" for name in names) + "\n"
+    text += "".join(" ".join(f"{value: .10e}" for value in row) + "\n" for row in rows)
+    target.write_text(text)
+
+
+def test_tran_gain_uses_the_measured_input(tmp_path):
+    def halve(columns):
+        columns["v(outp,outn)"] = columns["v(outp,outn)"] / 2
+        columns["v(din)"] = columns["v(din)"] / 2
+
+    rewrite(CASES / "tran_40hz_2khz.txt", tmp_path / "tran.txt", halve)
+    result = post("tran", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_40hz_db"] == pytest.approx(0.0, abs=1e-4)
+    assert values["atten_2khz_db"] == pytest.approx(36.0, abs=1e-3)
+
+
+def test_startup_late_peaks_only_after_the_late_reference(tmp_path):
+    def spike(columns):
+        early = (columns["time"] > 0.9e-3) & (columns["time"] < 1.1e-3)
+        columns["vocm"][early] = 1.4
+        columns["n1cm"][early] = 1.4
+
+    rewrite(CASES / "startup_late.txt", tmp_path / "startup_late.txt", spike)
+    result = post("startup_late", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["vocm_peak_v"] == pytest.approx(1.15, abs=1e-6)
+    assert values["node1_peak_v"] == pytest.approx(1.10, abs=1e-6)
+
+
+def test_cmstep_output_window_starts_before_its_own_step(tmp_path):
+    def bump(columns):
+        during_node1 = (columns["time"] > 1.2e-3) & (columns["time"] < 1.5e-3)
+        columns["vocm"][during_node1] += 5e-3
+
+    rewrite(CASES / "cmstep.txt", tmp_path / "cmstep.txt", bump)
+    result = post("cmstep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["out_step_mv"] == pytest.approx(9.0, rel=1e-3)
+    assert values["out_overshoot_pct"] == pytest.approx(0, abs=1e-3)

@@ -1,59 +1,203 @@
+import math
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from khub_meas import OutputError, read_figures, read_wrdata
+from khub_meas import OutputError, gain_at, read_figures, read_wrdata
 from khub_meas import trim
+from khub_meas.spice import read_response
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+from shapes import butterworth_db, corner_for, relative_corner  # noqa: E402
 
 
-def figures_of(log):
-    run = trim.parse_log((CASES / log).read_text())
+LOW_GAIN = CASES / "trim_low_gain"
+
+
+def responses_with(replaced=()):
+    """The low-gain sample's responses, the codes in replaced made flat at their own 10 Hz gain."""
+    responses = trim.read_responses(LOW_GAIN)
+    freq, flat = read_response(CASES / "response_flat.txt")
+    for code in replaced:
+        responses[code] = (freq, flat + gain_at(*responses[code], 10.0))
+    return responses
+
+
+def figures_of(log, replaced=()):
+    run = trim.confirm(trim.parse_log((CASES / log).read_text()), responses_with(replaced))
     return trim.figures(run, read_wrdata(CASES / "trim_noise.txt"))
 
 
 def test_low_gain_sample_still_trims():
     values = figures_of("trim_low_gain.out")
     assert values["code"] == 4
-    assert values["fc_hz"] == pytest.approx(246.3)
-    assert values["gain_10hz_db"] == pytest.approx(-4.01)
+    assert values["fc_hz"] == pytest.approx(246.3, rel=2e-5)
+    assert values["gain_10hz_db"] == pytest.approx(-4.01, abs=1e-4)
     assert values["in_window"] == 1
-    assert values["span_up"] == pytest.approx(292.5 / 229.9)
-    assert values["span_down"] == pytest.approx(178.2 / 229.9)
+    assert values["span_up"] == pytest.approx(292.5 / 229.9, rel=2e-5)
+    assert values["span_down"] == pytest.approx(178.2 / 229.9, rel=2e-5)
     assert values["noise_uvrms"] == pytest.approx(34.39, rel=5e-3)
     assert values["offset_mv"] == pytest.approx(2.1)
 
 
+def test_printed_figures_are_our_own():
+    # the log's meas read 0.04% and 0.004 dB high
+    values = figures_of("trim_low_gain.out")
+    run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
+    assert run.fc_hz[4] == pytest.approx(246.3 * 1.0004, rel=1e-9)
+    assert values["fc_hz"] != pytest.approx(run.fc_hz[4], rel=2e-4)
+    assert values["gain_10hz_db"] != pytest.approx(run.gain_db[4], abs=2e-3)
+    for code, fc in enumerate([178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]):
+        assert values[f"fc_code{code}_hz"] == pytest.approx(fc, rel=2e-5)
+
+
 def test_code_with_failed_measure_is_left_out():
-    values = figures_of("trim_missing_code.out")
+    values = figures_of("trim_missing_code.out", replaced=[4])
     assert "fc_code4_hz" not in values
-    assert values["fc_code3_hz"] == pytest.approx(238.0)
-    assert values["fc_code5_hz"] == pytest.approx(265.0)
-    assert values["code"] == 3
+    assert values["fc_code3_hz"] == pytest.approx(229.9, rel=2e-5)
+    assert values["fc_code5_hz"] == pytest.approx(262.0, rel=2e-5)
+    assert values["code"] == 5
 
 
 def test_sample_without_measured_code():
-    assert figures_of("trim_no_code.out") == {"in_window": 0}
+    assert figures_of("trim_no_code.out", replaced=trim.CODES) == {"in_window": 0}
 
 
-@pytest.mark.parametrize("log", ["trim_truncated.out", "trim_garbled.out", "trim_wrong_choice.out"])
-def test_damaged_output_fails(log):
-    with pytest.raises(OutputError):
+@pytest.mark.parametrize("log, message", [
+    ("trim_truncated.out", "truncated"),
+    ("trim_no_complete.out", "truncated"),
+    ("trim_garbled.out", "not a number"),
+    ("trim_wrong_choice.out", "ngspice chose code 5, but code 4 is nearer"),
+    ("trim_choice_without_codes.out", "ngspice chose code 3 but no code was measured"),
+    ("trim_choice_without_cutoff.out", "ngspice chose code 4, which has no measured cutoff"),
+    ("trim_no_operating_point.out", "no trim_vcm_v line for code 4"),
+])
+def test_damaged_output_fails(log, message):
+    with pytest.raises(OutputError, match=message):
         trim.parse_log((CASES / log).read_text())
 
 
-def test_cutoff_outside_window_is_flagged():
+@pytest.mark.parametrize("log, replaced, message", [
+    ("trim_cutoff_off.out", (), "code 4: ngspice's cutoff 246.793 Hz differs"),
+    ("trim_gain_sign.out", (), "code 2: ngspice's 10 Hz gain 4.024 dB differs"),
+    ("trim_low_gain.out", (2,), "code 2: ngspice gives a cutoff and the response none"),
+    ("trim_missing_code.out", (), "code 4: the response gives a cutoff and ngspice none"),
+])
+def test_meas_against_responses(log, replaced, message):
+    run = trim.parse_log((CASES / log).read_text())
+    with pytest.raises(OutputError, match=message):
+        trim.confirm(run, responses_with(replaced))
+
+
+def test_missing_gain_meas_fails():
+    text = (CASES / "trim_low_gain.out").read_text()
+    run = trim.parse_log("\n".join(line for line in text.splitlines()
+                                   if not line.startswith("gain_10hz_db_code6")) + "\n")
+    with pytest.raises(OutputError, match="code 6: ngspice printed no 10 Hz gain"):
+        trim.confirm(run, responses_with())
+
+
+def test_gain_agrees_within_a_tenth_of_a_percent():
+    responses = responses_with()
     run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
-    run.fc_hz[run.code] = 280.0
-    assert trim.figures(run, read_wrdata(CASES / "trim_noise.txt"))["in_window"] == 0
+    run.gain_db[3] = trim.measure(responses)[0][3] + 0.0085
+    assert trim.confirm(run, responses).code == 4
+    run.gain_db[3] += 0.0005
+    with pytest.raises(OutputError, match="code 3: ngspice's 10 Hz gain"):
+        trim.confirm(run, responses)
+
+
+def test_every_code_needs_a_response():
+    responses = responses_with()
+    del responses[7]
+    run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
+    with pytest.raises(OutputError, match=r"responses of codes \[0, 1, 2, 3, 4, 5, 6\]"):
+        trim.confirm(run, responses)
+
+
+def test_chosen_code_needs_its_noise_record():
+    run = trim.confirm(trim.parse_log((CASES / "trim_low_gain.out").read_text()), responses_with())
+    with pytest.raises(OutputError, match="no noise record"):
+        trim.figures(run, None)
+    record = read_wrdata(CASES / "trim_noise.txt")
+    with pytest.raises(OutputError, match="no inoise_spectrum"):
+        trim.figures(run, {"frequency": record["frequency"], "onoise_spectrum": record["inoise_spectrum"]})
+
+
+def butterworth_responses(cutoffs, gain_db=0.0):
+    freq = 10 ** (np.arange(166) / 50)
+    return {code: (freq, butterworth_db(freq, corner_for(fc)) + gain_db) for code, fc in enumerate(cutoffs)}
+
+
+def test_choice_must_be_our_nearest_code():
+    # A near tie: our figures put code 3 nearer by 0.1 Hz, and ngspice's,
+    # each inside 0.1%, put code 4 nearer.
+    cutoffs = [180.0, 200.0, 222.0, 245.0, 255.1, 270.0, 285.0, 300.0]
+    responses = butterworth_responses(cutoffs)
+    ours = trim.measure(responses)[1]
+    assert trim.nearest_code(ours) == 3
+    fc_hz = dict(ours)
+    fc_hz[3] *= 1 - 5e-4
+    fc_hz[4] *= 1 - 8e-4
+    run = trim.TrimRun(gain_db=trim.measure(responses)[0], fc_hz=fc_hz, code=4, vcm_v=0.5, offset_v=0.0)
+    with pytest.raises(OutputError, match="ngspice chose code 4, but the responses put code 3 nearest"):
+        trim.confirm(run, responses)
+    run.code = 3
+    assert trim.confirm(run, responses).code == 3
+
+
+@pytest.mark.parametrize("order", [[3, 4], [4, 3]])
+def test_lower_code_wins_a_tie(order):
+    cutoffs = {3: 240.0, 4: 260.0}
+    assert trim.nearest_code({code: cutoffs[code] for code in order}) == 3
+    assert trim.nearest_code({3: 240.0, 4: 259.9995}) == 3
+    assert trim.nearest_code({3: 240.0, 4: 259.998}) == 4
+    assert trim.nearest_code({}) is None
+
+
+@pytest.mark.parametrize("case, message", [
+    ("response_garbled.txt", "not a number"),
+    ("response_swapped_rows.txt", "does not rise monotonically"),
+    ("butterworth_250hz.txt", "expected"),
+    ("trim_noise.txt", "expected"),
+    (None, "no such file"),
+])
+def test_damaged_response_fails(tmp_path, case, message):
+    shutil.copytree(LOW_GAIN, tmp_path, dirs_exist_ok=True)
+    target = tmp_path / "response_code5.txt"
+    target.unlink()
+    if case:
+        shutil.copy(CASES / case, target)
+    with pytest.raises(OutputError, match=message):
+        trim.read_responses(tmp_path)
+
+
+def test_cutoff_outside_window_is_flagged():
+    run = trim.confirm(trim.parse_log((CASES / "trim_low_gain.out").read_text()), responses_with())
+    noise = read_wrdata(CASES / "trim_noise.txt")
+    for fc, inside in [(224.9, 0), (225.0, 1), (225.1, 1), (274.9, 1), (275.0, 1), (275.1, 0)]:
+        run.fc_hz[run.code] = fc
+        assert trim.figures(run, noise)["in_window"] == inside, fc
+
+
+def test_common_mode_outside_window_is_flagged():
+    run = trim.confirm(trim.parse_log((CASES / "trim_low_gain.out").read_text()), responses_with())
+    noise = read_wrdata(CASES / "trim_noise.txt")
+    for vcm, inside in [(0.449, 0), (0.451, 1), (0.549, 1), (0.551, 0)]:
+        run.vcm_v = vcm
+        assert trim.figures(run, noise)["in_window"] == inside, vcm
 
 
 def test_noise_record_cut_short_fails():
-    run = trim.parse_log((CASES / "trim_low_gain.out").read_text())
+    run = trim.confirm(trim.parse_log((CASES / "trim_low_gain.out").read_text()), responses_with())
     record = read_wrdata(CASES / "trim_noise.txt")
     short = {name: values[:-40] for name, values in record.items()}
     with pytest.raises(OutputError):
@@ -61,22 +205,149 @@ def test_noise_record_cut_short_fails():
 
 
 def test_error_lines():
-    trim.check_errors("Error: measure  fc_hz_code5  when(WHEN) : out of interval\n")
-    with pytest.raises(OutputError):
-        trim.check_errors("Error: no such vector inoise_spectrum\n")
+    trim.check_errors("Error: measure  fc_line_code5  when(WHEN) : out of interval\n")
+    trim.check_errors("Error: measure  gain_10hz_db_code0  find(AT) : out of interval\n")
+    for line in ["Error: no such vector inoise_spectrum", "Error: measure  fc_hz_code5  out of interval"]:
+        with pytest.raises(OutputError):
+            trim.check_errors(line + "\n")
 
 
 def test_deck_loops_every_code_with_sentinels():
     deck = trim.build_deck("/kit/header.spice", "/run/cells.spice", ROOT)
     assert f".include {ROOT / 'benches' / 'fixture.spice'}" in deck
     assert "foreach k 0 1 2 3 4 5 6 7" in deck
-    assert "let fc_hz_code$k = -1" in deck
+    assert "let fc_line_code$k = -1" in deck
+    assert "wrdata response_code{$k}.txt vdb(outp,outn)" in deck
     assert "noise v(outp,outn) vdin lin 500 0.5 250" in deck
     assert deck.rstrip().endswith(".end")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# A Gm-C biquad of ideal transconductors in place of khub. Gm follows the code
+# as Iu (7 + code) does, so the cutoff is 240.1 Hz (7 + code) / 10.
+BEHAVIOURAL_KHUB = """\
+.subckt khub vdd vss inp inn outp outn vcm iref trim2 trim1 trim0
+G1 vss n1 inp inn {gm0*(7+code)/10}
+G2 n1 vss n1 vss {gm0*(7+code)/10}
+G4 n1 vss out vss {gm0*(7+code)/10}
+G3 vss out n1 vss {gm0*(7+code)/10}
+C1 n1 vss 30p
+C2 out vss 60p
+Ep outp vcm out vss 0.5
+En outn vcm out vss -0.5
+Ri iref vss 1meg
+.ends
+"""
+
+
+def tied_gm0():
+    """gm0 that puts codes 3 and 4 equally far from 250 Hz."""
+    per_siemens = 1 / (2 * math.pi * math.sqrt(30e-12 * 60e-12))
+    gm0 = 64e-9
+    for _ in range(30):
+        low = relative_corner(gm0 * per_siemens)
+        high = relative_corner(gm0 * 1.1 * per_siemens)
+        gm0 *= 500 / (low + high)
+    return gm0
+
+
+@pytest.mark.parametrize("gm0, chosen", [(64e-9, 3), (tied_gm0(), 3), (tied_gm0() * 0.99999, 4)])
+def test_deck_on_a_behavioural_filter(tmp_path, gm0, chosen):
+    deck = "\n".join([
+        "* trim search on a behavioural filter",
+        f".param vdd=1.3 gm0={gm0:.12g}",
+        BEHAVIOURAL_KHUB,
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        "Vsupply vdd 0 {vdd}",
+        "Iref vdd iref 20n",
+        "Vdin din 0 dc 0 ac 1",
+        trim.control(),
+    ])
+    (tmp_path / "trim.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(trim.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    trim.check_errors(result.stderr)
+
+    meas = trim.parse_log(result.stdout)
+    run = trim.confirm(meas, trim.read_responses(tmp_path))
+    for code in trim.CODES:
+        assert run.fc_hz[code] == pytest.approx(meas.fc_hz[code], rel=1e-6)
+        corner = gm0 * (7 + code) / 10 / (2 * math.pi * math.sqrt(30e-12 * 60e-12))
+        assert run.fc_hz[code] == pytest.approx(relative_corner(corner), rel=1e-5)
+        assert run.gain_db[code] == pytest.approx(0, abs=1e-4)
+    values = trim.figures(run, read_wrdata(tmp_path / "noise.txt", ["inoise_spectrum"], scale="frequency"))
+    assert values["code"] == chosen
+    assert values["vcm_v"] == pytest.approx(0.5, abs=1e-6)
+    if gm0 == 64e-9:
+        assert values["fc_hz"] == pytest.approx(239.80, abs=0.01)
+    else:
+        assert abs(run.fc_hz[3] + run.fc_hz[4] - 500) < 0.01
+
+    # the two 50 kOhm source resistors are the only noise
+    thermal = 4 * 1.380649e-23 * 300.15 * 50e3
+    assert values["noise_uvrms"] == pytest.approx(1e6 * math.sqrt(2 * thermal * 249.5), rel=0.01)
+
+
+# benches/trim.py end to end, with a stand-in for ngspice that prints a log
+# and copies the records named in its environment into the run folder
+STAND_IN = """\
+#!/bin/sh
+cat "$TRIM_LOG"
+for record in $TRIM_RECORDS; do cp "$record" .; done
+"""
+
+
+def trim_bench(tmp_path, log, records):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(STAND_IN)
+    (tools / "ngspice").chmod(0o755)
+    run_dir = tmp_path / "run"
+    run_dir.mkdir(exist_ok=True)
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(run_dir),
+                       SIGNOFF_HEADER="/kit/header.spice", SIGNOFF_NETLIST="/run/cells.spice",
+                       TRIM_LOG=str(CASES / log), TRIM_RECORDS=" ".join(str(path) for path in records))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def noise_copy(tmp_path):
+    path = tmp_path / "noise.txt"
+    shutil.copy(CASES / "trim_noise.txt", path)
+    return path
+
+
+def test_trim_bench_prints_our_figures(tmp_path):
+    records = sorted(LOW_GAIN.glob("response_code*.txt")) + [noise_copy(tmp_path)]
+    result = trim_bench(tmp_path, "trim_low_gain.out", records)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["code"]) == 4
+    assert float(values["fc_hz"]) == pytest.approx(246.3, rel=2e-5)
+    assert float(values["gain_10hz_db"]) == pytest.approx(-4.01, abs=1e-4)
+
+
+def test_trim_bench_never_reads_stale_records(tmp_path):
+    run_dir = tmp_path / "run"
+    shutil.copytree(LOW_GAIN, run_dir)
+    noise_copy(run_dir)
+    records = sorted(LOW_GAIN.glob("response_code*.txt"))[:7] + [noise_copy(tmp_path)]
+    result = trim_bench(tmp_path, "trim_low_gain.out", records)
+    assert result.returncode == 1
+    assert "response_code7.txt: no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_trim_bench_fails_on_disagreement(tmp_path):
+    records = sorted(LOW_GAIN.glob("response_code*.txt")) + [noise_copy(tmp_path)]
+    result = trim_bench(tmp_path, "trim_cutoff_off.out", records)
+    assert result.returncode == 1
+    assert result.stderr.startswith("trim: code 4: ngspice's cutoff")
+    assert result.stdout == ""
+
+
 def test_alterparam_and_reset_reevaluate_trim_pins(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "pins.sp"
     deck.write_text(f"""* trim pins after alterparam
 .param vdd=1.3

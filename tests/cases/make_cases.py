@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shapes import step_response
+from shapes import butterworth_db, corner_for, step_response
 
 HERE = Path(__file__).resolve().parent
 
@@ -23,9 +23,10 @@ def wrdata(name, columns, text_edit=None):
     (HERE / name).write_text(text)
 
 
-def butterworth_db(freq, corner):
-    s = 1j * freq / corner
-    return 20 * np.log10(np.abs(1 / (s * s + math.sqrt(2) * s + 1)))
+def swap_lines(text, index):
+    lines = text.splitlines()
+    lines[index], lines[index + 1] = lines[index + 1], lines[index]
+    return "\n".join(lines) + "\n"
 
 
 # frequency responses, 50 points a decade
@@ -53,6 +54,13 @@ out = (0.1 * np.sin(2 * math.pi * 20 * time)
 din = 0.1 * np.sin(2 * math.pi * 20 * time)
 tone = {"time": time, "v(outp,outn)": out, "v(din)": din}
 wrdata("tone_20hz.txt", tone)
+
+# the same tone with HD2 at -50 dB and odd harmonics up to the ninth
+odd = {3: -48.0, 5: -55.0, 7: -60.0, 9: -66.0}
+out = 0.1 * np.sin(2 * math.pi * 20 * time) + 0.1 * 10 ** (-50 / 20) * np.sin(2 * math.pi * 40 * time)
+for order, level in odd.items():
+    out += 0.1 * 10 ** (level / 20) * np.sin(2 * math.pi * 20 * order * time + 0.2 * order)
+wrdata("tone_20hz_odd.txt", {"time": time, "v(outp,outn)": out, "v(din)": din})
 wrdata("tone_20hz_truncated.txt", tone, lambda text: text[: len(text) * 2 // 3])
 wrdata("tone_20hz_garbled.txt", tone,
        lambda text: text.replace(text.splitlines()[1200].split()[1], "9.8x31e-02", 1))
@@ -74,6 +82,14 @@ current = np.full_like(time, 1e-6)
 wrdata("startup_overshoot.txt", {"time": time, "vocm": vocm, "isupply": current, "v(vdd)": supply})
 wrdata("startup_unsettled.txt",
        {"time": time, "vocm": np.minimum(vocm, 0.4), "isupply": current, "v(vdd)": supply})
+
+# Supply current falling from 1.5 uA to 1 uA with a 4 ms time constant, so the
+# power depends on where the window sits. The second record settles at 13.5 ms,
+# inside the last 2 ms.
+decaying = 1e-6 + 0.5e-6 * np.exp(-time / 4e-3)
+wrdata("startup_decaying_current.txt", {"time": time, "vocm": vocm, "isupply": decaying, "v(vdd)": supply})
+late = np.interp(time, [0, 1e-4, 13e-3, 14e-3, 0.015], [0, 0, 0.4, 0.5, 0.5])
+wrdata("startup_settles_late.txt", {"time": time, "vocm": late, "isupply": current, "v(vdd)": supply})
 
 # start-up with the reference 3 ms late: both nodes wait near 0.07 V, overshoot and
 # fall back through 0.55 V at 4.5385 ms (outputs) and 4.1583 ms (node 1)
@@ -98,7 +114,48 @@ freq = np.linspace(0.5, 250.0, 500)
 wrdata("trim_noise.txt", {"frequency": freq, "inoise_spectrum": np.sqrt(1e-10 / freq + 2.25e-12)})
 
 
-# trim search output in the form ngspice prints it; None marks a failed meas
+# the same record cut short, with a NaN, and with two rows swapped
+noise = {"frequency": freq, "inoise_spectrum": np.sqrt(1e-10 / freq + 2.25e-12)}
+wrdata("trim_noise_empty.txt", noise, lambda text: text.splitlines()[0] + "\n")
+wrdata("trim_noise_nan.txt", noise,
+       lambda text: text.replace(text.splitlines()[200].split()[1], "nan", 1))
+wrdata("trim_noise_falling.txt", noise, lambda text: swap_lines(text, 300))
+
+
+# ac records as the ac and trim benches write them, 50 points a decade from 1 Hz
+# to 10 kHz (ac) and to 2 kHz (trim)
+RESPONSE = "vdb(outp,outn)"
+ac_freq = 10 ** (np.arange(201) / 50)
+trim_freq = 10 ** (np.arange(166) / 50)
+
+
+def response(name, freq, cutoff, gain_db, text_edit=None):
+    """Butterworth response whose cutoff, 3 dB below its own 10 Hz gain, lies at cutoff."""
+    wrdata(name, {"frequency": freq,
+                  RESPONSE: butterworth_db(freq, corner_for(cutoff)) + gain_db}, text_edit)
+
+
+# 233.6 Hz with 0.5 dB of passband loss, and the same record damaged
+response("ac_response.txt", ac_freq, 233.6, -0.5)
+response("response_garbled.txt", ac_freq, 233.6, -0.5,
+         lambda text: text.replace(text.splitlines()[120].split()[1], "-3.1x7e+00", 1))
+response("response_swapped_rows.txt", ac_freq, 233.6, -0.5, lambda text: swap_lines(text, 118))
+
+# a code whose response never falls 3 dB inside the trim sweep
+wrdata("response_flat.txt", {"frequency": trim_freq, RESPONSE: butterworth_db(trim_freq, 20e3)})
+
+# every code of a sample with 4 dB of passband loss, as the trim deck writes them
+low_gains = [-4.03, -4.02, -4.02, -4.01, -4.01, -4.00, -4.00, -3.99]
+sweep = [178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]
+(HERE / "trim_low_gain").mkdir(exist_ok=True)
+for code, (gain, fc) in enumerate(zip(low_gains, sweep)):
+    response(f"trim_low_gain/response_code{code}.txt", trim_freq, fc, gain)
+
+
+# Trim search output in the form ngspice prints it, None marking a failed meas.
+# The refined cutoffs read 0.04% high and the gains 0.004 dB high against the
+# records above, inside the 0.1% that the search allows, so a test can tell
+# which figures were printed.
 def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None):
     lines = ["", "Note: Compatibility modes selected: hs a", "", "", "Circuit: * KHUB trim search", ""]
     for code, (gain, fc) in enumerate(zip(gains, cutoffs)):
@@ -107,11 +164,12 @@ def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None)
         if code:
             lines += ["Reset re-loads circuit * KHUB trim search", "", "Circuit: * KHUB trim search", ""]
         lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
-                  "Using SPARSE 1.3 as Direct Linear Solver", "", "No. of Data Rows : 167"]
+                  "Using SPARSE 1.3 as Direct Linear Solver", "", "No. of Data Rows : 166"]
         if gain is not None:
-            lines.append(f"gain_10hz_db_code{code:<2d} =  {gain:.6e}")
+            lines.append(f"gain_10hz_db_code{code:<2d} =  {gain + 0.004:.6e}")
         if fc is not None:
-            lines.append(f"fc_hz_code{code:<9d} =  {fc:.6e}")
+            lines.append(f"fc_line_code{code:<7d} =  {fc * (1 - 1.8e-4):.6e}")
+            lines.append(f"fc_hz_code{code} = {fc * (1 + 4e-4):.10e}")
     if tail:
         lines.append(f"trim_code = {chosen}")
         if chosen >= 0:
@@ -127,12 +185,25 @@ def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None)
     (HERE / name).write_text(text)
 
 
-sweep = [178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]
-trim_log("trim_low_gain.out", [-4.03, -4.02, -4.02, -4.01, -4.01, -4.00, -4.00, -3.99], sweep, 4)
-trim_log("trim_missing_code.out", [0.02] * 8,
-         [201.0, 214.5, 226.2, 238.0, None, 265.0, 279.9, 294.1], 3)
-trim_log("trim_no_code.out", [0.01] * 8, [None] * 8, -1)
-trim_log("trim_truncated.out", [0.02] * 8, sweep, 4, tail=False, cut_after=6)
-trim_log("trim_garbled.out", [0.02] * 8, sweep, 4,
-         edit=lambda text: text.replace("2.463000e+02", "2.46#000e+02"))
-trim_log("trim_wrong_choice.out", [0.02] * 8, sweep, 5)
+trim_log("trim_low_gain.out", low_gains, sweep, 4)
+trim_log("trim_missing_code.out", low_gains, sweep[:4] + [None] + sweep[5:], 5)
+trim_log("trim_no_code.out", low_gains, [None] * 8, -1)
+trim_log("trim_truncated.out", low_gains, sweep, 4, tail=False, cut_after=6)
+trim_log("trim_garbled.out", low_gains, sweep, 4,
+         edit=lambda text: text.replace("2.4639852000e+02", "2.46#9852000e+02"))
+trim_log("trim_wrong_choice.out", low_gains, sweep, 5)
+
+# a code chosen with no code measured, a choice without a cutoff, and no
+# common-mode and offset lines after the choice
+trim_log("trim_choice_without_codes.out", low_gains, [None] * 8, 3)
+trim_log("trim_choice_without_cutoff.out", low_gains, sweep[:4] + [None] + sweep[5:], 4)
+trim_log("trim_no_operating_point.out", low_gains, sweep, 4,
+         edit=lambda text: text.replace("trim_vcm_v = 0.5031\ntrim_offset_v = 0.0021\n", ""))
+
+# every figure there, but ngspice stopped before its closing line
+trim_log("trim_no_complete.out", low_gains, sweep, 4,
+         edit=lambda text: text.replace("trim_complete = 1\n", ""))
+
+# ngspice's figures against the records: a cutoff 0.2% off, a gain of the wrong sign
+trim_log("trim_cutoff_off.out", low_gains, sweep[:4] + [246.3 * 1.0016] + sweep[5:], 4)
+trim_log("trim_gain_sign.out", low_gains[:2] + [4.02] + low_gains[3:], sweep, 4)

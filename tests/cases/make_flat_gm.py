@@ -104,6 +104,16 @@ def main():
     # cut short after the total line, as a run killed mid-write leaves it
     (HERE / "noise_flat_truncated.txt").write_text("\n".join(noise.splitlines()[:4]) + "\n")
 
+    # empty, a NaN contribution, and a total 1.5% below the contributions' power
+    (HERE / "noise_flat_empty.txt").write_text("")
+    lines = noise.splitlines()
+    name, _ = lines[7].split(" = ")
+    lines[7] = f"{name} = nan"
+    (HERE / "noise_flat_nan.txt").write_text("\n".join(lines) + "\n")
+    name, value = noise.splitlines()[0].split(" = ")
+    low = noise.replace(noise.splitlines()[0], f"{name} = {float(value) * 0.985 ** 0.5:.10e}", 1)
+    (HERE / "noise_flat_total_low.txt").write_text(low)
+
 
 if __name__ == "__main__":
     main()

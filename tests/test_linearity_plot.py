@@ -1,0 +1,28 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import linearity_plot  # noqa: E402
+from khub_meas import OutputError  # noqa: E402
+
+
+def test_thd_points_sorted_by_amplitude(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("thd_model_100mv_db = -53\nthd_model_25mv_db = -77\n"
+                   "thd_transistor_300mv_db = -25\nthd_transistor_25mv_db = -76\n"
+                   "step_model_settle_ms = 3\n")
+    points = linearity_plot.thd_points(log)
+    assert points["model"] == [(25, -77.0), (100, -53.0)]
+    assert points["transistor"] == [(25, -76.0), (300, -25.0)]
+
+
+@pytest.mark.parametrize("text", ["thd_model_25mv_db = -77\n", "thd_model_25mv_db = nan?\n", ""])
+def test_thd_points_need_both_kinds_and_numbers(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text + "thd_model_50mv_db = -65\n")
+    with pytest.raises(OutputError):
+        linearity_plot.thd_points(log)

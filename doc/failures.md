@@ -32,6 +32,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **A tie between codes picked code 7,** because ngspice kept the best distance as rounded text. A code must now beat the best by 1 mHz, so the lower code wins.
 - **The planted fault on the cancellation devices went uncaught.** With N = 12, wiring MN to its own side's mirror raises Gm by only about 18%, and the cutoff stays inside 190 to 320 Hz at every corner. The planted fault now halves the MR pairs in the schematic and the drawing together, which takes the cutoff below its window.
 
+## Model
+
+- **Model cutoff 2.5% low (tt).** The first model had gm0, gout and the input and output capacitance, and its filter's cutoff came out at 242.6 Hz against 248.8 Hz on the transistors (model bench at tt). The cell's Gm lags by 0.37 degrees at 100 Hz, rising linearly with frequency, because the mirror nodes put a pole near 15 kHz. In the gyrator that lag raises Q and moves the -3 dB point up. Fix: a first-order lag on the output current, with its time constant (10.2 us at tt) fitted from the same .ac. The error is now 0.20% at tt (model bench).
+- **Model output stuck at 208 mV on a 400 mV step (tt).** The output current bent over at a fixed 0.2 V of input, while the cell keeps rising to about 38 nA at 0.45 V, and the transistors reached 498 mV (linearity bench at tt). Fix: the DC transfer now runs to 0.45 V, and the bend starts where the cubic leaves the cell by 2% (280 mV at tt), with a knee sized to reach the cell's current at the end of the sweep.
+- **The model's OSDI library was not loaded** when the bench wrote its own .spiceinit with `pre_osdi`, which only works inside .control. The benches now leave signoff's .spiceinit (found through SPICE_USERINIT_DIR) to load it from `[spice] osdi`.
+
 ## Open
 
 Nothing is open in this list. The rows still missed stand, with their best figures, in signoff/pending.
