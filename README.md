@@ -41,12 +41,12 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending rows failing, khub_gm SIGNOFF PASS, 16.2 minutes on 8 cores). A second whole run on a fresh clone of the final commit gave the same values.csv in 15.5 minutes. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md.
+Every figure below is from one whole `.ci/run` on a clean clone of commit c4070ee with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending row itune_headroom failing, both planted circuit faults caught, khub_gm SIGNOFF PASS, 18.7 minutes on 8 cores). The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| cutoff at code 011 (Hz) | 190 to 320 | 248.7 | 233.6 | 257.2 | met |
-| trimmed cutoff (Hz) | 230 to 270 | 248.7 | 249.7 | 257.2 | met |
+| cutoff at code 011 (Hz) | 190 to 320 | 248.8 | 233.7 | 257.3 | met |
+| trimmed cutoff (Hz) | 230 to 270 | 248.8 | 249.7 | 257.3 | met |
 | gain at 10 Hz (dB) | -1 to +1 | -0.10 | -0.15 | -0.06 | met |
 | gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.54 to +0.32 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |
@@ -57,7 +57,7 @@ Every figure below is from one whole `.ci/run` on a clean clone with an empty HO
 | 2 kHz against 40 Hz (dB) | at least 30 | 35.5 | 36.2 | 35.2 | met |
 | CM loop phase margin, worst loop (deg) | at least 45 | 61.3 | 62.2 | 60.8 | met |
 | start-up (ms) | at most 10 | 1.01 | 1.10 | 0.82 | met |
-| model against transistors (%) | at most 3 | | | | not built, pending |
+| model against transistors on the cutoff (%) | at most 3 | 0.20 | 0.26 | 0.20 | met |
 
 The project's own rows are in the same run:
 
@@ -67,7 +67,10 @@ The project's own rows are in the same run:
 | itune pin, inputs at 0.45 V (V) | at least 0.25 | 0.103 | 0.102 | 0.096 | missed, pending |
 | Gm change with input CM (%/mV) | within 0.3 | 0.0002 | 0.0032 | 0.0004 | met |
 | trim span up, code 111 over 011 | at least 1.21 | 1.256 | 1.260 | 1.248 | met |
-| trim span down, code 000 over 011 | at most 0.84 | 0.776 | 0.776 | 0.778 | met |
+| trim span down, code 000 over 011 | at most 0.84 | 0.776 | 0.776 | 0.777 | met |
+| model filter cutoff at code 011 (Hz) | 190 to 320 | 248.3 | 233.1 | 256.8 | met |
+| model against transistors on THD (dB) | at most 3, stretch | 1.22 | 0.94 | 2.94 | met |
+| model against transistors on noise (%) | at most 10, stretch | 1.8 | 2.2 | 1.7 | met |
 | THD at code 000 (dB) | at most -40 | -48.3 | -46.7 | -50.0 | met |
 | THD at code 111 (dB) | at most -40 | -51.2 | -51.5 | -49.1 | met |
 | start-up, iref 3 ms late, outputs (ms) | at most 10 | 4.01 | 4.10 | 3.83 | met |
@@ -78,11 +81,13 @@ The project's own rows are in the same run:
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +3.3 mV, a sigma of 8.27 mV and a range of -16.0 to +17.0 mV. It is reported and not judged. The itune pin sits near 0.1 V, below the range over which bias_dc holds the bias splitter, because the replica of MR is in moderate inversion for linearity. signoff/pending gives the three attempts made on it.
 
-Outside CI, on the same design and on 2026-12-25:
+Outside CI, on the same circuit and on 2026-12-25. The first three ran before the model and the reworked measurement code landed, and they have not been rerun since:
 
 - `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
 - `make crossings` gives an untrimmed cutoff of 201.8 Hz at ss, 1.2 V, 70 C with capacitance high, 292.7 Hz at ff, 1.5 V, 0 C with capacitance low, and 201.8 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 246.7 Hz (code 111), 250.0 Hz (code 001) and 252.0 Hz (code 111), with 54.0, 46.4 and 52.8 uV rms of noise. The target exits non-zero because the itune pin row misses at those corners too.
 - `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.4% at node 1 and 12.9% at the outputs, with no ringing above 0.2% of the step, which agrees with the 60.8 degrees of the cmloop bench.
+- `make linearity` puts THD at -40 dB near 194 mV peak at tt and 178 mV at slow, on the model, with the model within 1.7 dB of the transistors at 25 mV. A 400 mV input held for 10 ms sags the output common mode to 0.31 V at tt, and after the release the transistor outputs are back within 1% of the step in 4.9 ms (5.0 ms at slow). No latch.
+- `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in about 17 s of ngspice CPU time. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
 khub_gm is drawn in 325.9 x 310.1 um (101067 um², from `signoff run signoff/khub_gm.toml` in the same CI run), so the four cells take about 0.40 mm². The MIM arrays, C1, C2 and the node-1 compensation, hold 134 units of 26.85 um, about 0.097 mm² of plate before spacing and wiring. Area is reported, never judged. doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 

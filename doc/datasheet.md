@@ -110,21 +110,21 @@ Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their tabl
 
 _Made by `make datasheet` (scripts/datasheet.py and scripts/datasheet_plots.py) from one whole sign-off run. Edit the prose outside these markers only._
 
-Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 02:01 UTC (its file time). Tables made on the tree at `9bdf657-dirty`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 04:13 UTC (its file time). Tables made on the tree at `c4070ee`, whose decks and cells are the ones the run recorded.
 
 ### Filter
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_untrimmed | Hz | 190 to 320 | 233.6 | slow | 248.7 | 233.6 | 257.2 | met | extracted core |
-| fc_trimmed | Hz | 230 to 270 | 257.2 | fast | 248.7 | 249.7 | 257.2 | met | extracted core |
+| fc_untrimmed | Hz | 190 to 320 | 233.7 | slow | 248.8 | 233.7 | 257.3 | met | extracted core |
+| fc_trimmed | Hz | 230 to 270 | 257.3 | fast | 248.8 | 249.7 | 257.3 | met | extracted core |
 | passband_gain | dB | -1 to 1 | -0.1478 | slow | -0.09736 | -0.1478 | -0.06343 | met | extracted core |
 | thd | dB | at most -40 | -50.36 | slow | -51.72 | -50.36 | -51.98 | met | extracted core |
 | thd_stretch | dB | at most -50 | -50.36 | slow | -51.72 | -50.36 | -51.98 | met, stretch | extracted core |
 | noise | uV rms | at most 70 | 54.48 | fast | 48.29 | 45.22 | 54.48 | met | extracted core |
 | noise_stretch | uV rms | at most 40 | 54.48 | fast | 48.29 | 45.22 | 54.48 | missed, stretch | extracted core |
 | power | uW | at most 3 | 1.539 | tt | 1.539 |  |  | met | extracted core |
-| model_agreement | % | at most 3 | not measured |  |  |  |  | not measured, pending |  |
+| model_agreement | % | at most 3 | 0.2648 | slow | 0.201 | 0.2648 | 0.1991 | met | model against extracted core |
 | function_passband | dB | -1 to 1 | -0.2075 | tt | -0.2075 |  |  | met | extracted core |
 | function_stopband | dB | at least 30 | 35.2 | fast | 35.49 | 36.22 | 35.2 | met | extracted core |
 | cm_stability | deg | at least 45 | 60.82 | fast | 61.31 | 62.24 | 60.82 | met | extracted core |
@@ -134,12 +134,15 @@ Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 02:0
 | itune_headroom | V | at least 0.25 | 0.09578 | fast | 0.1026 | 0.102 | 0.09578 | missed, pending | extracted core |
 | gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003232 | slow | 0.0002341 | 0.003232 | 0.0004374 | met | extracted core |
 | trim_span_up |  | at least 1.21 | 1.248 | fast | 1.256 | 1.26 | 1.248 | met | extracted core |
-| trim_span_down |  | at most 0.84 | 0.7775 | fast | 0.7757 | 0.7763 | 0.7775 | met | extracted core |
+| trim_span_down |  | at most 0.84 | 0.7773 | fast | 0.7757 | 0.7762 | 0.7773 | met | extracted core |
 | thd_code000 | dB | at most -40 | -46.66 | slow | -48.28 | -46.66 | -50.01 | met | extracted core |
 | thd_code111 | dB | at most -40 | -49.12 | fast | -51.21 | -51.51 | -49.12 | met | extracted core |
 | startup_late | ms | at most 10 | 4.098 | slow | 4.012 | 4.098 | 3.831 | met | extracted core |
 | startup_late_node1 | ms | at most 10 | 4.11 | slow | 3.956 | 4.11 | 3.835 | met | extracted core |
 | bias_compliance | % | at most 1 | 0.03805 | fast | 0.03127 | 0.02749 | 0.03805 | met | schematic |
+| model_fc_untrimmed | Hz | 190 to 320 | 233.1 | slow | 248.3 | 233.1 | 256.8 | met | model |
+| model_thd_agreement | dB | at most 3 | 2.938 | fast | 1.217 | 0.937 | 2.938 | met, stretch | model against extracted core |
+| model_noise_agreement | % | at most 10 | 2.174 | slow | 1.785 | 2.174 | 1.677 | met, stretch | model against extracted core |
 | noise_contributors | uV rms | at most 70 | 49.44 | fast | 43.64 | 40.87 | 49.44 | met, stretch | extracted core |
 
 Mismatch rows, over the samples of the run:
@@ -180,12 +183,15 @@ Conditions of each row:
 | startup_late | startup_late.settle_ms | as the startup row, with the reference current arriving 3 ms after the supply |
 | startup_late_node1 | startup_late.node1_settle_ms | node-1 common mode in the same run, to the same 50 mV band about 0.5 V |
 | bias_compliance | bias_dc.compliance_pct | worst bias output error for pin voltages up to vdd - 0.3 V, from 0.3 V (ibias) and 0.25 V (itune) |
+| model_fc_untrimmed | model.fc_model_hz | cutoff of the model filter at code 011, with this corner's fitted khub_gm, in the untrimmed window |
+| model_thd_agreement | model.thd_diff_db | model against transistors on THD, 20 Hz, 100 mV peak differential, code 011 |
+| model_noise_agreement | model.noise_diff_pct | model against transistors on input-referred noise, 0.5 to 250 Hz, code 011 |
 | noise_contributors | noise_top.out_noise_uvrms | output noise at code 011; the bench log lists the largest device groups |
 | offset_sigma | trim.offset_mv | untrimmed differential output offset, one sigma over the 40 slow samples; the specification reports it and judges nothing |
 
 ### khub_gm as drawn
 
-Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 02:02 UTC (its file time). Tables made on the tree at `9bdf657-dirty`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 04:13 UTC (its file time). Tables made on the tree at `c4070ee`, whose decks and cells are the ones the run recorded.
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -201,14 +207,14 @@ Conditions of each row:
 
 | code | tt (Hz) | slow (Hz) | fast (Hz) |
 |---|---|---|---|
-| 000 | 192.9 | 181.3 | 200 |
-| 001 | 212.4 | 199.6 | 220 |
+| 000 | 193 | 181.4 | 200 |
+| 001 | 212.5 | 199.6 | 220.1 |
 | 010 | 231 | 217 | 239.1 |
-| 011 | **248.7** | 233.6 | **257.2** |
-| 100 | 265.7 | **249.7** | 274.5 |
-| 101 | 282 | 265.1 | 290.8 |
-| 110 | 297.6 | 279.9 | 306.3 |
-| 111 | 312.5 | 294.3 | 321 |
+| 011 | **248.8** | 233.7 | **257.3** |
+| 100 | 265.8 | **249.7** | 274.5 |
+| 101 | 282.1 | 265.1 | 290.9 |
+| 110 | 297.7 | 280 | 306.4 |
+| 111 | 312.6 | 294.3 | 321 |
 
 The code that the search chose at each corner is in bold. Source: extracted core.
 
@@ -220,20 +226,42 @@ The code that the search chose at each corner is in bold. Source: extracted core
 
 The offset is v(outp) - v(outn) at the trimmed code with no differential input, and sigma is the sample standard deviation.
 
+### Model parameters
+
+| parameter | unit | tt | slow | fast |
+|---|---|---|---|---|
+| gm0 | nS | 138.4 | 148 | 125.2 |
+| alpha1 | 1/V | -3.484e-8 | -1.314e-7 | -3.348e-8 |
+| alpha2 | 1/V² | -2.508 | -2.858 | -2.064 |
+| gout | nS | 2.922 | 4.705 | 1.626 |
+| cin | fF | 2378 | 2382 | 2392 |
+| cout | fF | 1077 | 1077 | 1071 |
+| tau | us | 10.16 | 9.821 | 10.83 |
+| sth | A²/Hz | 2.735e-26 | 2.416e-26 | 3.154e-26 |
+| kf | A² | 5.643e-25 | 6.956e-25 | 4.771e-25 |
+| vdfit | mV | 280 | 265 | 300 |
+| vdknee | mV | 126.7 | 124.1 | 125.2 |
+
+Fitted by the model bench on the extracted core at code 011, one fit per corner.
+
 ### Area
 
 | item | value | source |
 |---|---|---|
 | khub_gm drawn size | 325.9 x 310.1 um | bounding box of build/layout/khub_gm.gds |
-| khub_gm area | 101067 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 02:02 UTC |
+| khub_gm area | 101067 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 04:13 UTC |
 | four khub_gm | 0.404 mm² | four times the cell |
 | MIM plate | 0.0966 mm² in 134 units | schematic (cells/khub_biquad.spice), before spacing and wiring |
 
 ### Figures
 
-**Magnitude response at code 011.** Not drawn: the run has no spec/ac/tt/ac.txt.
+![Magnitude response at code 011](response_corners.png)
 
-**Magnitude response at every trim code.** Not drawn: the run has no spec/trim/tt/response_code0.txt.
+**Magnitude response at code 011.** Differential gain from the input source to the outputs at the default code, with 50 kOhm per input side and 1 pF per output. Source: extracted core, from the run above.
+
+![Magnitude response at every trim code](response_codes.png)
+
+**Magnitude response at every trim code.** The same response at the typical corner for codes 000 to 111. Source: extracted core, from the run above.
 
 ![Input-referred noise density](noise_density.png)
 
@@ -246,8 +274,6 @@ The offset is v(outp) - v(outn) at the trimmed code with no differential input, 
 ![khub_gm layout](khub_gm_layout.png)
 
 **khub_gm layout.** The drawn transconductor, from build/layout/khub_gm.gds by `make layout-png`.
-
-**Synthetic ECG record.** Not made yet: doc/ecg_record.png does not exist. A minute-long synthetic ECG with baseline wander through the filter, on the model.
 
 <!-- end generated -->
 
