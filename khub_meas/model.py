@@ -7,7 +7,7 @@ import numpy as np
 
 from .analysis import (cutoff, gain_at, harmonics, integrated_noise, last_whole_periods,
                        settling_time)
-from .spice import OutputError, read_wrdata
+from .spice import RESPONSE, OutputError, read_response, read_wrdata
 
 DEFAULT_CODE = 3
 SWEEP_RANGE_V = 0.45
@@ -111,8 +111,7 @@ _FILTER_CONTROL = """\
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1 10k
-let gain_db = vdb(outp, outn)
-wrdata {prefix}_ac.txt gain_db
+wrdata {prefix}_ac.txt {response}
 
 noise v(outp,outn) vdin lin {noise_points} {noise_low} {noise_high}
 setplot previous
@@ -170,7 +169,7 @@ def cell_deck(header, netlist, code=DEFAULT_CODE):
 
 
 def _filter_control(prefix):
-    return _FILTER_CONTROL.format(prefix=prefix, noise_points=NOISE_POINTS,
+    return _FILTER_CONTROL.format(prefix=prefix, response=RESPONSE, noise_points=NOISE_POINTS,
                                   noise_low=NOISE_BAND_HZ[0], noise_high=NOISE_BAND_HZ[1])
 
 
@@ -376,9 +375,9 @@ def cell_parameters(folder):
 def filter_figures(folder, prefix):
     """Cutoff, 10 Hz gain, THD and integrated input noise of one filter run."""
     folder = Path(folder)
-    response = read_wrdata(folder / f"{prefix}_ac.txt", ["gain_db"])
-    fc = cutoff(response["frequency"], response["gain_db"])
-    gain = gain_at(response["frequency"], response["gain_db"], 10.0)
+    frequency, gain_db = read_response(folder / f"{prefix}_ac.txt")
+    fc = cutoff(frequency, gain_db)
+    gain = gain_at(frequency, gain_db, 10.0)
 
     noise = read_wrdata(folder / f"{prefix}_noise.txt", ["inoise_spectrum"])
     noise_v = integrated_noise(noise["frequency"], noise["inoise_spectrum"], *NOISE_BAND_HZ)

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet"
-RUN = CASE / "run"
+RUN_CASE = CASE / "run"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
@@ -19,16 +19,27 @@ def config():
     return datasheet.load_config("signoff/khub.toml", CASE)
 
 
-@pytest.fixture
-def collected(config):
-    info = datasheet.read_run(RUN, "signoff/khub.toml", CASE)
-    return {result.row.name: result for result in datasheet.results(config, RUN, info.pending)}
+# The case keeps each bench's printed figures as bench_output.txt, and the run
+# folder that the generator reads is laid out from it with signoff's command.log names.
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("case") / "run"
+    shutil.copytree(RUN_CASE, folder)
+    for output in folder.rglob("bench_output.txt"):
+        output.rename(output.with_name("command.log"))
+    return folder
 
 
 @pytest.fixture
-def run_copy(tmp_path):
+def collected(config, run):
+    info = datasheet.read_run(run, "signoff/khub.toml", CASE)
+    return {result.row.name: result for result in datasheet.results(config, run, info.pending)}
+
+
+@pytest.fixture
+def run_copy(tmp_path, run):
     copy = tmp_path / "run"
-    shutil.copytree(RUN, copy)
+    shutil.copytree(run, copy)
     return copy
 
 
@@ -80,11 +91,11 @@ def test_worst_per_corner_from_the_run(collected):
     assert collected["noise"].corners == {"tt": 48.0, "slow": 45.0, "fast": 54.0}
 
 
-def test_repeated_figure_keeps_the_worst_of_its_corner(config):
+def test_repeated_figure_keeps_the_worst_of_its_corner(config, run):
     row = Row("margin", "ac.pm_deg", min=45)
     values = {"margin": [datasheet.Value(where, value, "deg") for where, value in [
         ("tt", 65.0), ("tt", 61.0), ("slow", 62.0), ("slow", 68.0), ("fast", 60.8), ("fast", 61.6)]]}
-    result = datasheet.row_result(row, config, values, "met", RUN)
+    result = datasheet.row_result(row, config, values, "met", run)
     assert result.corners == {"tt": 61.0, "slow": 62.0, "fast": 60.8}
     assert result.worst == ("fast", 60.8)
 
@@ -138,8 +149,8 @@ def test_statistic_row_reads_its_samples(collected):
     assert result.sigma == pytest.approx(4.163332, rel=1e-6)
 
 
-def test_untrimmed_offset():
-    offset = datasheet.offset_summary(RUN, "slow")
+def test_untrimmed_offset(run):
+    offset = datasheet.offset_summary(run, "slow")
     assert offset.count == 4
     assert offset.mean == pytest.approx(1.0)
     assert offset.sigma == pytest.approx(4.163332, rel=1e-6)
@@ -169,10 +180,10 @@ def test_source_from_cells_spice(collected):
     assert collected["bias_compliance"].source == "schematic"
 
 
-def test_cells_spice_labels():
-    assert datasheet.cells_source(RUN / "spec" / "ac" / "tt" / "cells.spice") == "extracted core"
+def test_cells_spice_labels(run):
+    assert datasheet.cells_source(run / "spec" / "ac" / "tt" / "cells.spice") == "extracted core"
     assert datasheet.cells_source(CASE / "cells_schematic.spice") == "schematic"
-    assert datasheet.cells_source(RUN / "spec" / "bias_dc" / "tt" / "cells.spice") == "schematic"
+    assert datasheet.cells_source(run / "spec" / "bias_dc" / "tt" / "cells.spice") == "schematic"
 
 
 def test_unlabelled_khub_gm_fails():
@@ -186,11 +197,11 @@ def test_missing_cells_spice_fails(config, run_copy):
         datasheet.results(config, run_copy)
 
 
-def test_model_figures():
+def test_model_figures(run):
     model = Row("fc_model", "model.fc_model_hz", max=1)
-    assert datasheet.figure_source(model, RUN, ["tt"]) == "model"
+    assert datasheet.figure_source(model, run, ["tt"]) == "model"
     compared = Row("fc_err", "ac.fc_err_pct", max=3)
-    assert datasheet.figure_source(compared, RUN, ["tt", "slow"]) == "model against extracted core"
+    assert datasheet.figure_source(compared, run, ["tt", "slow"]) == "model against extracted core"
 
 
 # bad runs
@@ -236,8 +247,8 @@ def test_folder_without_report_is_not_a_run(tmp_path):
 
 # trim and markdown
 
-def test_trim_table_marks_the_chosen_code():
-    trims = datasheet.trim_table(RUN, ["tt", "slow", "fast"])
+def test_trim_table_marks_the_chosen_code(run):
+    trims = datasheet.trim_table(run, ["tt", "slow", "fast"])
     assert trims["slow"]["code"] == 4
     assert trims["fast"]["fc"][7] == 321.0
     text = datasheet.trim_section(trims, ["tt", "slow", "fast"])

@@ -81,13 +81,13 @@ The project's own rows are in the same run:
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +3.3 mV, a sigma of 8.27 mV and a range of -16.0 to +17.0 mV. It is reported and not judged. The itune pin sits near 0.1 V, below the range over which bias_dc holds the bias splitter, because the replica of MR is in moderate inversion for linearity. signoff/pending gives the three attempts made on it.
 
-Outside CI, on the same circuit and on 2026-12-25. The first three ran before the model and the reworked measurement code landed, and they have not been rerun since:
+Outside CI, on the same circuit with the extracted khub_gm and on 2026-12-25. The first three ran before the model and the reworked measurement code landed, and they have not been rerun since:
 
 - `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
 - `make crossings` gives an untrimmed cutoff of 201.8 Hz at ss, 1.2 V, 70 C with capacitance high, 292.7 Hz at ff, 1.5 V, 0 C with capacitance low, and 201.8 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 246.7 Hz (code 111), 250.0 Hz (code 001) and 252.0 Hz (code 111), with 54.0, 46.4 and 52.8 uV rms of noise. The target exits non-zero because the itune pin row misses at those corners too.
 - `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.4% at node 1 and 12.9% at the outputs, with no ringing above 0.2% of the step, which agrees with the 60.8 degrees of the cmloop bench.
-- `make linearity` puts THD at -40 dB near 194 mV peak at tt and 178 mV at slow, on the model, with the model within 1.7 dB of the transistors at 25 mV. A 400 mV input held for 10 ms sags the output common mode to 0.31 V at tt, and after the release the transistor outputs are back within 1% of the step in 4.9 ms (5.0 ms at slow). No latch.
-- `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in about 17 s of ngspice CPU time. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
+- `make linearity` puts THD at -40 dB near 194 mV peak at tt and 178 mV at slow, on the model fitted at each corner, with the model within 1.7 dB of the transistors at 25 mV. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.31 V at tt, and after the release the outputs are back within 1% of the step in 4.9 ms (5.0 ms at slow). No latch.
+- `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in 15 to 18 s of ngspice CPU time, with the model fitted on the extracted core. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
 khub_gm is drawn in 325.9 x 310.1 um (101067 um², from `signoff run signoff/khub_gm.toml` in the same CI run), so the four cells take about 0.40 mm². The MIM arrays, C1, C2 and the node-1 compensation, hold 134 units of 26.85 um, about 0.097 mm² of plate before spacing and wiring. Area is reported, never judged. doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 

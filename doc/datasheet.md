@@ -336,7 +336,7 @@ While the input is held, the output common mode of the transistor filter sinks t
 
 ![Synthetic ECG record](ecg_record.png)
 
-The figures below are from one `make ecg` run on 2026-12-25, on the extracted core, with the record's seed fixed at 1.
+The figures below are from one `make ecg` run on 2026-12-25, with the record's seed fixed at 1. The trimmed code and the transistor cutoff come from the transistors with the extracted khub_gm, and the rest from the model filter fitted on that core.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

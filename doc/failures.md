@@ -34,10 +34,15 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## Model
 
-- **Model cutoff 2.5% low (tt).** The first model had gm0, gout and the input and output capacitance, and its filter's cutoff came out at 242.6 Hz against 248.8 Hz on the transistors (model bench at tt). The cell's Gm lags by 0.37 degrees at 100 Hz, rising linearly with frequency, because the mirror nodes put a pole near 15 kHz. In the gyrator that lag raises Q and moves the -3 dB point up. Fix: a first-order lag on the output current, with its time constant (10.2 us at tt) fitted from the same .ac. The error is now 0.20% at tt (model bench).
+- **Model cutoff 2.5% low (tt).** The first model had gm0, gout and the input and output capacitance, and its filter's cutoff came out at 242.6 Hz against 248.8 Hz on the transistors (model bench at tt). The cell's Gm lags by 0.37 degrees at 100 Hz, rising linearly with frequency, because the mirror nodes put a pole near 15 kHz. In the gyrator that lag raises Q and moves the -3 dB point up. Fix: a first-order lag on the output current, with its time constant (10.2 us at tt) fitted from the same .ac. The error is now 0.20% at tt (model bench, extracted core).
 - **Model output stuck at 208 mV on a 400 mV step (tt).** The output current bent over at a fixed 0.2 V of input, while the cell keeps rising to about 38 nA at 0.45 V, and the transistors reached 498 mV (linearity bench at tt). Fix: the DC transfer now runs to 0.45 V, and the bend starts where the cubic leaves the cell by 2% (280 mV at tt), with a knee sized to reach the cell's current at the end of the sweep.
 - **The model's OSDI library was not loaded** when the bench wrote its own .spiceinit with `pre_osdi`, which only works inside .control. The benches now leave signoff's .spiceinit (found through SPICE_USERINIT_DIR) to load it from `[spice] osdi`.
 
+- **ngspice's meas put the trimmed cutoff 0.013 to 0.026% low.** Its straight-line crossing on a 50-per-decade sweep disagreed with the Python cutoff by enough to choose another code on a near tie, which the new cross-check between the two would fail on. A second, finer sweep fixed it but cost 65% more time per sample. Fix: the deck refines its crossing on the same three-point parabola as the Python cutoff, and the two agree to 2e-8 (trim bench at tt, slow and fast, extracted core).
+- **A 60 s ECG record as a PWL source took 25 s on a plain RC,** because every knot becomes a breakpoint, and ngspice 45 rejects `PWL file=`. Fix: the record is read by an XSPICE filesource, which sets no breakpoints, and the bench checks that v(din) follows the record within 1 uV at every output point.
+
 ## Open
 
-Nothing is open in this list. The rows still missed stand, with their best figures, in signoff/pending.
+- **The startup bench holds the input common mode and the 0.5 V reference from t = 0** while vdd ramps, so for the first microseconds current flows back into the supply (down to -2.2 uA at fast, startup bench of the whole CI run). It moves neither the settling time nor the power window. Not changed.
+
+The rows still missed stand, with their best figures, in signoff/pending.
