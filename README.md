@@ -41,7 +41,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit c4070ee with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending row itune_headroom failing, both planted circuit faults caught, khub_gm SIGNOFF PASS, 18.7 minutes on 8 cores). The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit c4070ee with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending row itune_headroom failing, both planted circuit faults caught, khub_gm SIGNOFF PASS, 18.7 minutes on 8 cores). A second whole run on a fresh clone of commit 3b8d055, after the last code change, gave the same values.csv in 17.2 minutes. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
