@@ -24,17 +24,24 @@ build/model/khub_gm.osdi: model/khub_gm.va
 	mkdir -p build/model
 	openvaf model/khub_gm.va -o $@
 
+# Every layout/khub*.tcl draws one block into build/layout/BLOCK.gds.
 # Magic exits 0 even when the script stops on an error, so the GDS is removed
 # first and must exist afterwards.
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/khub*.tcl))
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/khub_gm.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/khub_gm.tcl </dev/null >build/layout/magic.log 2>&1
-	test -s build/layout/khub_gm.gds || { tail -20 build/layout/magic.log; exit 1; }
-	grep '^khub_gm:' build/layout/magic.log
+	for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+		grep "^$$cell:" build/layout/$$cell.log || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/khub_gm.gds doc/khub_gm_layout.png
+	for cell in $(LAYOUTS); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
