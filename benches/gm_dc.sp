@@ -73,5 +73,11 @@ let gm100_pct = 100 * (gm100 / dc1.gm - 1)
 echo "gm50_ns = $&gm50_ns"
 echo "gm100_ns = $&gm100_ns"
 echo "gm100_pct = $&gm100_pct"
+
+* transfer curve for the cell's harmonics, which benches/probes.py takes from it
+dc Vd -150m 150m 1m
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt i(voutp) i(voutn)
 .endc
 .end

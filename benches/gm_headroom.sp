@@ -30,14 +30,14 @@ set margin = 1
 foreach vd 0.1 -0.1
   alter Vd dc = $vd
   op
-  foreach unit $m1p $m1n $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn
+  foreach unit $m1p $m1n $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn $mscp $mscn
     let excess = abs(@m.xdut.{$unit}.{$pfet}[vds]) - abs(@m.xdut.{$unit}.{$pfet}[vdsat])
     if excess < $margin
       set margin = "$&excess"
       set worst = "$unit at vd $vd"
     end
   end
-  foreach unit $mocp $mocn $mkcp $mkcn
+  foreach unit $mocp $mocn $mkcp $mkcn $mf
     let excess = abs(@m.xdut.{$unit}.{$nfet}[vds]) - abs(@m.xdut.{$unit}.{$nfet}[vdsat])
     if excess < $margin
       set margin = "$&excess"
@@ -58,11 +58,17 @@ foreach vd 0.1 -0.1
 end
 
 * itune pin at the lowest input common mode, where the bias splitter has least room
+* The follower's sink under MR's gate may leave saturation here, which only trims
+* the follower's current, so it is printed and not held to 4 UT.
 alter Vic dc = 0.45
 alter Vd dc = 0
 op
 let itune_pin_v = v(itune)
+let level_shift_v = v(itune) - v(xdut.g)
+let gate_v = v(xdut.g)
 echo "itune_pin_v = $&itune_pin_v"
+echo "level_shift_v = $&level_shift_v"
+echo "mr_gate_v = $&gate_v"
 
 let ut = 1.380649e-23 * (v(temp) + 273.15) / 1.602177e-19
 let margin_mv = $margin * 1000

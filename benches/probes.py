@@ -7,18 +7,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from khub_meas import OutputError  # noqa: E402
-from khub_meas.netlist import NetlistError, khub_gm_groups, probe_include, read_netlist  # noqa: E402
+from khub_meas import OutputError, phase_margin, read_wrdata, static_harmonics  # noqa: E402
+from khub_meas.netlist import (  # noqa: E402
+    NetlistError,
+    khub_gm_groups,
+    move_gates,
+    probe_include,
+    read_netlist,
+)
 from khub_meas.noise import summary  # noqa: E402
-from khub_meas.spice import bench_environment, read_figure_lines, run_deck  # noqa: E402
+from khub_meas.spice import bench_environment, read_figure_lines, read_text, run_deck  # noqa: E402
 
 FIGURES = {
     "gm_dc": ("supply_na", "gmf_ns", "gm_ns", "gm_sign", "g0mr_ns", "r_ratio",
               "gm50_ns", "gm100_ns", "gm100_pct"),
-    "gm_headroom": ("mirror_unit_margin_mv", "itune_pin_v", "margin_mv", "margin_ut"),
+    "gm_headroom": ("mirror_unit_margin_mv", "itune_pin_v", "level_shift_v", "mr_gate_v",
+                    "margin_mv", "margin_ut"),
     "noise_top": (),
+    "lsloop": ("lsloop_complete",),
 }
 NOISE_FILE = "noise_devices.txt"
+TRANSFER_FILE = "transfer.txt"
+LOOP_FILE = "lsloop.txt"
+# the level-shift loop break, added to the copy of khub_gm that lsloop simulates
+LOOP_BREAK = ["Vbreak lsb itune dc 0 ac 1"]
+HD_AMPLITUDE_V = 0.1
 SHOWN_GROUPS = 6
 
 
@@ -44,6 +57,47 @@ def annotate(line, groups_of):
                     for word in line.split())
 
 
+def cell_harmonics(path):
+    """HD2 and HD3 of the differential output current for a 100 mV peak input."""
+    record = read_wrdata(path, ["i(voutp)", "i(voutn)"], scale="v-sweep")
+    current = (record["i(voutp)"] - record["i(voutn)"]) / 2
+    result = static_harmonics(record["v-sweep"], current, HD_AMPLITUDE_V)
+    return [("cell_hd2_db", result["hd2_db"]), ("cell_hd3_db", result["hd3_db"])]
+
+
+def broken_loop_netlist(netlist, grouping, run_dir):
+    """A copy of the netlist whose khub_gm has its follower gates on the loop break."""
+    followers = [device.name for device in grouping.members["mf"]]
+    text = move_gates(read_text(netlist), "khub_gm", followers, "lsb")
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines)
+            if line.split()[:1] == [".ends"] and index > _subckt_line(lines, "khub_gm")]
+    lines[ends[0]:ends[0]] = LOOP_BREAK
+    path = run_dir / "lsloop_netlist.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _subckt_line(lines, name):
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            return index
+    raise NetlistError(f"netlist has no subcircuit {name}")
+
+
+def loop_margins(path):
+    """Unity-gain frequency and phase margin of each cell's loop, and the worst margin."""
+    names = [f"t{cell}" for cell in range(1, 5)]
+    record = read_wrdata(path, names, scale="frequency")
+    figures = []
+    for cell, name in enumerate(names, start=1):
+        crossing, margin = phase_margin(record["frequency"], record[name])
+        figures += [(f"ugf{cell}_khz", crossing / 1e3), (f"pm{cell}_deg", margin)]
+    figures.append(("pm_deg", min(value for name, value in figures if name.startswith("pm"))))
+    return figures
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
         print(f"usage: probes.py {{{'|'.join(FIGURES)}}}", file=sys.stderr)
@@ -63,8 +117,16 @@ def main():
     groups_of = {device.name: name for name, devices in grouping.members.items()
                  for device in devices}
 
-    # a noise file from an earlier run must never be read as this one's
+    # records from an earlier run must never be read as this one's
     (run_dir / NOISE_FILE).unlink(missing_ok=True)
+    (run_dir / TRANSFER_FILE).unlink(missing_ok=True)
+    (run_dir / LOOP_FILE).unlink(missing_ok=True)
+
+    if bench == "lsloop":
+        try:
+            netlist = broken_loop_netlist(netlist, grouping, run_dir)
+        except (OutputError, NetlistError) as error:
+            fail(bench, str(error))
 
     try:
         output = run_deck(run_dir, bench, build_deck(bench, header, netlist, probes))
@@ -77,7 +139,11 @@ def main():
             group_notes, noise = summary(run_dir / NOISE_FILE, grouping.kinds(), SHOWN_GROUPS)
             notes += group_notes
             figures += list(noise.items())
-    except OutputError as error:
+        if bench == "gm_dc":
+            figures += cell_harmonics(run_dir / TRANSFER_FILE)
+        if bench == "lsloop":
+            figures += loop_margins(run_dir / LOOP_FILE)
+    except (OutputError, ValueError) as error:
         fail(bench, str(error))
 
     for note in notes:

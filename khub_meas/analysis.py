@@ -285,3 +285,58 @@ def worst_case(values, bound):
         elif (bound == "min" and value < worst[1]) or (bound == "max" and value > worst[1]):
             worst = (corner, value)
     return worst
+
+
+def static_harmonics(sweep, response, amplitude, count=10, points=4096):
+    """Harmonics of a DC transfer curve driven by a sine of the given peak amplitude.
+
+    The curve is read on one period of the sine by linear interpolation, so the
+    sweep must rise and reach the amplitude on both sides. Returns the same
+    figures as harmonics.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if sweep.size < 4 or sweep.shape != response.shape:
+        raise ValueError("transfer curve needs at least four points and one response a point")
+    if not np.all(np.isfinite(sweep)) or not np.all(np.isfinite(response)):
+        raise ValueError("transfer curve holds a value that is not finite")
+    if np.any(np.diff(sweep) <= 0):
+        raise ValueError("sweep does not rise")
+    if not (sweep[0] <= -amplitude and amplitude <= sweep[-1]):
+        raise ValueError(f"sweep {sweep[0]} to {sweep[-1]} does not reach +-{amplitude}")
+    phase = np.arange(points) / points
+    drive = amplitude * np.sin(2 * math.pi * phase)
+    return harmonics(phase, np.interp(drive, sweep, response), 1.0, count)
+
+
+def phase_margin(freq, loop):
+    """Unity-gain frequency and phase margin in degrees of a complex loop gain.
+
+    The loop gain is T in the sense 1 + T, so a loop with no phase shift has
+    180 degrees of margin. The crossing is the first fall through unity,
+    interpolated on a log axis, and the phase is unwrapped from the first point.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.size < 3 or freq.shape != loop.shape:
+        raise ValueError("loop record needs at least three points and one value a point")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("frequencies must be positive and rise")
+    if not np.all(np.isfinite(loop)):
+        raise ValueError("loop gain holds a value that is not finite")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below unity at the first frequency")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if falls.size == 0:
+        raise ValueError("loop gain never falls through unity")
+    index = falls[0]
+    low, high = math.log10(magnitude[index]), math.log10(magnitude[index + 1])
+    share = low / (low - high)
+    crossing = 10 ** (math.log10(freq[index])
+                      + share * (math.log10(freq[index + 1]) - math.log10(freq[index])))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise ValueError(f"loop phase starts at {phase[0]:.1f} degrees, not near 0 (positive feedback)")
+    at = phase[index] + share * (phase[index + 1] - phase[index])
+    return crossing, float(180.0 + at)

@@ -158,7 +158,8 @@ def group_devices(subcircuit, groups):
     """Sort every element of a subcircuit into the given groups.
 
     Capacitors (an extraction's parasitics and kit capacitors) carry no probe,
-    and a transistor whose drain and source share a net is a shorted dummy.
+    and a transistor in no group whose drain and source share a net is a
+    shorted dummy.
     Both are kept apart and listed. Any other element, a transistor in no group
     or in two, and a group left without a device all raise NetlistError.
     """
@@ -180,10 +181,10 @@ def group_devices(subcircuit, groups):
             raise NetlistError(f"{where}: transistor {element.name} has "
                                f"{len(element.positional) - 1} terminals, not 4")
         device = Transistor(element.name, model, *element.positional[:4], element.params)
-        if device.drain == device.source:
+        found = [group.name for group in groups if group.matches(device)]
+        if not found and device.drain == device.source:
             dummies.append(device)
             continue
-        found = [group.name for group in groups if group.matches(device)]
         if not found:
             raise NetlistError(f"{where}: {device.describe()} is in no group")
         if len(found) > 1:
@@ -209,8 +210,12 @@ KHUB_GM_GROUPS = (
     Group("mbd", "mbd", PFET, "ibias", "vdd", ("ibias", "vdd")),
     Group("mbpp", "mbp", PFET, "ibias", "vdd", ("sp", "vdd")),
     Group("mbpn", "mbp", PFET, "ibias", "vdd", ("sn", "vdd")),
-    Group("msp", "ms", PFET, "ibias", "vdd", ("outp", "vdd")),
-    Group("msn", "ms", PFET, "ibias", "vdd", ("outn", "vdd")),
+    Group("msp", "ms", PFET, "ibias", "vdd", ("ysp", "vdd")),
+    Group("msn", "ms", PFET, "ibias", "vdd", ("ysn", "vdd")),
+    Group("mscp", "msc", PFET, "ibias", "vdd", ("outp", "ysp")),
+    Group("mscn", "msc", PFET, "ibias", "vdd", ("outn", "ysn")),
+    Group("mbf", "mbf", PFET, "ibias", "vdd", ("fb", "vdd")),
+    Group("mcf", "mcf", PFET, "itune", "vdd", ("vdd", "vdd")),
     Group("mtp", "mt", PFET, "ibias", "vdd", ("tp", "vdd")),
     Group("mtn", "mt", PFET, "ibias", "vdd", ("tn", "vdd")),
 
@@ -223,12 +228,17 @@ KHUB_GM_GROUPS = (
     Group("mnn", "mn", PFET, "inn", "sn", ("ma", "sn")),
 
     # MR halves and replica; a is the upper device of each series pair
-    Group("mrpa", "mr", PFET, "itune", "mid", ("sp", "rp*")),
-    Group("mrpb", "mr", PFET, "itune", "mid", ("rp*", "mid")),
-    Group("mrna", "mr", PFET, "itune", "mid", ("sn", "rn*")),
-    Group("mrnb", "mr", PFET, "itune", "mid", ("rn*", "mid")),
-    Group("mrra", "mrr", PFET, "itune", "mid", ("mid", "rr*")),
-    Group("mrrb", "mrr", PFET, "itune", "mid", ("rr*", "itune")),
+    Group("mrpa", "mr", PFET, "g", "mid", ("sp", "rp*")),
+    Group("mrpb", "mr", PFET, "g", "mid", ("rp*", "mid")),
+    Group("mrna", "mr", PFET, "g", "mid", ("sn", "rn*")),
+    Group("mrnb", "mr", PFET, "g", "mid", ("rn*", "mid")),
+    Group("mrra", "mrr", PFET, "g", "mid", ("mid", "rr*")),
+    Group("mrrb", "mrr", PFET, "g", "mid", ("rr*", "itune")),
+
+    # level shift between the itune pin and MR's gate
+    Group("mf", "mf", NFET, "itune", "vss", ("vdd", "g")),
+    Group("mfs", "mfs", NFET, "fb", "vss", ("g", "vss")),
+    Group("mfd", "mfd", NFET, "fb", "vss", ("fb", "vss")),
 
     # output mirrors
     Group("mdp", "md", NFET, "ma", "vss", ("ydp", "vss")),
@@ -272,4 +282,40 @@ def probe_include(grouping):
     if grouping.dummies:
         lines.append("* shorted dummies: " + " ".join(device.name for device in grouping.dummies))
     lines.append(f"* capacitors left out: {len(grouping.capacitors)}")
+    return "\n".join(lines) + "\n"
+
+
+def move_gates(text, subcircuit, names, net):
+    """Netlist text with the gate of each named transistor of a subcircuit on another net.
+
+    The loop benches break a loop this way. Names are matched without regard to
+    case, each must be found exactly once, and each must be a one-line element.
+    """
+    wanted = {name.lower() for name in names}
+    if not wanted:
+        raise NetlistError("no transistor named to move")
+    found = set()
+    inside = False
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword in wanted:
+            if keyword in found:
+                raise NetlistError(f"{subcircuit}: {words[0]} appears twice")
+            following = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
+            if len(words) < 6 or following.startswith("+"):
+                raise NetlistError(f"{subcircuit}: {words[0]} is not a one-line transistor")
+            words[2] = net
+            lines[index] = " ".join(words)
+            found.add(keyword)
+    missing = sorted(wanted - found)
+    if missing:
+        raise NetlistError(f"{subcircuit}: no {', '.join(missing)} to move")
     return "\n".join(lines) + "\n"

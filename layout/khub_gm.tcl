@@ -13,6 +13,7 @@ set size(MDC)  {4  16   0.5} ;# its self-cascode
 set size(MO)   {4  16   16}  ;# mirror output
 set size(MOC)  {4  16   0.5} ;# its cascode
 set size(MS)   {22 0.42 20}  ;# output source
+set size(MSC)  {2  6    0.5} ;# its self-cascode
 set size(MK)   {2  0.42 16}  ;# CMFB sink
 set size(MKC)  {2  1    0.5} ;# its cascode
 set size(MT)   {8  0.42 20}  ;# CMFB tail
@@ -20,6 +21,11 @@ set size(MC)   {9  16   4}   ;# CMFB pair, output side
 set size(MCR)  {1  16   4}   ;# CMFB pair, reference side
 set size(MCD)  {1  0.42 16}  ;# cmo diode
 set size(MCDC) {1  1    0.5} ;# its cascode
+set size(MF)   {1  4    1}   ;# level-shift follower
+set size(MFS)  {8  0.42 16}  ;# its sink
+set size(MFD)  {1  0.42 16}  ;# sink diode
+set size(MBF)  {1  0.42 20}  ;# sink bias
+set size(MCF)  {2  20   12}  ;# pin capacitor
 
 # floorplan (um)
 set row_limit 240   ;# an array wraps into more rows past this width
@@ -94,8 +100,12 @@ proc group {name entry type args} {
 group MBD  MBD  pfet {ibias ibias vdd vdd}
 group MBPp MBP  pfet {sp ibias vdd vdd}
 group MBPn MBP  pfet {sn ibias vdd vdd}
-group MSp  MS   pfet {outp ibias vdd vdd}
-group MSn  MS   pfet {outn ibias vdd vdd}
+group MSp  MS   pfet {ysp ibias vdd vdd}
+group MSn  MS   pfet {ysn ibias vdd vdd}
+group MSCp MSC  pfet {outp ibias ysp vdd}
+group MSCn MSC  pfet {outn ibias ysn vdd}
+group MBF  MBF  pfet {fb ibias vdd vdd}
+group MCF  MCF  pfet {vdd itune vdd vdd}
 group MTp  MT   pfet {tp ibias vdd vdd}
 group MTn  MT   pfet {tn ibias vdd vdd}
 group MMp  MM   pfet {vss inp sp sp}
@@ -104,9 +114,9 @@ group M1p  M1   pfet {ma inp sp sp}
 group M1n  M1   pfet {mb inn sn sn}
 group MNp  MN   pfet {mb inp sp sp}
 group MNn  MN   pfet {ma inn sn sn}
-group MRp  MR   pfet {rp% itune sp mid} {mid itune rp% mid}
-group MRn  MR   pfet {rn% itune sn mid} {mid itune rn% mid}
-group MRR  MRR  pfet {rr% itune mid mid} {itune itune rr% mid}
+group MRp  MR   pfet {rp% g sp mid} {mid g rp% mid}
+group MRn  MR   pfet {rn% g sn mid} {mid g rn% mid}
+group MRR  MRR  pfet {rr% g mid mid} {itune g rr% mid}
 group MCp  MC   pfet {vss outp tp tp}
 group MCRp MCR  pfet {cmo vcm tp tp}
 group MCn  MC   pfet {vss outn tn tn}
@@ -125,6 +135,9 @@ group MCD  MCD  nfet {ycd cmo vss vss}
 group MKCp MKC  nfet {outp cmc ykp vss}
 group MKCn MKC  nfet {outn cmc ykn vss}
 group MCDC MCDC nfet {cmo cmo ycd vss}
+group MF   MF   nfet {vdd itune g vss}
+group MFS  MFS  nfet {g fb vss vss}
+group MFD  MFD  nfet {fb fb vss vss}
 
 # common centroid along a row
 # Pairs of units go to mirrored places, taken round-robin over the groups with the
@@ -213,10 +226,10 @@ proc array_rows {segments} {
 
 # floorplan, bottom up
 set rows {}
-# sinks: p and n mirrored about the cmo diode
-lappend rows {*}[array_rows {{MKp MCD MKn}}]
-# sink cascodes: same order as the sinks
-lappend rows {*}[array_rows {{MKCp MCDC MKCn}}]
+# sinks: p and n mirrored about the cmo diode and the level-shift sink
+lappend rows {*}[array_rows {{MKp MFS MCD MFD MKn}}]
+# sink cascodes and the level-shift follower
+lappend rows {*}[array_rows {{MKCp MCDC MF MKCn}}]
 # mirrors: diodes and outputs interdigitated, mirrored about the centre
 lappend rows {*}[array_rows {{MDp MOp MOn MDn}}]
 # mirror cascodes: same order as the mirrors
@@ -228,7 +241,9 @@ lappend rows {*}[array_rows {{MRp MRR MRn}}]
 # followers: ABBA across the two wells
 lappend rows {*}[array_rows {{MMp MMn M1n M1p MNp MNn}}]
 # bias array: each group mirrored about the centre
-lappend rows {*}[array_rows {{MBPp MSp MTp MBD MTn MSn MBPn}}]
+lappend rows {*}[array_rows {{MBPp MSp MTp MBD MBF MTn MSn MBPn}}]
+# output source cascodes about the pin capacitor
+lappend rows {*}[array_rows {{MSCp MCF MSCn}}]
 
 # x places: like neighbours share their guard ring side, rows centred on one axis
 set row_right 0.0
