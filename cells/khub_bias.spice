@@ -88,11 +88,4 @@ XT3B itune3 ref vss khub_bias_sink $ itune3
 XT4A itune4 ref vss khub_bias_sink $ itune4
 XT4B itune4 ref vss khub_bias_sink $ itune4
 
-* Wire-load estimates
-Cwire1 iref vss 5f $ reference gate line across 24 master units
-Cwire2 sum vss 3f $ trim legs to the pfet diode
-Cwire3 ref vss 10f $ output gate line to the eight outputs
-Cwire4 p0 vdd 1f $ pfet self-cascode midpoint
-Cwire5 p1 vdd 1f $ pfet self-cascode midpoint
-
 .ends khub_bias
