@@ -113,7 +113,7 @@ The unit sizes are set where the script makes the device cells and must agree wi
 
 signoff/khub_bias.toml is the configuration of kind analog for the drawn cell. It includes the project's copy of the block limits (tt, slow and fast) and holds one row on khub_bias alone, the bias_dc bench's compliance_pct on the extracted cell. The schematic has lost its five wire-load capacitors, which the extraction replaces.
 
-A whole `signoff run signoff/khub_bias.toml` on the drawing as committed gave SIGNOFF PASS in 34 s:
+A whole `signoff run -j 2 signoff/khub_bias.toml` on the drawing as committed gave SIGNOFF PASS in 48 s:
 
 | figure | value |
 |---|---|
