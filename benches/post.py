@@ -33,6 +33,10 @@ VCM_BAND_V = 0.05
 POWER_WINDOW_S = 2e-3
 IREF_LATE_S = 3e-3
 
+# MR's gate in each cell, held by the level-shift loop, settled to its final value
+GATES = ("gate1", "gate2", "gate3", "gate4")
+GATE_BAND_V = 5e-3
+
 # common-mode current steps, node 1 first, each judged from 0.5 ms before it
 NODE1_STEP_S = 1e-3
 OUTPUT_STEP_S = 3e-3
@@ -73,7 +77,7 @@ def tran(folder):
 
 
 def startup(folder):
-    record = read_wrdata(folder / "startup.txt", ["vocm", "isupply", "v(vdd)"])
+    record = read_wrdata(folder / "startup.txt", ["vocm", "isupply", "v(vdd)", *GATES])
     time = record["time"]
     settle = settling_time(time, record["vocm"], VCM_TARGET_V, VCM_BAND_V, start=RAMP_S)
 
@@ -85,11 +89,28 @@ def startup(folder):
             f"output settles at {(RAMP_S + settle) * 1e3:.3g} ms, too late for a "
             f"{POWER_WINDOW_S * 1e3:g} ms power window before the record ends at {stop * 1e3:.3g} ms")
     power = time_average(time, record["isupply"] * record["v(vdd)"], start, stop)
-    return {"settle_ms": settle * 1e3, "power_uw": power * 1e6}
+    return {"settle_ms": settle * 1e3, "power_uw": power * 1e6,
+            "gate_settle_ms": gate_settling(record) * 1e3}
+
+
+def gate_settling(record):
+    """Latest time, from the start of the supply ramp, at which a cell's MR gate settles."""
+    latest = 0.0
+    for name in GATES:
+        signal = record[name]
+        try:
+            settle = settling_time(record["time"], signal, float(signal[-1]), GATE_BAND_V, start=RAMP_S)
+        except ValueError as error:
+            raise ValueError(f"{name} never settles ({error})") from None
+        # settled against its own last value, so it must then hold for 2 ms at least
+        if RAMP_S + settle > record["time"][-1] - 2e-3:
+            raise ValueError(f"{name} is still moving 2 ms before the record ends")
+        latest = max(latest, RAMP_S + settle)
+    return latest
 
 
 def startup_late(folder):
-    record = read_wrdata(folder / "startup_late.txt", ["vocm", "n1cm"])
+    record = read_wrdata(folder / "startup_late.txt", ["vocm", "n1cm", *GATES])
     time = record["time"]
     values = {}
     for name, node, label in (("settle_ms", "vocm", "output"), ("node1_settle_ms", "n1cm", "node 1")):
@@ -101,6 +122,7 @@ def startup_late(folder):
     late = time >= IREF_LATE_S
     values["vocm_peak_v"] = float(record["vocm"][late].max())
     values["node1_peak_v"] = float(record["n1cm"][late].max())
+    values["gate_settle_ms"] = gate_settling(record) * 1e3
     return values
 
 

@@ -11,8 +11,12 @@ Vdin din 0 dc 0
 tran 10u 15m 0 10u uic
 let vocm = (v(outp) + v(outn)) / 2
 let isupply = -i(vsupply)
+let gate1 = v(xkhub.xcore.xcore.xgm1.g)
+let gate2 = v(xkhub.xcore.xcore.xgm2.g)
+let gate3 = v(xkhub.xcore.xcore.xgm3.g)
+let gate4 = v(xkhub.xcore.xcore.xgm4.g)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vocm isupply v(vdd)
+wrdata startup.txt vocm isupply v(vdd) gate1 gate2 gate3 gate4
 .endc
 .end

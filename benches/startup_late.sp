@@ -12,8 +12,12 @@ Vdin din 0 dc 0
 tran 10u 15m 0 10u uic
 let vocm = (v(outp) + v(outn)) / 2
 let n1cm = (v(xkhub.xcore.xcore.n1p) + v(xkhub.xcore.xcore.n1n)) / 2
+let gate1 = v(xkhub.xcore.xcore.xgm1.g)
+let gate2 = v(xkhub.xcore.xcore.xgm2.g)
+let gate3 = v(xkhub.xcore.xcore.xgm3.g)
+let gate4 = v(xkhub.xcore.xcore.xgm4.g)
 set wr_singlescale
 set wr_vecnames
-wrdata startup_late.txt vocm n1cm
+wrdata startup_late.txt vocm n1cm gate1 gate2 gate3 gate4
 .endc
 .end
