@@ -68,6 +68,15 @@ def test_startup_figures(tmp_path):
     values = figures(result.stdout)
     assert values["settle_ms"] == pytest.approx(2.0667, abs=1e-3)
     assert values["power_uw"] == pytest.approx(1.3, rel=1e-6)
+    assert values["gate_settle_ms"] == pytest.approx(2.9667, abs=1e-3)
+
+
+def test_startup_gate_still_moving_fails(tmp_path):
+    shutil.copy(CASES / "startup_gate_creeping.txt", tmp_path / "startup.txt")
+    result = post("startup", tmp_path)
+    assert result.returncode == 1
+    assert "gate2 is still moving" in result.stderr
+    assert result.stdout == ""
 
 
 def test_startup_power_is_the_last_two_milliseconds(tmp_path):
@@ -96,6 +105,7 @@ def test_startup_late_figures(tmp_path):
     assert values["node1_settle_ms"] == pytest.approx(4.0583, abs=1e-3)
     assert values["vocm_peak_v"] == pytest.approx(1.15, abs=1e-6)
     assert values["node1_peak_v"] == pytest.approx(1.10, abs=1e-6)
+    assert values["gate_settle_ms"] == pytest.approx(3.5861, abs=1e-3)
 
 
 @pytest.mark.parametrize("case, node", [("startup_late_latched.txt", "output"),

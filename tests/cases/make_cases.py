@@ -75,30 +75,41 @@ wrdata("tran_40hz_2khz.txt", {"time": time, "v(outp,outn)": out, "v(din)": din})
 
 # start-up: enters the 50 mV band at 1 ms, overshoots to 0.56 V at 2 ms and is
 # back at 0.5 V by 3 ms, so it settles where it falls through 0.55 V
+# MR's gates fall to 0.1 V, the slowest (gate3) through 0.105 V at 2.9667 ms
 time = np.arange(0, 0.0150001, 10e-6)
 vocm = np.interp(time, [0, 1e-4, 1e-3, 2e-3, 3e-3, 0.015], [0, 0, 0.46, 0.56, 0.5, 0.5])
 supply = np.minimum(time / 1e-4, 1.0) * 1.3
 current = np.full_like(time, 1e-6)
-wrdata("startup_overshoot.txt", {"time": time, "vocm": vocm, "isupply": current, "v(vdd)": supply})
+fast_gate = np.interp(time, [0, 1e-4, 1e-3, 1.5e-3, 0.015], [0, 0, 0.2, 0.1, 0.1])
+slow_gate = np.interp(time, [0, 1e-4, 2e-3, 3e-3, 0.015], [0, 0, 0.25, 0.1, 0.1])
+gates = {"gate1": fast_gate, "gate2": fast_gate, "gate3": slow_gate, "gate4": fast_gate}
+wrdata("startup_overshoot.txt", {"time": time, "vocm": vocm, "isupply": current, "v(vdd)": supply, **gates})
 wrdata("startup_unsettled.txt",
-       {"time": time, "vocm": np.minimum(vocm, 0.4), "isupply": current, "v(vdd)": supply})
+       {"time": time, "vocm": np.minimum(vocm, 0.4), "isupply": current, "v(vdd)": supply, **gates})
+# gate2 still climbing 5 mV a millisecond when the record ends
+creeping = dict(gates, gate2=fast_gate + np.maximum(time - 8e-3, 0) * 5.0)
+wrdata("startup_gate_creeping.txt", {"time": time, "vocm": vocm, "isupply": current, "v(vdd)": supply, **creeping})
 
 # Supply current falling from 1.5 uA to 1 uA with a 4 ms time constant, so the
 # power depends on where the window sits. The second record settles at 13.5 ms,
 # inside the last 2 ms.
 decaying = 1e-6 + 0.5e-6 * np.exp(-time / 4e-3)
-wrdata("startup_decaying_current.txt", {"time": time, "vocm": vocm, "isupply": decaying, "v(vdd)": supply})
+wrdata("startup_decaying_current.txt",
+       {"time": time, "vocm": vocm, "isupply": decaying, "v(vdd)": supply, **gates})
 late = np.interp(time, [0, 1e-4, 13e-3, 14e-3, 0.015], [0, 0, 0.4, 0.5, 0.5])
-wrdata("startup_settles_late.txt", {"time": time, "vocm": late, "isupply": current, "v(vdd)": supply})
+wrdata("startup_settles_late.txt", {"time": time, "vocm": late, "isupply": current, "v(vdd)": supply, **gates})
 
 # start-up with the reference 3 ms late: both nodes wait near 0.07 V, overshoot and
 # fall back through 0.55 V at 4.5385 ms (outputs) and 4.1583 ms (node 1)
 vocm = np.interp(time, [0, 1e-4, 3.1e-3, 3.8e-3, 4.6e-3, 0.015], [0, 0.07, 0.07, 1.15, 0.5, 0.5])
 node1 = np.interp(time, [0, 1e-4, 3.1e-3, 3.7e-3, 4.2e-3, 0.015], [0, 0.07, 0.07, 1.10, 0.5, 0.5])
 latched = np.interp(time, [0, 1e-4, 3.1e-3, 3.8e-3, 0.015], [0, 0.07, 0.07, 1.23, 1.23])
-wrdata("startup_late.txt", {"time": time, "vocm": vocm, "n1cm": node1})
-wrdata("startup_late_latched.txt", {"time": time, "vocm": latched, "n1cm": latched})
-wrdata("startup_late_node1_latched.txt", {"time": time, "vocm": vocm, "n1cm": latched})
+# the gates wait at 0.3 V for the reference and fall through 0.125 V at 3.5861 ms
+gate = np.interp(time, [0, 1e-4, 3.1e-3, 3.6e-3, 0.015], [0, 0.3, 0.3, 0.12, 0.12])
+gates = {name: gate for name in ("gate1", "gate2", "gate3", "gate4")}
+wrdata("startup_late.txt", {"time": time, "vocm": vocm, "n1cm": node1, **gates})
+wrdata("startup_late_latched.txt", {"time": time, "vocm": latched, "n1cm": latched, **gates})
+wrdata("startup_late_node1_latched.txt", {"time": time, "vocm": vocm, "n1cm": latched, **gates})
 
 
 # common-mode current steps: node 1 rings (zeta 0.17, 11.8 kHz natural) from 1 ms
