@@ -99,6 +99,7 @@ def main():
         code = trim.nearest_code(cutoffs)
         run_deck(run_dir, "cell", model.cell_deck(header, netlist, code=code), "cell_complete")
         parameters = model.cell_parameters(run_dir)
+        capacitors = model.capacitor_array(netlist, run_dir)
     except (OutputError, ValueError) as error:
         fail(str(error))
 
@@ -107,7 +108,8 @@ def main():
     (run_dir / "ecg.json").unlink(missing_ok=True)
 
     deck = model.model_filter_deck(
-        header, ROOT, parameters, source=SOURCE.format(cancel=f"{-record.value[0]:.12g}"),
+        header, ROOT, parameters, capacitors,
+        source=SOURCE.format(cancel=f"{-record.value[0]:.12g}"),
         control=CONTROL.format(response=RESPONSE, step=f"{1 / RATE_HZ:g}",
                                stop=f"{record.time[-1]:.12g}", max_step=f"{MAX_STEP_S:g}"))
 

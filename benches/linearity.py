@@ -80,9 +80,11 @@ def main():
     try:
         run_deck(run_dir, "cell", model.cell_deck(header, netlist), "cell_complete")
         params = model.cell_parameters(run_dir)
+        capacitors = model.capacitor_array(netlist, run_dir)
 
         run_deck(run_dir, "model_thd", model.model_filter_deck(
-            header, ROOT, params, control=thd_control("model", MODEL_PEAKS_MV)), "model_complete")
+            header, ROOT, params, capacitors, control=thd_control("model", MODEL_PEAKS_MV)),
+            "model_complete")
         run_deck(run_dir, "transistor_thd", model.transistor_filter_deck(
             header, netlist, ROOT, control=thd_control("transistor", TRANSISTOR_PEAKS_MV)),
             "transistor_complete")
@@ -91,7 +93,7 @@ def main():
                 values[f"thd_{prefix}_{peak}mv_db"] = thd_of(run_dir / f"{prefix}_thd_{peak}mv.txt")
 
         run_deck(run_dir, "model_step", model.model_filter_deck(
-            header, ROOT, params, source=step_source(), control=step_control("model")),
+            header, ROOT, params, capacitors, source=step_source(), control=step_control("model")),
             "model_complete")
         run_deck(run_dir, "transistor_step", model.transistor_filter_deck(
             header, netlist, ROOT, source=step_source(), control=step_control("transistor")),

@@ -30,7 +30,9 @@ def main():
         params = model.cell_parameters(run_dir)
         run_deck(run_dir, "transistor", model.transistor_filter_deck(header, netlist, ROOT),
                  "transistor_complete")
-        run_deck(run_dir, "model", model.model_filter_deck(header, ROOT, params), "model_complete")
+        capacitors = model.capacitor_array(netlist, run_dir)
+        run_deck(run_dir, "model", model.model_filter_deck(header, ROOT, params, capacitors),
+                 "model_complete")
         values = model.agreement(model.filter_figures(run_dir, "transistor"),
                                  model.filter_figures(run_dir, "model"))
     except (OutputError, ValueError) as error:

@@ -7,7 +7,8 @@ import numpy as np
 
 from .analysis import (cutoff, gain_at, harmonics, integrated_noise, last_whole_periods,
                        settling_time)
-from .spice import RESPONSE, OutputError, read_response, read_wrdata
+from .netlist import NetlistError, subcircuit_text
+from .spice import RESPONSE, OutputError, read_response, read_text, read_wrdata
 
 DEFAULT_CODE = 3
 SWEEP_RANGE_V = 0.45
@@ -139,13 +140,14 @@ Iref vdd iref 20n
 {source}
 """
 
-# The model biquad keeps the capacitor arrays, source and loads of the
+# The model biquad keeps the capacitor array, source and loads of the
 # transistor one. Its bias pins are tied off because the model needs no bias.
 _MODEL_FILTER = """\
 * khub filter on the khub_gm model
 .include {header}
 {params}
 .include {root}/model/khub_gm_model.spice
+.include {capacitors}
 .include {root}/cells/khub_biquad.spice
 .include {root}/benches/surroundings.spice
 .param code={code}
@@ -192,11 +194,27 @@ def param_lines(params):
     return "\n".join(f".param {name}={_number(params[name])}" for name in PARAMETERS)
 
 
-def model_filter_deck(header, root, params, code=DEFAULT_CODE, source=None, control=None):
-    """The same filter with the model's khub_gm."""
+def capacitor_array(netlist, folder):
+    """khub_cap copied out of a bench's netlist into FOLDER/khub_cap.spice, for the model filter.
+
+    The model filter cannot include the netlist whole, because its khub_gm would
+    stand beside the model's.
+    """
+    try:
+        text = subcircuit_text(read_text(netlist), "khub_cap", str(netlist))
+    except NetlistError as error:
+        raise OutputError(str(error)) from None
+    path = Path(folder) / "khub_cap.spice"
+    path.write_text(text)
+    return path
+
+
+def model_filter_deck(header, root, params, capacitors, code=DEFAULT_CODE, source=None, control=None):
+    """The same filter with the model's khub_gm and the capacitor array in CAPACITORS."""
     root = Path(root).resolve()
     return _MODEL_FILTER.format(
-        header=Path(header).resolve(), params=param_lines(params), root=root, code=code,
+        header=Path(header).resolve(), params=param_lines(params), root=root,
+        capacitors=Path(capacitors).resolve(), code=code,
         source=source or tone_source()) + (control or _filter_control("model"))
 
 

@@ -95,6 +95,27 @@ def read_netlist(path):
     return read_subcircuits(text, str(path))
 
 
+def subcircuit_text(text, name, where="netlist"):
+    """One .subckt of a netlist as written, from its .subckt line to its .ends."""
+    lines = text.splitlines()
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if start is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                start = number
+        elif keyword == ".subckt":
+            raise NetlistError(f"{where}: .subckt {words[1]} opens inside {name}")
+        elif keyword == ".ends":
+            return "\n".join(lines[start:number + 1]) + "\n"
+    if start is None:
+        raise NetlistError(f"{where}: no subcircuit {name}")
+    raise NetlistError(f"{where}: {name} has no .ends (truncated netlist)")
+
+
 @dataclass(frozen=True)
 class Transistor:
     name: str

@@ -33,7 +33,7 @@ CONFIG = Path("signoff/khub.toml")
 GM_CONFIG = Path("signoff/khub_gm.toml")
 DATASHEET = Path("doc/datasheet.md")
 GDS = Path("build/layout/khub_gm.gds")
-BIQUAD = Path("cells/khub_biquad.spice")
+CAPACITORS = Path("cells/khub_cap.spice")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 EXTRACTED = "extracted core"
@@ -779,7 +779,7 @@ def area_section(size, signoff_area, gm_info, mim):
     lines.append(["four khub_gm", f"{4 * cell_area / 1e6:.3f} mm²", "four times the cell"])
     count, plate = mim
     lines.append(["MIM plate", f"{plate / 1e6:.4f} mm² in {count} units",
-                  f"{SCHEMATIC} ({BIQUAD}), before spacing and wiring"])
+                  f"{SCHEMATIC} ({CAPACITORS}), before spacing and wiring"])
     return table(["item", "value", "source"], lines)
 
 
@@ -895,7 +895,7 @@ def build(run, gm_run, root=ROOT):
                     + model_section(model_parameters(run, config.corners), config.corners))
 
     sections.append("### Area\n\n" + area_section(gds_size(root / GDS), signoff_area, gm_info,
-                                                   mim_area(root / BIQUAD)))
+                                                   mim_area(root / CAPACITORS)))
     sections.append("### Figures\n\n" + figures_section(run, config, root))
     return generated_block(info, version, sections)
 

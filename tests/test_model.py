@@ -179,12 +179,46 @@ def test_cell_record_cut_short_fails(tmp_path):
 
 def test_model_deck_sets_every_parameter():
     params = model.cell_parameters(CELL)
-    deck = model.model_filter_deck("header.spice", ".", params)
+    deck = model.model_filter_deck("header.spice", ".", params, "khub_cap.spice")
     for name in model.PARAMETERS:
         assert f".param {name}=" in deck
     del params["tau"]
     with pytest.raises(ValueError):
-        model.model_filter_deck("header.spice", ".", params)
+        model.model_filter_deck("header.spice", ".", params, "khub_cap.spice")
+
+
+NETLIST = """\
+* The cells of bench model
+* khub_gm, extracted by Magic
+.subckt khub_gm vdd vss inp inn outp outn vcm ibias itune cmo cmc
+X0 outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+.ends khub_gm
+* khub_cap, extracted by Magic
+.SUBCKT khub_cap n1p n1n outp outn vss
+X0 n1p n1n sky130_fd_pr__cap_mim_m3_1 l=26.85 w=26.85
++ m=1
+Cw0 n1n n1p 2.2e-12
+.ends khub_cap
+"""
+
+
+def test_model_deck_takes_the_benchs_capacitor_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    capacitors = model.capacitor_array(netlist, tmp_path)
+    text = capacitors.read_text()
+    assert text.startswith(".SUBCKT khub_cap") and text.rstrip().endswith(".ends khub_cap")
+    assert "Cw0 n1n n1p 2.2e-12" in text and "khub_gm" not in text
+    deck = model.model_filter_deck("header.spice", ".", model.cell_parameters(CELL), capacitors)
+    assert f".include {capacitors.resolve()}" in deck
+
+
+@pytest.mark.parametrize("text", [NETLIST.split("* khub_cap")[0], NETLIST.replace(".ends khub_cap\n", "")])
+def test_capacitor_array_missing_or_cut_short_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(OutputError):
+        model.capacitor_array(netlist, tmp_path)
 
 
 def figures(fc, thd, noise):
