@@ -1,11 +1,11 @@
-# Generates doc/khub_gm_layout.png from build/layout/khub_gm.gds (make layout-png).
+# Draws a block's GDS into a PNG, for doc/BLOCK_layout.png (make layout-png).
 import os
 import sys
 
 import klayout.lay as lay
 
-# drawing layers shown, as (layer, datatype): nwell, diffusion, tap, poly, li, metal1 to metal3
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
+# drawing layers shown, as (layer, datatype): nwell, diffusion, tap, poly, li, metal1 to metal4, capm
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
 def main(gds, png, width=1400):
