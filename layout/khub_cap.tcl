@@ -75,7 +75,7 @@ foreach line $inner {
 }
 lappend rows $ring
 
-# Counts and centroids are checked here, because the map is typed in by hand.
+# Counts and centroids are checked here, because the map is pasted in by hand.
 set middle_row [expr {([llength $rows] - 1) / 2.0}]
 set middle_column [expr {($width + 1) / 2.0}]
 foreach letter [array names expected] {

@@ -24,7 +24,8 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 |---|---|---|
 | khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB, drawn by layout/khub_gm.tcl |
 | khub_bias | cells/khub_bias.spice | cascoded bias splitter with the trim |
-| khub_biquad | cells/khub_biquad.spice | four khub_gm, C1 (17 + 17) and C2 (42 + 42) as anti-parallel halves of 1.46 pF MIM units, node-1 CM compensation (8 units per side) |
+| khub_cap | cells/khub_cap.spice | C1 (17 + 17) and C2 (42 + 42) as anti-parallel halves of 1.46 pF MIM units, node-1 CM compensation (8 units per side), drawn by layout/khub_cap.tcl |
+| khub_biquad | cells/khub_biquad.spice | four khub_gm and one khub_cap |
 | khub | cells/khub.spice | top level |
 | khub_gm model | model/khub_gm.va | Verilog-A transconductor for OpenVAF, wrapped with the cell's ports by model/khub_gm_model.spice |
 
@@ -101,7 +102,7 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm into build/layout/khub_gm.gds, which signoff/khub_gm.toml checks (DRC, LVS, extraction and one row on the extracted cell). doc/layout.md describes the drawing. Five targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and overload recovery) and `make ecg` (minute-long synthetic ECG records on the model). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm and khub_cap into build/layout/, where signoff/khub_gm.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes both drawings. Five targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and overload recovery) and `make ecg` (minute-long synthetic ECG records on the model). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
 
 ## Device probes
 
@@ -114,11 +115,11 @@ Capacitors are left out of the groups, and a transistor whose drain and source s
 | folder | contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits |
-| layout/ | the Magic script that draws khub_gm |
+| layout/ | the Magic scripts that draw khub_gm and khub_cap |
 | benches/ | ngspice decks, the trim search, the model bench, the runner of the device-probe benches, the post-processing of the transient benches, and the linearity and ECG benches run by make |
 | khub_meas/ | measurement code: ngspice and netlist readers, khub_gm device groups, cutoff, THD, noise and its groups, settling, worst case, the model fit and the ECG records |
 | model/ | the Verilog-A model of khub_gm and its subcircuit wrapper |
-| scripts/ | the gm/ID sweep, the datasheet generator and the plots |
+| scripts/ | the gm/ID sweep, the datasheet generator, the plots and the search for the capacitor map |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, the khub_gm layout and the plots |
+| doc/ | datasheet, design review, design failures, the layouts and the plots |

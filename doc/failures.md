@@ -44,5 +44,6 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## Open
 
 - **The startup bench holds the input common mode and the 0.5 V reference from t = 0** while vdd ramps, so for the first microseconds current flows back into the supply (down to -2.2 uA at fast, startup bench of the whole CI run). It moves neither the settling time nor the power window. Not changed.
+- **The cutoff at code 011 fell by 4.8% once khub_cap was drawn,** from 248.8 to 236.8 Hz at tt (ac bench, extracted core and array). Magic extracts 63.6 fF between the plates of every MIM unit, the overlap of the metal4 pad on the metal3 plate, on top of the kit's MIM model, so C1 and C2 came out 4.4% above the schematic (cap_ac bench). Their ratio stays within 0.02% of 84/34, so Q does not move. The trim search still lands in its window (code 111 gives 236.2 Hz at slow_hot against 230 Hz), and the slow crossings sit at 193.1 Hz untrimmed against 190 Hz. Not changed, because this extra capacitance is most likely counted twice: the capm lies between the pad and the plate at the pad's own potential.
 
 The rows still missed stand, with their best figures, in signoff/pending.

@@ -1,6 +1,6 @@
 # khub_gm layout
 
-The transconductor is the only drawn block. One Magic script, layout/khub_gm.tcl, places the PDK's generated pfet_01v8_lvt and nfet_01v8_lvt devices in rows and joins them with straight straps on a fixed track grid. There is no router. `make layout` writes build/layout/khub_gm.gds in about a second, and `make layout-png` redraws the picture below from it.
+The transconductor was the first drawn block. One Magic script, layout/khub_gm.tcl, places the PDK's generated pfet_01v8_lvt and nfet_01v8_lvt devices in rows and joins them with straight straps on a fixed track grid. There is no router. `make layout` writes build/layout/khub_gm.gds in about a second, and `make layout-png` redraws the picture below from it.
 
 ![khub_gm layout](khub_gm_layout.png)
 
@@ -57,6 +57,121 @@ A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNO
 | extracted wiring capacitance | 8238 fF, most of it on vss (4.4 pF), vdd (2.5 pF), the follower wells sn and sp (1.4 and 1.3 pF) and ibias (1.4 pF) |
 | Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00023 to 0.0032 %/mV over the three corners |
 
-signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances. khub_bias and the capacitors stay schematic.
+signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances. khub_bias stays schematic, and the capacitors are drawn as khub_cap (below).
 
 Substrate ties sit only in the nfet guard rings of the lower arrays. The upper pfet rows are up to about 150 um from the nearest p-tap. The DRC deck has no rule for this, but it is a latch-up risk to close before the block goes on a chip, and it stands as substrate-ties in signoff/pending.
+
+# khub_cap layout
+
+khub_cap holds every capacitor of the biquad: C1 between n1p and n1n, C2 between outp and outn, and the node-1 common-mode compensation from n1p and n1n to vss. These are 134 sky130_fd_pr__cap_mim_m3_1 units of 26.85 um (1.46 pF each). layout/khub_cap.tcl places the PDK's generated unit on a grid and joins the units with straight stubs and tracks, in the same way as khub_gm. `make layout` writes build/layout/khub_cap.gds, and `make layout-png` draws the picture below (metal2 to metal4 and capm).
+
+![khub_cap layout](khub_cap_layout.png)
+
+## Unit and grid
+
+A unit is 28.71 x 27.25 um. Its metal3 bottom plate fills the whole cell, the capm top plate is inset 0.2 um on three sides, and a metal4 pad sits on the capm through a via3 array. The units are placed on a 30 um column pitch with 7 um channels between the rows. The 1.29 um gap between plates keeps every capm at least 1.34 um from the next unit's metal3, as Magic's capm.11 rule requires.
+
+The 134 units fill a 15 x 9 grid with a dummy in its centre, and a ring of dummies goes around the grid. That gives 17 x 11 places and 187 units, 53 of them dummies.
+
+## Centroid pattern
+
+Each place holds one letter:
+
+| letter | units | top plate | bottom plate | role |
+|---|---|---|---|---|
+| A | 17 | n1p | n1n | C1, half a |
+| B | 17 | n1n | n1p | C1, half b |
+| C | 42 | outp | outn | C2, half a |
+| D | 42 | outn | outp | C2, half b |
+| P | 8 | n1p | vss | compensation |
+| N | 8 | n1n | vss | compensation |
+| X | 53 | vss | vss | dummy |
+
+The grid inside the ring, top row first, is typed into the script as a map:
+
+```
+D N C D B D C D C B D C A P D
+B C A C A N D C D P B A C D C
+A D C D N A C D C D P D A C B
+D C N C B C A B D C D C P B D
+C D C D C D B X A D C D C D C
+D B P C D C D A B C B C N C D
+B C A D P D C D C A N D C D A
+C D C A B P D C D N A C A C B
+D P A C D B C D C D B D C N D
+```
+
+Units are placed in pairs about the centre, each pair on opposite places, so every group, and each half on its own, has its centroid exactly at the centre of the array. A linear gradient then changes C1 and C2 by the same fraction. Each half of C1 has an odd count, so pairs alone cannot hold it. A and B therefore each take three neighbours of the centre whose offsets add up to zero: A is at (1, 0), (-1, 1) and (0, -1) in unit pitches, and B is at the opposite places. The centre itself becomes a dummy. The compensation units sit at the corners of four rectangles centred on the array, P on one diagonal and N on the other, so the two sides of node 1 are mirror images.
+
+The remaining pairs were placed by `python3 scripts/cap_map.py`. It is an annealing search with a fixed seed over swaps of whole pairs, and it brings the second moments of C1 and C2 to those of the whole array, so that a quadratic gradient also moves both by nearly the same fraction. It also leaves no two units of one letter side by side, so the two halves of each capacitor are interleaved. The script prints the map above and these moments (in unit pitches squared, from the centre):
+
+| group | mean x² | mean y² | mean xy |
+|---|---|---|---|
+| C1 (A and B) | 18.82 | 6.65 | 0.00 |
+| C2 (C and D) | 18.86 | 6.60 | 0.00 |
+| compensation (P and N) | 18.50 | 7.50 | 0.00 |
+| whole grid | 18.81 | 6.72 | 0.00 |
+
+Half b of each capacitor is the reverse of half a, so n1p and n1n each carry 17 top plates and 17 bottom plates of C1, and outp and outn each carry 42 of both kinds of C2. Both sides of node 1 also carry eight compensation top plates. The bottom plate's larger load to the substrate therefore falls equally on both sides of every pair.
+
+The Tcl script checks the map against the unit counts of cells/khub_cap.spice and checks each letter's centroid. It stops before writing the GDS if either check fails, so a mistyped map cannot reach LVS.
+
+## Wiring
+
+Every plate row has a channel below it and one above it. The bottom plate of each unit drops on metal3 into the channel below, 4 um from the unit's left edge. The top plate rises on a metal4 stub from the pad into the channel above, 20 um from the left edge, where a via3 and a short piece of metal3 take it down to the track. Each channel carries a horizontal metal2 track for every net that reaches it. The tracks are 0.5 um wide at a 1 um pitch, in the order n1p, outp, vss, outn, n1n from the bottom, so the two nodes of a pair never run side by side. No track centre comes closer than 1.5 um to a plate edge, which keeps every piece of metal3 on another net at least 1.34 um from a capm.
+
+Each track runs right to a 2 um vertical metal3 spine of its net beside the array. The five ports are labelled at the top ends of the spines, in the schematic's order (n1p, n1n, outp, outn, vss). No wire crosses a unit except its own metal4 stub. A dummy has both plates on vss tracks, so LVS drops it as a shorted device.
+
+The feeds from the four khub_gm cells to the array are not drawn. khub_biquad therefore keeps its 40 fF wire-load estimate on each of n1p, n1n, outp and outn.
+
+| variable | meaning |
+|---|---|
+| map | letters of the grid inside the dummy ring, top row first |
+| plates(LETTER) | top and bottom plate nets of a letter |
+| expected | unit count of each letter in the schematic |
+| column_pitch | unit pitch (um) along a row |
+| channel | height (um) of a channel between plate rows |
+| track_pitch, track_width | metal2 tracks in a channel (um) |
+| clearance | plate edge to the nearest track centre (um) |
+| spine_pitch, spine_width | metal3 spines right of the array (um) |
+| bottom_tap, top_tap | places of the bottom-plate and top-plate stubs along the unit (um) |
+
+## Checks
+
+signoff/khub_cap.toml is the configuration of kind analog for the array, on the corners of the block limits. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the cap_ac bench on the extracted array at every corner. cap_ac drives one node of a pair with 1 V ac at 1 kHz and holds the three other nodes at ac ground, then reads the current into the other node of the pair. C1 and C2 are thus floating capacitances, and the bottom plates' load to vss does not count. The row cap_ratio holds C2/C1 within 1% of 84/34, from 2.445882 to 2.495294. The array has no supply, so the row states that the corners' vdd does not reach it.
+
+A whole `signoff run signoff/khub_cap.toml` gave SIGNOFF PASS in 66 s (run on 2026-12-25):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| C1 (pF) | 51.77 | 57.86 | 46.01 |
+| C2 (pF) | 127.94 | 142.98 | 113.70 |
+| C2/C1, limit 2.445882 to 2.495294 | 2.4711 | 2.4710 | 2.4711 |
+
+| figure | value |
+|---|---|
+| drawn size | 523.2 x 377.8 um (197643 um²) |
+| devices matched by LVS | 134, with the 53 dummies dropped |
+| extracted wiring capacitance | 13675 fF |
+
+On the schematic the same bench gives 49.57 pF, 122.47 pF and a ratio of 2.4706 at tt (`signoff sim signoff/khub_cap.toml cap_ac --corner tt --schematic`).
+
+Most of the extracted wiring capacitance is not wiring. Magic puts 63.6 fF between the two plates of every unit, which is its metal4-to-metal3 overlap capacitance (84 aF/um²) under the 700 um² pad, in addition to the MIM device. The kit's MIM model is an area capacitance of the capm, and the capm lies between the pad and the bottom plate at the pad's own potential, so this part is most likely counted twice. The 134 working units carry 8.5 pF of it (2.16 pF in C1, 5.34 pF in C2 and 1.02 pF in the compensation), and the dummies carry the rest between vss and vss. It scales with the unit count, so the ratio does not move, but C1 and C2 both come out 4.4% above the schematic. The actual wiring adds about 0.5 pF to ground on n1p and on n1n and 1.0 pF on outp and on outn (plates and tracks over the substrate), 0.31 pF from n1p to outp and 0.35 pF from n1n to outn (neighbouring tracks), and 0.06 pF on each crossed pair.
+
+## khub_cap in the filter
+
+signoff/khub.toml lists khub_cap with its layout key, and its command benches (trim, model, noise_top) list it in `cell`, as do linearity and ecg in benches/sweeps.toml. Every bench of the filter therefore simulates the extracted array. The model bench's filter on the khub_gm model copies khub_cap out of the netlist that signoff hands the bench, so the model and the transistors see the same capacitors.
+
+These runs were made on 2026-12-25 with the extracted khub_gm and khub_cap and the schematic khub_bias. The first two were also run just before the change, on the schematic capacitors:
+
+| command | figure | schematic capacitors | extracted array |
+|---|---|---|---|
+| `signoff sim signoff/khub.toml ac --corner tt` | fc at code 011 | 248.8 Hz | 236.8 Hz |
+| | gain at 10 Hz | -0.097 dB | -0.098 dB |
+| `signoff sim signoff/khub.toml cmloop --corner fast` | phase margin of the worse loop | 60.8 deg | 63.5 deg |
+| `signoff sim signoff/khub.toml trim --corner tt --samples 0` | trimmed code and cutoff | | code 100, 253.0 Hz |
+| `signoff sim benches/sweeps.toml ac --corner slow_hot --samples 0` | fc at code 011 | | 193.1 Hz |
+| `signoff sim benches/sweeps.toml ac --corner fast_low_supply --samples 0` | fc at code 011 | | 193.1 Hz |
+| `signoff sim benches/sweeps.toml trim --corner slow_hot --samples 0` | trimmed code and cutoff | | code 111, 236.2 Hz |
+
+The cutoff falls by 4.8%, about 4 points of it from the 63.6 fF per unit above. At the typical corner it stays well inside the untrimmed window of 190 to 320 Hz. The `make crossings` run quoted in the Results section of the KHUB overview, made before the array was drawn, gave 201.8 Hz at code 011 at slow_hot and fast_low_supply and 246.7 Hz at code 111 at slow_hot. Those crossings now sit only 1.6% above the window's lower end, and the trimmed cutoff at slow_hot only 2.7% above the 230 Hz floor of the trimmed row. The whole sign-off of signoff/khub.toml has not been rerun with the array.
