@@ -6,8 +6,12 @@ import numpy as np
 
 
 def _log_interp(freq, values, at):
+    # np.interp holds the end values outside the sweep and misreads a sweep
+    # that does not rise, so both are rejected here.
     freq = np.asarray(freq, dtype=float)
-    if not freq[0] <= at <= freq[-1]:
+    if freq.size < 2 or not np.all(np.diff(freq) > 0):
+        raise ValueError("sweep frequencies do not rise strictly")
+    if not math.isfinite(at) or at < freq[0] or at > freq[-1]:
         raise ValueError(f"{at} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
     return float(np.interp(math.log10(at), np.log10(freq), values))
 

@@ -56,6 +56,29 @@ def test_cutoff_ignores_rising_edge_below_reference():
     assert 240 < fc < 252
 
 
+@pytest.mark.parametrize("at", [0.5, 10001.0, 1e5, float("nan")])
+def test_gain_at_rejects_frequency_outside_sweep(at):
+    freq, gain = response("butterworth_250hz.txt")
+    with pytest.raises(ValueError, match="outside the sweep"):
+        gain_at(freq, gain, at)
+
+
+def test_gain_at_accepts_both_ends_of_sweep():
+    freq, gain = response("butterworth_250hz.txt")
+    assert gain_at(freq, gain, 1.0) == pytest.approx(gain[0], abs=1e-12)
+    assert gain_at(freq, gain, 10000.0) == pytest.approx(gain[-1], abs=1e-12)
+
+
+def test_gain_at_needs_rising_sweep():
+    freq, gain = response("butterworth_250hz.txt")
+    swapped = freq.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(ValueError, match="do not rise"):
+        gain_at(swapped, gain, 10.0)
+    with pytest.raises(ValueError, match="do not rise"):
+        gain_at(freq[::-1], gain[::-1], 10.0)
+
+
 def test_cutoff_without_crossing_raises():
     freq, gain = response("butterworth_250hz.txt")
     inside = freq < 200
