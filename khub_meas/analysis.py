@@ -110,6 +110,27 @@ def tone_amplitude(time, signal, frequency):
     return float(abs(_phasor(time, signal, frequency)))
 
 
+def settled_tone(time, signal, frequency, tolerance):
+    """Peak amplitude of one tone over the last whole period, and its change from the period before.
+
+    The change is the magnitude of the difference of the two periods' phasors,
+    in the signal's unit. A change above tolerance means that a start-up
+    transient is still in the record, and raises ValueError.
+    """
+    time, (signal,) = last_whole_periods(time, [signal], frequency, periods=2)
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("record holds a value that is not finite")
+    half = time.size // 2
+    earlier = _phasor(time[:half], signal[:half], frequency)
+    last = _phasor(time[half:], signal[half:], frequency)
+    change = float(abs(last - earlier))
+    if not change <= tolerance:
+        raise ValueError(
+            f"{frequency} Hz tone changes by {change:.4g} between the last two periods, "
+            f"more than {tolerance:.4g}: the record has not settled")
+    return float(abs(last)), change
+
+
 def harmonics(time, signal, fundamental, count=10):
     """THD and the second and third harmonics, in dB below the fundamental.
 

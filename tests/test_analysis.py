@@ -13,6 +13,7 @@ from khub_meas import (
     last_whole_periods,
     read_wrdata,
     second_order_margin,
+    settled_tone,
     settling_time,
     step_ringing,
     time_average,
@@ -124,6 +125,40 @@ def test_two_tone_amplitudes():
     assert tone_amplitude(time, into, 2000.0) == pytest.approx(0.05, rel=1e-6)
     loss = 20 * math.log10(tone_amplitude(time, out, 2000.0) / tone_amplitude(time, into, 2000.0))
     assert loss == pytest.approx(-36.0, abs=1e-3)
+
+
+def cm_record(name):
+    record = read_wrdata(CASES / name, ["v(outp,outn)", "v(incm)"])
+    return record["time"], record["v(outp,outn)"]
+
+
+def test_settled_tone_of_common_mode_record():
+    time, out = cm_record("cm_50hz.txt")
+    amplitude, change = settled_tone(time, out, 50.0, 1e-6)
+    assert amplitude == pytest.approx(30e-6, rel=1e-5)
+
+    # the 20 uV, 2 ms transient integrated over the periods from 5 and 25 ms
+    period, tau = 0.02, 2e-3
+    exact = (2 / period * 20e-6 * (math.exp(-5e-3 / tau) - math.exp(-25e-3 / tau))
+             * (1 - math.exp(-period / tau)) / abs(1 / tau + 2j * math.pi * 50.0))
+    assert change == pytest.approx(exact, rel=0.03)
+
+
+def test_settled_tone_rejects_transient():
+    time, out = cm_record("cm_50hz_unsettled.txt")
+    with pytest.raises(ValueError, match="has not settled"):
+        settled_tone(time, out, 50.0, 0.5e-6)
+
+
+def test_settled_tone_needs_two_periods_and_finite_values():
+    time, out = cm_record("cm_50hz.txt")
+    last = time >= 0.025 - 1e-9
+    with pytest.raises(ValueError, match="holds 1 whole periods, 2 wanted"):
+        settled_tone(time[last], out[last], 50.0, 1e-6)
+    out = out.copy()
+    out[700] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        settled_tone(time, out, 50.0, 1e-6)
 
 
 def test_short_record_has_no_whole_period():

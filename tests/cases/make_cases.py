@@ -207,3 +207,42 @@ trim_log("trim_no_complete.out", low_gains, sweep, 4,
 # ngspice's figures against the records: a cutoff 0.2% off, a gain of the wrong sign
 trim_log("trim_cutoff_off.out", low_gains, sweep[:4] + [246.3 * 1.0016] + sweep[5:], 4)
 trim_log("trim_gain_sign.out", low_gains[:2] + [4.02] + low_gains[3:], sweep, 4)
+
+
+# cm_gain records, 50 points a decade from 5 to 20 Hz, each at its own 10 Hz gain
+cm_freq = 5 * 10 ** (np.arange(31) / 50)
+
+
+def cm_response(name, gain_db, common, freq=cm_freq):
+    shape = butterworth_db(freq, 250.0) - butterworth_db(10.0, 250.0) + gain_db
+    wrdata(name, {"frequency": freq, RESPONSE: shape, "incm": np.full(freq.size, common)})
+
+
+for millivolts, gain_db in ((450, -0.23), (500, -0.10), (550, -0.07)):
+    cm_response(f"cm_gain_{millivolts}mv.txt", gain_db, millivolts / 1000)
+
+# an operating point left at 0.5 V, and a sweep that stops at 9 Hz
+cm_response("cm_gain_450mv_at_500mv.txt", -0.23, 0.5)
+cm_response("cm_gain_below_10hz.txt", -0.23, 0.45, freq=cm_freq[cm_freq < 9.0])
+
+# The cm_50hz record: 100 mV of 50 Hz on the common mode and 30 uV of 50 Hz at the
+# output, with 2 mV of offset, 40 uV at 100 Hz and a start-up transient of 20 uV that
+# falls with 2 ms, which moves the 50 Hz phasor by 0.28 uV between the two periods.
+step = 50e-6
+time = np.arange(0.005, 0.0450001, step)
+common = 0.5 + 0.1 * np.sin(2 * math.pi * 50 * time)
+
+
+def cm_tone(name, transient_v, transient_s, common=common, text_edit=None):
+    out = (30e-6 * np.sin(2 * math.pi * 50 * time + 0.7) + 2e-3
+           + 40e-6 * np.sin(2 * math.pi * 100 * time + 0.2)
+           + transient_v * np.exp(-time / transient_s))
+    wrdata(name, {"time": time, "v(outp,outn)": out, "v(incm)": common}, text_edit)
+
+
+cm_tone("cm_50hz.txt", 20e-6, 2e-3)
+cm_tone("cm_50hz_unsettled.txt", 400e-6, 4e-3)
+cm_tone("cm_50hz_no_tone.txt", 20e-6, 2e-3, common=np.full(time.size, 0.5))
+cm_tone("cm_50hz_truncated.txt", 20e-6, 2e-3, text_edit=lambda text: text[: len(text) * 2 // 3])
+cm_tone("cm_50hz_garbled.txt", 20e-6, 2e-3,
+        text_edit=lambda text: text.replace(text.splitlines()[500].split()[1], "2.0x13e-03", 1))
