@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the ac, thd, tran and startup benches."""
+"""Figures from the wrdata records of the ac, thd, tran, startup and cm_gain benches."""
 
 import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -22,7 +24,7 @@ from khub_meas import (  # noqa: E402
     time_average,
     tone_amplitude,
 )
-from khub_meas.spice import read_response  # noqa: E402
+from khub_meas.spice import RESPONSE, read_response  # noqa: E402
 
 OUT = "v(outp,outn)"
 IN = "v(din)"
@@ -38,10 +40,29 @@ NODE1_STEP_S = 1e-3
 OUTPUT_STEP_S = 3e-3
 STEP_LEAD_S = 0.5e-3
 
+# input common modes of the cm_gain bench, and how far the operating point may miss them
+CM_GAIN_MV = (450, 500, 550)
+CM_GAIN_TOLERANCE_V = 1e-3
+
 
 def ac(folder):
     freq, gain = read_response(folder / "ac.txt")
     return {"gain_10hz_db": gain_at(freq, gain, 10.0), "fc_hz": cutoff(freq, gain)}
+
+
+def cm_gain(folder):
+    values = {}
+    for millivolts in CM_GAIN_MV:
+        record = read_wrdata(folder / f"cm_gain_{millivolts}mv.txt", [RESPONSE, "incm"],
+                             scale="frequency")
+        error = np.abs(record["incm"] - millivolts * 1e-3)
+        if np.max(error) > CM_GAIN_TOLERANCE_V:
+            raise ValueError(f"input common mode is {record['incm'][np.argmax(error)]:.4g} V "
+                             f"in the {millivolts} mV record")
+        values[f"gain_cm{millivolts}_db"] = gain_at(record["frequency"], record[RESPONSE], 10.0)
+    gains = list(values.values())
+    values["cm_gain_change_db"] = max(gains) - min(gains)
+    return values
 
 
 def thd(folder, name="thd.txt"):
@@ -126,7 +147,7 @@ def cmstep(folder):
 
 
 BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
-           "startup_late": startup_late, "cmstep": cmstep}
+           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain}
 
 
 def main():

@@ -123,13 +123,52 @@ def test_cmstep_figures(tmp_path):
     assert "# out: no ringing" in result.stdout
 
 
+def copy_cm_gain(folder, replace=None):
+    for millivolts in (450, 500, 550):
+        case = replace if replace and millivolts == 450 else f"cm_gain_{millivolts}mv.txt"
+        shutil.copy(CASES / case, folder / f"cm_gain_{millivolts}mv.txt")
+
+
+def test_cm_gain_figures(tmp_path):
+    copy_cm_gain(tmp_path)
+    result = post("cm_gain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_cm450_db"] == pytest.approx(-0.23, abs=1e-5)
+    assert values["gain_cm500_db"] == pytest.approx(-0.10, abs=1e-5)
+    assert values["gain_cm550_db"] == pytest.approx(-0.07, abs=1e-5)
+    assert values["cm_gain_change_db"] == pytest.approx(0.16, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cm_gain_450mv_at_500mv.txt", "input common mode is 0.5 V in the 450 mV record"),
+    ("cm_gain_below_10hz.txt", "outside the sweep"),
+    ("response_garbled.txt", "not a number"),
+    ("ac_response.txt", "expected ['vdb(outp,outn)', 'incm']")])
+def test_cm_gain_bad_record_fails(tmp_path, case, message):
+    copy_cm_gain(tmp_path, replace=case)
+    result = post("cm_gain", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_cm_gain_missing_record_fails(tmp_path):
+    copy_cm_gain(tmp_path)
+    (tmp_path / "cm_gain_550mv.txt").unlink()
+    result = post("cm_gain", tmp_path)
+    assert result.returncode == 1
+    assert "cm_gain_550mv.txt: no such file" in result.stderr
+
+
 @pytest.mark.parametrize("bench, case", [
     ("ac", None), ("ac", "response_garbled.txt"), ("ac", "response_swapped_rows.txt"),
     ("ac", "butterworth_250hz.txt"), ("ac", "response_flat.txt"), ("ac", "tone_20hz_truncated.txt"),
     ("thd", None), ("thd", "tone_20hz_truncated.txt"), ("thd", "tone_20hz_garbled.txt"),
     ("tran", None), ("startup", None), ("startup", "startup_unsettled.txt"),
     ("startup_late", None), ("startup_late", "startup_overshoot.txt"),
-    ("cmstep", None), ("cmstep", "tone_20hz_truncated.txt")])
+    ("cmstep", None), ("cmstep", "tone_20hz_truncated.txt"),
+    ("cm_gain", None)])
 def test_bad_input_fails(tmp_path, bench, case):
     if case:
         shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
