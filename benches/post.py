@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the ac, thd, tran, startup and cm_gain benches."""
+"""Figures from the wrdata records of the ac, thd, tran, startup and common-mode benches."""
 
 import math
 import os
@@ -19,6 +19,7 @@ from khub_meas import (  # noqa: E402
     last_whole_periods,
     read_wrdata,
     second_order_margin,
+    settled_tone,
     settling_time,
     step_ringing,
     time_average,
@@ -44,6 +45,12 @@ STEP_LEAD_S = 0.5e-3
 CM_GAIN_MV = (450, 500, 550)
 CM_GAIN_TOLERANCE_V = 1e-3
 
+# common-mode tone of the cm_50hz bench, and the most its output phasor may still move
+# from one period to the next
+CM_TONE_HZ = 50.0
+CM_TONE_V = 0.1
+CM_TONE_SETTLED_V = 0.5e-6
+
 
 def ac(folder):
     freq, gain = read_response(folder / "ac.txt")
@@ -63,6 +70,22 @@ def cm_gain(folder):
     gains = list(values.values())
     values["cm_gain_change_db"] = max(gains) - min(gains)
     return values
+
+
+def cm_50hz(folder):
+    common = "v(incm)"
+    record = read_wrdata(folder / "cm_50hz.txt", [OUT, common])
+    time = record["time"]
+    output, change = settled_tone(time, record[OUT], CM_TONE_HZ, CM_TONE_SETTLED_V)
+    last, (source,) = last_whole_periods(time, [record[common]], CM_TONE_HZ, periods=1)
+    tone = tone_amplitude(last, source, CM_TONE_HZ)
+    if abs(tone / CM_TONE_V - 1) > 0.01:
+        raise ValueError(
+            f"common-mode tone is {tone * 1e3:.4g} mV peak, not {CM_TONE_V * 1e3:g} mV")
+    if output == 0:
+        raise ValueError("the differential output holds no 50 Hz at all")
+    return {"out_50hz_uv": output * 1e6, "rejection_db": 20 * math.log10(tone / output),
+            "change_uv": change * 1e6}
 
 
 def thd(folder, name="thd.txt"):
@@ -147,7 +170,7 @@ def cmstep(folder):
 
 
 BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
-           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain}
+           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain, "cm_50hz": cm_50hz}
 
 
 def main():

@@ -161,6 +161,27 @@ def test_cm_gain_missing_record_fails(tmp_path):
     assert "cm_gain_550mv.txt: no such file" in result.stderr
 
 
+def test_cm_50hz_figures(tmp_path):
+    shutil.copy(CASES / "cm_50hz.txt", tmp_path / "cm_50hz.txt")
+    result = post("cm_50hz", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["out_50hz_uv"] == pytest.approx(30.0, rel=1e-5)
+    assert values["rejection_db"] == pytest.approx(20 * math.log10(0.1 / 30e-6), abs=1e-4)
+    assert values["change_uv"] == pytest.approx(0.278, abs=0.01)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cm_50hz_unsettled.txt", "has not settled"),
+    ("cm_50hz_no_tone.txt", "mV peak, not 100 mV")])
+def test_cm_50hz_bad_record_fails(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / "cm_50hz.txt")
+    result = post("cm_50hz", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("bench, case", [
     ("ac", None), ("ac", "response_garbled.txt"), ("ac", "response_swapped_rows.txt"),
     ("ac", "butterworth_250hz.txt"), ("ac", "response_flat.txt"), ("ac", "tone_20hz_truncated.txt"),
@@ -168,7 +189,8 @@ def test_cm_gain_missing_record_fails(tmp_path):
     ("tran", None), ("startup", None), ("startup", "startup_unsettled.txt"),
     ("startup_late", None), ("startup_late", "startup_overshoot.txt"),
     ("cmstep", None), ("cmstep", "tone_20hz_truncated.txt"),
-    ("cm_gain", None)])
+    ("cm_gain", None), ("cm_50hz", None), ("cm_50hz", "cm_50hz_truncated.txt"),
+    ("cm_50hz", "cm_50hz_garbled.txt"), ("cm_50hz", "tone_20hz.txt")])
 def test_bad_input_fails(tmp_path, bench, case):
     if case:
         shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
