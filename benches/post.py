@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the ac, thd, tran and startup benches."""
+"""Figures from the wrdata records of the ac, thd, tran, startup and common-mode benches."""
 
 import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,12 +19,13 @@ from khub_meas import (  # noqa: E402
     last_whole_periods,
     read_wrdata,
     second_order_margin,
+    settled_tone,
     settling_time,
     step_ringing,
     time_average,
     tone_amplitude,
 )
-from khub_meas.spice import read_response  # noqa: E402
+from khub_meas.spice import RESPONSE, read_response  # noqa: E402
 
 OUT = "v(outp,outn)"
 IN = "v(din)"
@@ -42,10 +45,51 @@ NODE1_STEP_S = 1e-3
 OUTPUT_STEP_S = 3e-3
 STEP_LEAD_S = 0.5e-3
 
+# input common modes of the cm_gain bench, and how far the operating point may miss them
+CM_GAIN_MV = (450, 500, 550)
+CM_GAIN_TOLERANCE_V = 1e-3
+
+# common-mode tone of the cm_50hz bench, and the most its output phasor may still move
+# from one period to the next
+CM_TONE_HZ = 50.0
+CM_TONE_V = 0.1
+CM_TONE_SETTLED_V = 0.5e-6
+
 
 def ac(folder):
     freq, gain = read_response(folder / "ac.txt")
     return {"gain_10hz_db": gain_at(freq, gain, 10.0), "fc_hz": cutoff(freq, gain)}
+
+
+def cm_gain(folder):
+    values = {}
+    for millivolts in CM_GAIN_MV:
+        record = read_wrdata(folder / f"cm_gain_{millivolts}mv.txt", [RESPONSE, "incm"],
+                             scale="frequency")
+        error = np.abs(record["incm"] - millivolts * 1e-3)
+        if np.max(error) > CM_GAIN_TOLERANCE_V:
+            raise ValueError(f"input common mode is {record['incm'][np.argmax(error)]:.4g} V "
+                             f"in the {millivolts} mV record")
+        values[f"gain_cm{millivolts}_db"] = gain_at(record["frequency"], record[RESPONSE], 10.0)
+    gains = list(values.values())
+    values["cm_gain_change_db"] = max(gains) - min(gains)
+    return values
+
+
+def cm_50hz(folder):
+    common = "v(incm)"
+    record = read_wrdata(folder / "cm_50hz.txt", [OUT, common])
+    time = record["time"]
+    output, change = settled_tone(time, record[OUT], CM_TONE_HZ, CM_TONE_SETTLED_V)
+    last, (source,) = last_whole_periods(time, [record[common]], CM_TONE_HZ, periods=1)
+    tone = tone_amplitude(last, source, CM_TONE_HZ)
+    if abs(tone / CM_TONE_V - 1) > 0.01:
+        raise ValueError(
+            f"common-mode tone is {tone * 1e3:.4g} mV peak, not {CM_TONE_V * 1e3:g} mV")
+    if output == 0:
+        raise ValueError("the differential output holds no 50 Hz at all")
+    return {"out_50hz_uv": output * 1e6, "rejection_db": 20 * math.log10(tone / output),
+            "change_uv": change * 1e6}
 
 
 def thd(folder, name="thd.txt"):
@@ -148,7 +192,7 @@ def cmstep(folder):
 
 
 BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
-           "startup_late": startup_late, "cmstep": cmstep}
+           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain, "cm_50hz": cm_50hz}
 
 
 def main():

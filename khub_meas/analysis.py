@@ -6,8 +6,12 @@ import numpy as np
 
 
 def _log_interp(freq, values, at):
+    # np.interp holds the end values outside the sweep and misreads a sweep
+    # that does not rise, so both are rejected here.
     freq = np.asarray(freq, dtype=float)
-    if not freq[0] <= at <= freq[-1]:
+    if freq.size < 2 or not np.all(np.diff(freq) > 0):
+        raise ValueError("sweep frequencies do not rise strictly")
+    if not math.isfinite(at) or at < freq[0] or at > freq[-1]:
         raise ValueError(f"{at} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
     return float(np.interp(math.log10(at), np.log10(freq), values))
 
@@ -104,6 +108,27 @@ def _phasor(time, signal, frequency):
 def tone_amplitude(time, signal, frequency):
     """Peak amplitude of one tone in a uniform record of whole periods."""
     return float(abs(_phasor(time, signal, frequency)))
+
+
+def settled_tone(time, signal, frequency, tolerance):
+    """Peak amplitude of one tone over the last whole period, and its change from the period before.
+
+    The change is the magnitude of the difference of the two periods' phasors,
+    in the signal's unit. A change above tolerance means that a start-up
+    transient is still in the record, and raises ValueError.
+    """
+    time, (signal,) = last_whole_periods(time, [signal], frequency, periods=2)
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("record holds a value that is not finite")
+    half = time.size // 2
+    earlier = _phasor(time[:half], signal[:half], frequency)
+    last = _phasor(time[half:], signal[half:], frequency)
+    change = float(abs(last - earlier))
+    if not change <= tolerance:
+        raise ValueError(
+            f"{frequency} Hz tone changes by {change:.4g} between the last two periods, "
+            f"more than {tolerance:.4g}: the record has not settled")
+    return float(abs(last)), change
 
 
 def harmonics(time, signal, fundamental, count=10):
