@@ -122,7 +122,7 @@ XMRR3b itune g rr3 mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as
 * level shift: the itune pin sits one follower Vgs above MR's gate
 * The replica's drain is the pin and MF takes its gate down to g, so the bias
 * splitter's sink sees 0.3 V at fast with a 0.45 V input instead of 0.1 V.
-XMF vdd itune g vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Vgs near 0.23 V at fast and 0.36 V at slow, which keeps the replica saturated
+XMF vdd itune g vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a Vgs near 0.2 V at fast, so the replica keeps 0.25 V of Vsd and Gm its input common mode
 XMFS1 g fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 nA follower sink in eight units; its accuracy does not matter
 XMFS2 g fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
 XMFS3 g fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit

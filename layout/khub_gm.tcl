@@ -23,7 +23,7 @@ set size(MC)   {9  16   4}   ;# CMFB pair, output side
 set size(MCR)  {1  16   4}   ;# CMFB pair, reference side
 set size(MCD)  {1  0.42 16}  ;# cmo diode
 set size(MCDC) {1  1    0.5} ;# its cascode
-set size(MF)   {1  4    1}   ;# level-shift follower
+set size(MF)   {1  16   1}   ;# level-shift follower
 set size(MFS)  {8  0.42 16}  ;# its sink
 set size(MFD)  {1  0.42 16}  ;# sink diode
 set size(MBF)  {1  0.42 20}  ;# sink bias

@@ -453,7 +453,7 @@ X224 tn outn vss tn sky130_fd_pr__pfet_01v8_lvt
 X225 ysp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 + as=0.1218 ps=1.42 w=0.42 nf=1 pd=1.42 l=20 ad=0.1218
 X226 g itune vdd vss sky130_fd_pr__nfet_01v8_lvt
-+ as=1.16 l=1 pd=8.58 w=4 nf=1 ad=1.16 ps=8.58
++ as=4.64 l=1 pd=32.58 w=16 nf=1 ad=4.64 ps=32.58
 X227 rn4 g mid mid sky130_fd_pr__pfet_01v8_lvt
 + ad=0.1218 pd=1.42 w=0.42 as=0.1218 ps=1.42 nf=1 l=20
 X228 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt

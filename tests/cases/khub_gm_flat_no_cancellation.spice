@@ -405,7 +405,7 @@ X200 tp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 X201 vdd ibias ysn vdd sky130_fd_pr__pfet_01v8_lvt
 + ps=1.42 l=20 nf=1 ad=0.1218 w=0.42 pd=1.42 as=0.1218
 X202 g itune vdd vss sky130_fd_pr__nfet_01v8_lvt
-+ pd=8.58 ad=1.16 l=1 nf=1 ps=8.58 as=1.16 w=4
++ pd=32.58 ad=4.64 l=1 nf=1 ps=32.58 as=4.64 w=16
 X203 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 + ad=0.1218 l=20 as=0.1218 nf=1 w=0.42 ps=1.42 pd=1.42
 X204 yon mb vss vss sky130_fd_pr__nfet_01v8_lvt
