@@ -189,3 +189,119 @@ Each candidate was simulated with ``signoff sim`` on the schematic at the corner
      - 61 (extracted core)
 
 A shows that the ratios alone take noise only part of the way, and that r does not buy linearity while MR is in weak inversion. B and C move MR to moderate inversion, which gives most of the THD margin, and C spends the power saved by 1:12:1 on Gm and capacitance until noise meets its target. C was built, with one change. Its CMFB (9:1 pairs on 5 nA tails, sinks of 1/16) left the cmo pole under the common-mode crossover, and the filter oscillated in common mode with a 100 mV input. The built cell has 20 nA tails, two 0.42/16 sinks against one diode and 11.7 pF of node-1 compensation per side, which costs 0.16 uW.
+
+Review of the drawn core
+------------------------
+
+The filter as first signed off on the extracted khub_gm was run again outside CI and read against the specification. Figures in the fix column are from ``signoff sim`` runs on 2026-12-25 on the repaired cell, with khub_gm, khub_bias and khub_cap all extracted, unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - V1
+     - The itune pin sat near 0.1 V, where the bias splitter's self-cascoded sink leaves saturation, so gm1's tuning current followed the preamplifier's common mode. The 10 Hz gain moved by 0.16 to 0.26 dB between 0.45 and 0.55 V of input common mode, and a 100 mV peak 50 Hz common mode left up to 165 uV of 50 Hz at the output over 8 samples at tt.
+     - serious
+     - The replica's drain is now the pin, and an nfet follower MF (16/1, on a 20 nA sink mirrored from ibias) takes its gate down to MR's gate g, so the pin sits 0.20 to 0.33 V above g. MR is unchanged. 4 pF of pfet gate on the pin (MCF) makes it the loop's dominant pole. A 4/1 follower first left the replica with 0.18 V of Vsd at fast, and the gain still moved 0.08 dB there, so MF is 16 um wide.
+     - gm_headroom.itune_pin_v, project row itune_headroom at least 0.25 V (0.381, 0.435 and 0.296 V at tt, slow and fast). cm_gain, project row cm_gain_change at most 0.05 dB (0.005, 0.034 and 0.030 dB). cm_50hz, project row cm_50hz at most 30 uV over 8 samples at tt (2.2 to 26.4 uV). lsloop, project row level_shift_stability at least 45 degrees (54.7, 57.7 and 55.5 degrees, gm4 the worst cell). startup and startup_late, project rows level_shift_startup and level_shift_startup_late (MR's gates settled by 1.5 ms, and by 4.5 ms with the reference 3 ms late).
+   * - V2
+     - A 20 Hz, 100 mV tone on a 150 mV differential DC offset gives THD near -28 dB, and the -40 dB linear range is about 180 mV peak. No limit is broken.
+     - moderate
+     - Not built in this change: the offset sweep of the linearity bench and its datasheet curve stand in signoff/pending.
+     - ``make linearity`` (amplitude sweep and overload recovery only, so far).
+   * - V3
+     - A trim code changed while running disturbs the differential output by 12 to 15 mV for about 5 ms. No latch.
+     - minor
+     - Not built in this change: the one-off run and its datasheet line stand in signoff/pending.
+     - none yet.
+   * - V4
+     - Every device of khub_gm had its own guard ring, so the cell was about 0.1 mm² with long empty channels.
+     - minor
+     - The drawings keep one ring per device, and neighbours of one cell and body share a ring side. khub_bias and khub_cap are drawn as compact arrays. Area is reported only.
+     - ``make layout`` prints each size, and the sign-off of each drawn block reports its area.
+   * - V5
+     - The pending item substrate-ties: the upper pfet rows of khub_gm are far from a p-tap.
+     - minor
+     - Closed without new taps. signoff's DRC runs Magic's drc(full) style, which holds the kit's latch-up rules LU.2 and LU.3 (every diffusion within 15 um of a tap of the other type), and every drawn block passes it. Every device carries its own guard ring, so no well is without a tap.
+     - ``signoff run`` on signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml (drc).
+
+Review of the khub4 plan
+------------------------
+
+The fourth-order version is planned from the same transconductor. Its review asked three changes of khub_gm now (F2, F3, F4), and the rest is covered by khub4's own configuration when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - F1
+     - Eight built cells give about 67 uV at tt and 76 uV at fast in the 150 Hz band, and the 40 Hz band is worse unless the cancellation is dropped with the steered units.
+     - serious
+     - For khub4: band 0 steers MN to vss with nine M1 units, and the stage Gm and capacitance come from a trade table of three candidates.
+     - khub4's noise rows in both bands and the trade table, when khub4 is built.
+   * - F2
+     - One cell's HD3 at 100 mV is about -42 dB at slow, which gives about -36 dB of THD in khub4's 40 Hz band.
+     - serious
+     - Not met. The replica holds the sum of the two MR halves' currents at itune, so the even-order current that a large signal draws through MR lowers its overdrive, a tanh-like compression that falls only as the inversion coefficient rises. Raising it enough lowers MR's gate below what the level shift's sink can hold at fast with a 0.45 V input (see the attempts below). The row stands in signoff/pending with its best figure.
+     - gm_dc.cell_hd3_db, project row cell_hd3 at most -48 dB (-43.4, -42.3 and -45.0 dB at tt, slow and fast).
+   * - F3
+     - MS was taken to be the only uncascoded output device, with its conductance near 2% of Gm.
+     - serious
+     - MS is self-cascoded (two 6/0.5 cascodes per side over its 22 units). The cell's differential output conductance at slow stayed at 4.8 nS, against 4.7 nS before. Replacing MS or the CMFB sinks by ideal sources in the same run moved it by under 0.25 nS, so the mirror outputs MO hold most of it. This matters for khub4's 40 Hz band and is left to its design.
+     - ac.gain_10hz_db (-0.094, -0.147 and -0.053 dB at tt, slow and fast); khub4's gain rows when built.
+   * - F4
+     - A sink of lower compliance cannot meet the 0.05 dB target.
+     - moderate
+     - The level shift of V1, 0.20 V at fast at the least.
+     - gm_headroom.level_shift_v (0.278, 0.333 and 0.202 V), itune_headroom and cm_gain_change as in V1.
+   * - F5
+     - In band 0 the output offset grows 2.6 to 4.1 times.
+     - minor
+     - Reported per band by khub4's trim bench. The level shift removes the conversion of a 50 Hz common mode into the output through the offset (V1).
+     - cm_50hz; khub4's trim bench when built.
+
+MR inversion attempts (F2)
+--------------------------
+
+Each attempt was simulated on the schematic khub_gm alone with ideal bias currents (10 and 20 nA), outputs held at 0.5 V, and HD3 taken from the DC transfer with the same code as gm_dc. MR's gate voltage is the one at fast with both inputs at 0.45 V, which the level shift's sink must reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - MR and replica
+     - HD3 at slow (dB)
+     - Gm at slow (nS)
+     - MR gate at fast, 0.45 V input (V)
+   * - built
+     - six pairs per half, three in the replica, two 0.42/20 in series
+     - -42.3
+     - 148.6
+     - 0.094
+   * - 1
+     - four pairs per half, replica branches of three in series (inversion x1.5)
+     - -44.3
+     - 134.4
+     - 0.038
+   * - 2
+     - six and three branches, four in series each (inversion x2)
+     - -45.9
+     - 124.1
+     - -0.008 (no room)
+   * - 3
+     - built MR, follower bias of 36 and 48 units per side against 24
+     - -42.8 and -42.4
+     - 168.0 and 179.7
+     - (not taken)
+
+Attempt 1 gains 2 dB at a 10% lower Gm, attempt 2 cannot be biased at fast, and attempt 3 shows that the followers do not limit. -48 dB would need an inversion coefficient about three times the built one.
