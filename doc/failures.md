@@ -12,7 +12,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **THD stuck near -40 dB at slow, code 000 (S2).** Raising r did not help. With MR in weak inversion (6/20 units), the chord Gm of one cell at 100 mV fell 6.3 to 8.8% at slow for every r from 1.8 to 5.2, with the best point near r = 3.4 (gm_dc at slow). In the gyrator the residual distortion is this curvature times the node-1 swing, so it grows as the code lowers the cutoff. Fix: MR and replica of narrow 0.42/20 units in moderate inversion, six series pairs per half against three in the replica. The chord error is 2.7% at tt (gm_dc) and THD at code 000 is -46.7 dB at slow (whole CI run). The trim span still meets both project rows.
 - **Output common mode low after power-up in a 1:8:1 candidate (tt).** With only about 6 nA of sink idle current, the startup bench ended with the output common mode drifting down through 0.18 V, and a variant with 2 nA of idle sat at 0.05 V in the trim search. The mechanism was not isolated. Fix: the built cell keeps 8.6 nA of idle (55 nA of MS against 46.4 nA of mirror), and the 9:1 CMFB pairs let the sinks reach 80 nA with the outputs high.
 - **Common-mode loop unstable, -11 degrees at tt.** The 9:1 pairs on 5 nA tails left 1 nA in the cmo diode, whose pole sat below the loop crossover, and the filter broke into common-mode oscillation with 100 mV at its input (thd bench at tt on the extracted core, -32 dB). The old cmloop bench had reported a comfortable margin, because its voltage injection drove the sink gates from an ideal source and so hid their load on cmo. Fix: the bench now measures with voltage and current injection, and the tails are 20 nA with two sinks of 0.42/16 against one diode, so the cmo diode carries 4 nA into a small gate load. The extracted core's wiring on cmo took 5 degrees more, which 11.7 pF of node-1 compensation per side gives back. The worst margin is 60.8 degrees at fast (cmloop bench, extracted core).
-- **itune pin near 0.1 V (S6).** The moderate-inversion replica that fixed THD has a larger Vsg, so the itune pin fell from 0.286 V to about 0.1 V with both inputs at 0.45 V, below the 0.25 V that the bias splitter's self-cascoded sinks need. Replica and MR units of 1/20 raise gm1's pin in the filter to 0.175 V at fast and units of 2/20 to 0.211 V, but THD at code 000 at slow falls to -43.2 and -39.8 dB. Not fixed. The project row itune_headroom fails and is pending.
+- **itune pin near 0.1 V (S6).** The moderate-inversion replica that fixed THD has a larger Vsg, so the itune pin fell from 0.286 V to about 0.1 V with both inputs at 0.45 V, below the 0.25 V that the bias splitter's self-cascoded sinks need. Replica and MR units of 1/20 raise gm1's pin in the filter to 0.175 V at fast and units of 2/20 to 0.211 V, but THD at code 000 at slow falls to -43.2 and -39.8 dB. Fix: a level shift under the replica (the entries below). The pin now sits at 0.296 V at fast with a 0.45 V input (gm_headroom, extracted core).
+
+- **Level-shift loop unstable with no capacitor on the pin (scratch run of khub_gm alone).** The follower MF that takes MR's gate down from the pin forms a loop with the replica, whose second pole is MR's gates on g (about 1.5 pF) against the follower's transconductance. Without a capacitor on the pin its margin was -74 degrees at tt. 2 pF on the pin gave 74 degrees in that run, but in the filter gm4's loop had only 45 degrees (lsloop at tt). Fix: 4 pF of pfet gate on the pin (MCF) and 20 nA in the follower instead of 10 nA, which give 54.7 to 57.7 degrees (lsloop at every corner).
+- **10 Hz gain still moving 0.08 dB with input common mode at fast.** With a 4/1 follower the replica kept only 0.18 to 0.20 V of Vsd at fast, and the follower's body effect narrowed it further as the input common mode rose, so Gm rose 0.9% from 0.45 to 0.55 V (cm_gain at fast, and khub_gm alone with ideal bias). Fix: MF 16/1, which lowers its Vgs by about 60 mV. The change is now 0.030 dB at fast (cm_gain).
+- **Self-cascoded MS did not lower the output conductance.** The cell's differential output conductance at slow went from 4.73 to 4.81 nS with MS self-cascoded (khub_gm alone, outputs driven apart). Replacing MS or the CMFB sinks by ideal sources in the same run moved it by less than 0.25 nS, so the mirror outputs MO hold most of it. Not fixed. The 10 Hz gain at slow is -0.147 dB (ac bench).
+- **One cell's HD3 stuck near -42 dB at slow.** See the MR inversion attempts in the design review. Not fixed, pending as cell_hd3.
 
 ## khub_biquad
 
