@@ -16,14 +16,15 @@ The groups are gathered into arrays, from the bottom up:
 
 | array | groups | pattern | well or body |
 |---|---|---|---|
-| sinks | MK, MCD | p and n mirrored about the cmo diode | vss |
-| sink cascodes | MKC, MCDC | as the sinks | vss |
+| sinks | MK, MCD, MFS, MFD | p and n mirrored about the cmo diode and the level-shift sink | vss |
+| sink cascodes | MKC, MCDC, MF | as the sinks, with the level-shift follower | vss |
 | mirrors | MD, MO | diodes and outputs interdigitated, mirrored about the centre | vss |
 | mirror cascodes | MDC, MOC | as the mirrors | vss |
 | CMFB pairs | MC (output side), MCR (reference side) | AABAA, each pair in its own well | tp, tn |
 | MR | MR halves, replica | p and n series pairs mirrored about the replica pairs | mid |
 | followers | MM, M1, MN | ABBA across the two wells | sp, sn |
-| bias array | MBD, MBP, MS, MT | each group mirrored about the centre | vdd |
+| bias array | MBD, MBF, MBP, MS, MT | each group mirrored about the centre | vdd |
+| output cascodes | MSC, MCF | p and n mirrored about the pin capacitor | vdd |
 
 Each array wraps into as many rows as the width limit needs. Every group is spread evenly over those rows, and each row is ordered on its own. In a row, pairs of units of one group go to mirrored places, taken round-robin over the groups, and an odd unit is left in the middle with the other odd units. This makes every group with an even count per row exactly common-centroid. At 1:12:1 the single MM and MN units of each side cannot be, so they sit next to each other in the middle of the follower rows, with the p and n unit of each group one place apart.
 
@@ -52,18 +53,18 @@ The unit count, W and L of every group are set at the top of the script and must
 
 signoff/khub_gm.toml is the configuration of kind analog for the drawn cell. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the gm_cm bench on the extracted cell at every corner. Its planted fault lands the drain strap of the p-side cancellation device on its own side's mirror node, and LVS must catch it.
 
-A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNOFF PASS in about 25 s (run on 2026-12-25, before the whole CI run):
+A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNOFF PASS in about 25 s (run on 2026-12-25 after the level shift was drawn, before the whole CI run). The wiring and Gm rows below are from the same run before the level shift and are not repeated here:
 
 | figure | value |
 |---|---|
-| drawn size | 325.9 x 310.1 um (101067 um²) |
-| devices matched by LVS | 232, dummies dropped |
+| drawn size | 329.9 x 366.4 um (120865 um²) |
+| devices matched by LVS | 245, dummies dropped |
 | extracted wiring capacitance | 8238 fF, most of it on vss (4.4 pF), vdd (2.5 pF), the follower wells sn and sp (1.4 and 1.3 pF) and ibias (1.4 pF) |
 | Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00023 to 0.0032 %/mV over the three corners |
 
 signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances.
 
-Substrate ties sit only in the nfet guard rings of the lower arrays. The upper pfet rows are up to about 150 um from the nearest p-tap. The DRC deck has no rule for this, but it is a latch-up risk to close before the block goes on a chip, and it stands as substrate-ties in signoff/pending.
+Every device has its own guard ring, so no well is without a tap. The p-taps of the substrate sit in the nfet rings of the lower arrays, and the upper pfet rows are up to about 150 um from the nearest one. signoff's DRC runs Magic's drc(full) style, which holds the kit's latch-up rules LU.2 and LU.3 (every diffusion within 15 um of a tap of the other type), and the cell passes it, so no taps were added.
 
 ## khub_bias
 
