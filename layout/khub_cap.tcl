@@ -36,7 +36,7 @@ set clearance 1.5     ;# plate edge to the nearest track centre
 set spine_pitch 3.0   ;# metal3 spines right of the array
 set spine_width 2.0
 set bottom_tap 4.0    ;# bottom-plate stub, from the unit's left edge
-set top_tap 20.0      ;# top-plate stub, from the unit's left edge
+set contact_cover 10  ;# share (%) of the top plate under the metal4 contact strip
 
 set output build/layout/khub_cap.gds
 
@@ -102,7 +102,10 @@ foreach letter [array names expected] {
 
 # unit cell and its plates, relative to its lower left corner
 # The cell is flattened in a scratch cell, because select sees only the edit cell's own paint.
-set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side nx 1 ny 1]
+# A narrow contact strip, because Magic counts metal4 over metal3 as a plate-to-plate
+# capacitance on top of the MIM model, though capm lies between them at metal4's
+# potential. A full pad added 64 fF (4.4%) to every unit.
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side nx 1 ny 1 ccov $contact_cover]
 load probe_$unit
 box values 0 0 0 0
 getcell $unit
@@ -115,6 +118,7 @@ set capm [bbox_of mimcap $x1 $y1 $x2 $y2]
 set pad [bbox_of m4 $x1 $y1 [lindex $capm 2] $y2]
 set capm_inset [expr {[lindex $capm 1] - $y1}]
 set pad_top [expr {[lindex $pad 3] - $y1}]
+set top_tap [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0 - 0.3 - $x1}]
 
 # row places and channel tracks, bottom up
 # Channel k lies under plate row k. Row k's bottom plates drop into it and row k-1's top

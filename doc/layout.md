@@ -200,44 +200,40 @@ The feeds from the four khub_gm cells to the array are not drawn. khub_biquad th
 | track_pitch, track_width | metal2 tracks in a channel (um) |
 | clearance | plate edge to the nearest track centre (um) |
 | spine_pitch, spine_width | metal3 spines right of the array (um) |
-| bottom_tap, top_tap | places of the bottom-plate and top-plate stubs along the unit (um) |
+| bottom_tap | place of the bottom-plate stub along the unit (um); the top-plate stub rises from the middle of the contact strip |
+| contact_cover | share (%) of the top plate under its metal4 contact strip |
 
 ### Checks
 
 signoff/khub_cap.toml is the configuration of kind analog for the array, on the corners of the block limits. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the cap_ac bench on the extracted array at every corner. cap_ac drives one node of a pair with 1 V ac at 1 kHz and holds the three other nodes at ac ground, then reads the current into the other node of the pair. C1 and C2 are thus floating capacitances, and the bottom plates' load to vss does not count. The row cap_ratio holds C2/C1 within 1% of 84/34, from 2.445882 to 2.495294. The array has no supply, so the row states that the corners' vdd does not reach it.
 
-A whole `signoff run signoff/khub_cap.toml` gave SIGNOFF PASS in 66 s (run on 2026-12-25):
+A whole `signoff run signoff/khub_cap.toml` gave SIGNOFF PASS in about 60 s (run on 2026-12-25, with the narrow contact strip described below):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| C1 (pF) | 51.77 | 57.86 | 46.01 |
-| C2 (pF) | 127.94 | 142.98 | 113.70 |
-| C2/C1, limit 2.445882 to 2.495294 | 2.4711 | 2.4710 | 2.4711 |
+| C1 (pF) | 49.93 | 56.02 | 44.17 |
+| C2 (pF) | 123.39 | 138.44 | 109.16 |
+| C2/C1, limit 2.445882 to 2.495294 | 2.4714 | 2.4713 | 2.4714 |
 
 | figure | value |
 |---|---|
 | drawn size | 523.2 x 377.8 um (197643 um²) |
 | devices matched by LVS | 134, with the 53 dummies dropped |
-| extracted wiring capacitance | 13675 fF |
+| extracted wiring capacitance | 6421 fF |
 
 On the schematic the same bench gives 49.57 pF, 122.47 pF and a ratio of 2.4706 at tt (`signoff sim signoff/khub_cap.toml cap_ac --corner tt --schematic`).
 
-Most of the extracted wiring capacitance is not wiring. Magic puts 63.6 fF between the two plates of every unit, which is its metal4-to-metal3 overlap capacitance (84 aF/um²) under the 700 um² pad, in addition to the MIM device. The kit's MIM model is an area capacitance of the capm, and the capm lies between the pad and the bottom plate at the pad's own potential, so this part is most likely counted twice. The 134 working units carry 8.5 pF of it (2.16 pF in C1, 5.34 pF in C2 and 1.02 pF in the compensation), and the dummies carry the rest between vss and vss. It scales with the unit count, so the ratio does not move, but C1 and C2 both come out 4.4% above the schematic. The actual wiring adds about 0.5 pF to ground on n1p and on n1n and 1.0 pF on outp and on outn (plates and tracks over the substrate), 0.31 pF from n1p to outp and 0.35 pF from n1n to outn (neighbouring tracks), and 0.06 pF on each crossed pair.
+The unit is generated with a top-plate contact strip over 10% of the plate (`ccov`, contact_cover in the script) instead of a full metal4 pad. Magic counts metal4 over metal3 as a plate-to-plate capacitance (84 aF/um²) on top of the MIM device, although the capm lies between them at metal4's potential. With the full 700 um² pad this added 63.6 fF to every unit, so C1 and C2 came out 4.4% above the schematic and the filter's cutoff fell by 4.8%. With the strip the excess is about 10.5 fF a unit (0.7%), and the extracted C1 is 0.7% above the schematic at tt. The rest of the wiring capacitance is real: about 0.5 pF to ground on n1p and on n1n and 1.0 pF on outp and on outn (plates and tracks over the substrate), and a few hundred femtofarads between neighbouring tracks.
 
 ### khub_cap in the filter
 
 signoff/khub.toml lists khub_cap with its layout key, and its command benches (trim, model, noise_top) list it in `cell`, as do linearity and ecg in benches/sweeps.toml. Every bench of the filter therefore simulates the extracted array. The model bench's filter on the khub_gm model copies khub_cap out of the netlist that signoff hands the bench, so the model and the transistors see the same capacitors.
 
-These runs were made on 2026-12-25 with the extracted khub_gm and khub_cap and the schematic khub_bias. The first two were also run just before the change, on the schematic capacitors:
+These runs were made on 2026-12-25 with every block extracted, the repaired khub_gm and the narrow contact strip. The first column is the last whole run on schematic capacitors:
 
 | command | figure | schematic capacitors | extracted array |
 |---|---|---|---|
-| `signoff sim signoff/khub.toml ac --corner tt` | fc at code 011 | 248.8 Hz | 236.8 Hz |
-| | gain at 10 Hz | -0.097 dB | -0.098 dB |
-| `signoff sim signoff/khub.toml cmloop --corner fast` | phase margin of the worse loop | 60.8 deg | 63.5 deg |
-| `signoff sim signoff/khub.toml trim --corner tt --samples 0` | trimmed code and cutoff | | code 100, 253.0 Hz |
-| `signoff sim benches/sweeps.toml ac --corner slow_hot --samples 0` | fc at code 011 | | 193.1 Hz |
-| `signoff sim benches/sweeps.toml ac --corner fast_low_supply --samples 0` | fc at code 011 | | 193.1 Hz |
-| `signoff sim benches/sweeps.toml trim --corner slow_hot --samples 0` | trimmed code and cutoff | | code 111, 236.2 Hz |
+| `signoff sim signoff/khub.toml ac --corner tt,slow,fast` | fc at code 011 (tt, slow, fast) | 248.8, 233.7, 257.3 Hz | 246.8, 231.4, 257.4 Hz |
+| | gain at 10 Hz (tt) | -0.10 dB | -0.094 dB |
 
-The cutoff falls by 4.8%, about 4 points of it from the 63.6 fF per unit above. At the typical corner it stays well inside the untrimmed window of 190 to 320 Hz. The `make crossings` run quoted in the Results section of the KHUB overview, made before the array was drawn, gave 201.8 Hz at code 011 at slow_hot and fast_low_supply and 246.7 Hz at code 111 at slow_hot. Those crossings now sit only 1.6% above the window's lower end, and the trimmed cutoff at slow_hot only 2.7% above the 230 Hz floor of the trimmed row. The whole sign-off of signoff/khub.toml has not been rerun with the array.
+With the full pad, the same ac run at tt gave 236.8 Hz, and `signoff sim benches/sweeps.toml ac --corner slow_hot` gave 193.1 Hz against the 190 Hz floor of the untrimmed window. The narrow strip gives most of that margin back. The whole run's figures are in the KHUB overview.
