@@ -49,8 +49,9 @@ def read_contributions(path):
 def group_key(instance, kinds):
     """Group of one transistor: its cell and device kind, as in xgm3.mo or xd0.m.
 
-    kinds maps each khub_gm instance to its group's kind. khub_bias stays a
-    schematic, so its devices are grouped by their instance names.
+    kinds maps each khub_gm instance to its group's kind. khub_bias's schematic
+    devices are grouped by their instance names. Its extraction renumbers them
+    (x0, x1 and so on), so there they form the one group xbias.all.
     """
     parts = instance.split(".")
     if parts[0] != "xkhub" or len(parts) < 3:
@@ -61,7 +62,8 @@ def group_key(instance, kinds):
             raise OutputError(f"noise source {instance} is in no khub_gm group")
         return f"{cell}.{kinds[device]}"
     if parts[1] == "xbias":
-        return f"{cell}.{_UNIT_NUMBER.sub('', device.lstrip('x'))}"
+        kind = _UNIT_NUMBER.sub("", device.lstrip("x"))
+        return f"{cell}.{kind or 'all'}"
     raise OutputError(f"noise source {instance} is neither in khub_gm nor in khub_bias")
 
 

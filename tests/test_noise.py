@@ -109,3 +109,10 @@ def test_zero_total_fails(tmp_path, flat_kinds):
     path = edited(tmp_path, lambda text: text.replace(text.splitlines()[0], "onoise_total = 0.0", 1))
     with pytest.raises(OutputError, match="onoise_total is 0"):
         noise_groups(path, flat_kinds)
+
+
+
+def test_extracted_bias_devices_form_one_group():
+    from khub_meas.noise import group_key
+    assert group_key("xkhub.xbias.x17", {}) == "xbias.all"
+    assert group_key("xkhub.xbias.xa0.xm3", {}) == "xa0.m"
