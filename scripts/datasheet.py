@@ -37,6 +37,7 @@ CAPACITORS = Path("cells/khub_cap.spice")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 EXTRACTED = "extracted core"
+EXTRACTED_ALL = "extracted"
 SCHEMATIC = "schematic"
 MODEL = "model"
 
@@ -286,18 +287,25 @@ _CELL_HEADER = re.compile(r"^\*\s+(\w+)(, extracted by (\w+))?\s*$")
 
 
 def cells_source(path):
-    """'extracted core' when a run's cells.spice holds khub_gm as extracted, else 'schematic'."""
+    """How a run's cells.spice holds its blocks.
+
+    'extracted' when every block in it was extracted, 'extracted core' when
+    khub_gm was and another block was not, else 'schematic'.
+    """
     try:
         text = read_text(path)
     except OutputError as error:
         raise DatasheetError(str(error)) from None
+    extracted = {}
     for line in text.splitlines():
         match = _CELL_HEADER.match(line)
-        if match and match.group(1) == "khub_gm":
-            return EXTRACTED if match.group(2) else SCHEMATIC
-    if re.search(r"^\.subckt\s+khub_gm\s", text, re.M | re.I):
+        if match and match.group(1).startswith("khub"):
+            extracted[match.group(1)] = bool(match.group(2))
+    if "khub_gm" not in extracted and re.search(r"^\.subckt\s+khub_gm\s", text, re.M | re.I):
         raise DatasheetError(f"{path}: khub_gm is there, but no header says how it was made")
-    return SCHEMATIC
+    if not extracted.get("khub_gm"):
+        return EXTRACTED_ALL if extracted and all(extracted.values()) else SCHEMATIC
+    return EXTRACTED_ALL if all(extracted.values()) else EXTRACTED
 
 
 def run_folders(run, bench, places):

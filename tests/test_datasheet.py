@@ -183,6 +183,8 @@ def test_source_from_cells_spice(collected):
 def test_cells_spice_labels(run):
     assert datasheet.cells_source(run / "spec" / "ac" / "tt" / "cells.spice") == "extracted core"
     assert datasheet.cells_source(CASE / "cells_schematic.spice") == "schematic"
+    assert datasheet.cells_source(CASE / "cells_all_extracted.spice") == "extracted"
+    assert datasheet.cells_source(CASE / "cells_schematic_array.spice") == "extracted core"
     assert datasheet.cells_source(run / "spec" / "bias_dc" / "tt" / "cells.spice") == "schematic"
 
 

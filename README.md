@@ -106,7 +106,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Device probes
 
-The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm and the MR currents), gm_headroom (Vds and Vdsat) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p12), and noise_top adds the two halves of a cell under one kind (xgm3.mo). khub_bias stays a schematic and its noise is grouped by instance name as before.
+The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm, the MR currents and the cell's harmonics), gm_headroom (Vds and Vdsat), lsloop (the level-shift loop, broken at the follower gates) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p12), and noise_top adds the two halves of a cell under one kind (xgm3.mo). The extracted khub_bias is renumbered too, so its devices form one noise group (xbias.all). For lsloop the bench copies the netlist, moves the gate of the follower MF from the itune pin to a new net, and puts a series ac source between the two.
 
 Capacitors are left out of the groups, and a transistor in no group whose drain and source share a net is taken as a shorted dummy. The pin capacitor MCF, whose drain, source and bulk are all on vdd, has a group of its own. Any other element, a transistor that fits no group or two, and a group without a device stop the bench with an error, as does a noise record whose contributions do not add up to its total within 1%. The MR halves and the replica differ only in their series nodes (rp1 to rp6, rn1 to rn6, rr1 to rr3), so those net names must survive the extraction. The drawing labels every net, and the extraction keeps the schematic's names.
 

@@ -95,12 +95,13 @@ The source says what was simulated for the figure:
 
 | source | meaning |
 |---|---|
-| extracted core | the run's netlist held khub_gm as extracted from its layout by Magic (capacitance only) in every instance, with khub_bias and the capacitors as schematics |
-| schematic | the run's netlist held no extracted khub_gm, for example a bench of khub_bias alone |
+| extracted | every block in the run's netlist (khub_gm in every instance, khub_bias and khub_cap) was extracted from its layout by Magic, capacitance only |
+| extracted core | the run's netlist held khub_gm as extracted, with another block as a schematic |
+| schematic | the run's netlist held no extracted block |
 | model | the figure comes from the Verilog-A model of the transconductor |
 | model against extracted core | the figure compares the model with the transistors |
 
-The label is taken from the header of the cells netlist in each of the row's run folders, never from a name in the configuration. The sign-off table itself prints "on the schematic" for every row of the filter's configuration, because khub_bias stays a schematic there.
+The label is taken from the header of the cells netlist in each of the row's run folders, never from a name in the configuration. The sign-off table prints "on the schematic" for a row only where a block of its run stayed schematic.
 
 Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their table gives the worst sample, the mean and the sample standard deviation, and a row judged on a statistic (the mean of a 0 or 1 figure, or a sigma) also gives that statistic as its value.
 

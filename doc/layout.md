@@ -125,7 +125,7 @@ A whole `signoff run -j 2 signoff/khub_bias.toml` on the drawing as committed ga
 
 On the schematic, `signoff sim signoff/khub_bias.toml bias_dc --corner tt --schematic` gave 0.031 % as well.
 
-signoff/khub.toml carries the layout key of khub_bias too, so every bench of the filter now simulates both drawn blocks extracted, and only the capacitors stay schematic. With it, `signoff sim signoff/khub.toml ac --corner tt` gave a cutoff of 248.78 Hz and a 10 Hz gain of -0.097 dB, against 248.8 Hz and -0.10 dB with the schematic bias splitter, and `signoff sim signoff/khub.toml bias_dc --corner tt` gave the same 0.031 %.
+signoff/khub.toml carries the layout key of khub_bias too, so every bench of the filter simulates it extracted. Before the capacitor array was drawn, `signoff sim signoff/khub.toml ac --corner tt` gave a cutoff of 248.78 Hz and a 10 Hz gain of -0.097 dB, against 248.8 Hz and -0.10 dB with the schematic bias splitter, and `signoff sim signoff/khub.toml bias_dc --corner tt` gave the same 0.031 %.
 
 ## khub_cap
 
