@@ -209,6 +209,21 @@ foreach key [array names taps] {
     rect via2 [expr {$spine($net) - 0.14}] [expr {$y - 0.14}] [expr {$spine($net) + 0.14}] [expr {$y + 0.14}]
     lappend reach($net) $y
 }
+# substrate tap under the array, on vss
+# Without it the plates sit over substrate that the extraction leaves on a node of its
+# own, tied to ground through 1 mOhm, and the filter's operating point stops converging.
+set tap_y -2.0
+set tap_x2 [expr {$spine(vss) - 1.0}]
+rect psd 0 [expr {$tap_y - 0.25}] $tap_x2 [expr {$tap_y + 0.25}]
+rect psc 0.2 [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.2}] [expr {$tap_y + 0.085}]
+rect li 0.1 [expr {$tap_y - 0.2}] [expr {$tap_x2 - 0.1}] [expr {$tap_y + 0.2}]
+rect mcon 0.3 [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.3}] [expr {$tap_y + 0.085}]
+rect m1 0.1 [expr {$tap_y - 0.2}] [expr {$spine(vss) + 0.3}] [expr {$tap_y + 0.2}]
+rect via1 [expr {$spine(vss) - 0.13}] [expr {$tap_y - 0.13}] [expr {$spine(vss) + 0.13}] [expr {$tap_y + 0.13}]
+rect m2 [expr {$spine(vss) - 0.3}] [expr {$tap_y - 0.3}] [expr {$spine(vss) + 0.3}] [expr {$tap_y + 0.3}]
+rect via2 [expr {$spine(vss) - 0.14}] [expr {$tap_y - 0.14}] [expr {$spine(vss) + 0.14}] [expr {$tap_y + 0.14}]
+lappend reach(vss) $tap_y
+
 foreach net $nets {
     set y1 [tcl::mathfunc::min {*}$reach($net)]
     set y2 [tcl::mathfunc::max {*}$reach($net)]

@@ -28,6 +28,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## khub_cap
 
 - **The cutoff at code 011 fell by 4.8% once khub_cap was drawn,** from 248.8 to 236.8 Hz at tt (ac bench, extracted core and array). Magic extracts 63.6 fF between the plates of every MIM unit, the overlap of the metal4 pad on the metal3 plate, on top of the kit's MIM model, so C1 and C2 came out 4.4% above the schematic (cap_ac bench), and the slow crossings fell to 193.1 Hz against the 190 Hz floor. The capm lies between the pad and the plate at the pad's own potential, so that capacitance is not there on silicon. Fix: the unit's top-plate contact strip covers 10% of the plate (the generator's ccov), which leaves about 10.5 fF a unit. The cutoff is 246.8 Hz at tt (ac bench, every block extracted).
+- **Filter operating point lost at code 000 at tt (ac and trim benches, every block extracted).** The 10 Hz gain came out at -58 dB and the cutoff at 713 Hz, because ngspice's gmin and source stepping both failed and it went on from an unconverged state. The drawn khub_cap had no substrate tap, so the extraction left the substrate under the plates on a node of its own, tied to ground through 1 mOhm, and that node spoiled the solver's steps. With the schematic array or the extracted khub_bias alone the same run converged. Fix: a p-tap strip under the array on vss. Code 000 gives 191.4 Hz at tt (trim bench).
 
 ## khub_bias
 
