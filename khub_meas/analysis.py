@@ -131,6 +131,72 @@ def settled_tone(time, signal, frequency, tolerance):
     return float(abs(last)), change
 
 
+def periodic_fit(time, signal, frequency, count=5):
+    """Offset and harmonics 1 to count of frequency, fitted on a uniform record of whole periods.
+
+    Returns the fitted waveform as a function of time, which repeats it outside the record.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise ValueError(f"record has {time.size} times and {signal.size} values")
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("record holds a value that is not finite")
+    phasors = [_phasor(time, signal, order * frequency) for order in range(1, count + 1)]
+    offset = float(np.mean(signal))
+    origin = time[0]
+
+    def waveform(at):
+        turn = 2j * math.pi * frequency * (np.asarray(at, dtype=float) - origin)
+        return offset + sum(np.real(phasor * np.exp(order * turn))
+                            for order, phasor in enumerate(phasors, start=1))
+
+    return waveform
+
+
+def step_departure(time, signal, frequency, step_at, stop, band, tolerance, count=5):
+    """Largest departure of a periodic signal from its settled waveform after a step.
+
+    The settled waveform is fitted with periodic_fit on the last two whole periods
+    before stop. Fitted on each of those periods alone, it must not move by more than
+    tolerance at any sample, and the departure must be back within band before the
+    two periods begin. Returns the peak departure, the time from step_at after which
+    it stays within band, and the change between the two periods' fits.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise ValueError(f"record has {time.size} times and {signal.size} values")
+    step = _uniform_step(time)
+    samples = int(round(1.0 / (frequency * step)))
+    if samples < 4 or abs(samples * step * frequency - 1) > 1e-3:
+        raise ValueError(f"a period of {frequency} Hz is not a whole number of samples")
+    end = int(np.searchsorted(time, stop))
+    first = end - 2 * samples
+    if first < 0 or time[first] < step_at:
+        raise ValueError(
+            f"two periods of {frequency} Hz do not fit between the step at {step_at:.6g} s and {stop:.6g} s")
+
+    middle = first + samples
+    earlier = periodic_fit(time[first:middle], signal[first:middle], frequency, count)
+    later = periodic_fit(time[middle:end], signal[middle:end], frequency, count)
+    change = float(np.max(np.abs(earlier(time[middle:end]) - later(time[middle:end]))))
+    if not change <= tolerance:
+        raise ValueError(
+            f"the waveform changes by {change:.4g} between the last two periods before {stop:.6g} s, "
+            f"more than {tolerance:.4g}: it has not settled")
+    settled = periodic_fit(time[first:end], signal[first:end], frequency, count)
+
+    after = slice(int(np.searchsorted(time, step_at)), end)
+    departure = signal[after] - settled(time[after])
+    settle = settling_time(time[after], departure, 0.0, band, start=step_at)
+    if step_at + settle > time[first]:
+        raise ValueError(
+            f"the departure is still above {band:.4g} at {step_at + settle:.6g} s, "
+            f"inside the fitted periods from {time[first]:.6g} s")
+    return {"peak": float(np.max(np.abs(departure))), "settle": settle, "change": change}
+
+
 def harmonics(time, signal, fundamental, count=10):
     """THD and the second and third harmonics, in dB below the fundamental.
 

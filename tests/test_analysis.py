@@ -11,10 +11,12 @@ from khub_meas import (
     harmonics,
     integrated_noise,
     last_whole_periods,
+    periodic_fit,
     read_wrdata,
     second_order_margin,
     settled_tone,
     settling_time,
+    step_departure,
     step_ringing,
     time_average,
     tone_amplitude,
@@ -159,6 +161,60 @@ def test_settled_tone_needs_two_periods_and_finite_values():
     out[700] = float("nan")
     with pytest.raises(ValueError, match="not finite"):
         settled_tone(time, out, 50.0, 1e-6)
+
+
+def test_periodic_fit_gives_offset_and_harmonics():
+    time = np.arange(0, 0.1, 200e-6)
+    signal = 0.02 + 0.05 * np.sin(2 * math.pi * 20 * time + 0.3) + 1e-3 * np.cos(2 * math.pi * 100 * time)
+    fitted = periodic_fit(time, signal, 20.0)
+    later = np.arange(0.2, 0.25, 1e-3)
+    expected = 0.02 + 0.05 * np.sin(2 * math.pi * 20 * later + 0.3) + 1e-3 * np.cos(2 * math.pi * 100 * later)
+    assert fitted(later) == pytest.approx(expected, abs=1e-12)
+
+
+def test_periodic_fit_rejects_damaged_records():
+    time = np.arange(0, 0.1, 200e-6)
+    signal = np.sin(2 * math.pi * 20 * time)
+    with pytest.raises(ValueError, match="not a whole number"):
+        periodic_fit(time[:-40], signal[:-40], 20.0)
+    signal[100] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        periodic_fit(time, signal, 20.0)
+
+
+def trim_record():
+    record = read_wrdata(CASES / "trim_step.txt", ["vout", "vocm", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdd)"])
+    return record["time"], record["vout"]
+
+
+def test_step_departure_against_the_settled_tone():
+    time, vout = trim_record()
+
+    # 12 mV falling with 2 ms from the step at 25 ms, first sampled 0.2 ms later
+    result = step_departure(time, vout, 20.0, 0.025, 0.175, 1e-3, 1e-6)
+    assert result["peak"] == pytest.approx(12e-3 * math.exp(-0.1), rel=1e-6)
+    assert result["settle"] == pytest.approx(2e-3 * math.log(12), abs=5e-6)
+    assert result["change"] < 1e-9
+
+
+def test_step_departure_needs_a_settled_tone_after_the_step():
+    time, vout = trim_record()
+    with pytest.raises(ValueError, match="do not fit between the step"):
+        step_departure(time, vout, 20.0, 0.025, 0.12, 1e-3, 1e-6)
+
+    # the next step inside the last two periods
+    with pytest.raises(ValueError, match="has not settled"):
+        step_departure(time, vout, 20.0, 0.025, 0.2, 1e-3, 1e-6)
+
+    # a departure that lasts into the fitted periods
+    slow = vout + np.where(time > 0.025, 5e-3 * np.exp(-(time - 0.025) / 20e-3), 0)
+    with pytest.raises(ValueError, match="has not settled"):
+        step_departure(time, slow, 20.0, 0.025, 0.175, 1e-3, 1e-6)
+
+    garbled = vout.copy()
+    garbled[500] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        step_departure(time, garbled, 20.0, 0.025, 0.175, 1e-3, 1e-6)
 
 
 def test_short_record_has_no_whole_period():

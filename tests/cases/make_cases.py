@@ -257,3 +257,37 @@ cm_tone("cm_50hz_no_tone.txt", 20e-6, 2e-3, common=np.full(time.size, 0.5))
 cm_tone("cm_50hz_truncated.txt", 20e-6, 2e-3, text_edit=lambda text: text[: len(text) * 2 // 3])
 cm_tone("cm_50hz_garbled.txt", 20e-6, 2e-3,
         text_edit=lambda text: text.replace(text.splitlines()[500].split()[1], "2.0x13e-03", 1))
+
+
+# Trim code steps under a 20 Hz tone: 011 to 111 at 25 ms and 111 to 000 at 175 ms.
+# Each step changes the tone and adds a decaying departure (12 mV with 2 ms, then -15 mV
+# with 1.5 ms), and bumps the common mode to 0.520 V (1 ms) and then to 0.443 V (0.5 ms).
+# The common mode also dips by up to 1.5 mV at 40 Hz, which is zero at both steps.
+step = 200e-6
+time = np.arange(0, 0.3250001, step)
+first, second = 0.025, 0.175
+tones = [(0.0497, -0.114), (0.0494, -0.091), (0.0499, -0.146)]
+segment = np.digitize(time, [first + step / 2, second + step / 2])
+after_first = np.clip(time - first, 0, None)
+after_second = np.clip(time - second, 0, None)
+vout = np.zeros_like(time)
+for index, (peak, phase) in enumerate(tones):
+    inside = segment == index
+    vout[inside] = (peak * np.sin(2 * math.pi * 20 * time[inside] + phase)
+                    + 0.02 * peak * np.sin(2 * math.pi * 60 * time[inside] + 3 * phase) - 0.4e-3)
+vout += np.where(segment == 1, 12e-3 * np.exp(-after_first / 2e-3), 0)
+vout += np.where(segment == 2, -15e-3 * np.exp(-after_second / 1.5e-3), 0)
+ripple = -1.5e-3 * np.sin(2 * math.pi * 20 * time) ** 2
+vocm = 0.498 + ripple
+vocm += np.where(segment == 1, 0.022 * np.exp(-after_first / 1e-3), 0)
+vocm += np.where(segment == 2, -0.055 * np.exp(-after_second / 0.5e-3), 0)
+supply = np.full_like(time, 1.3)
+pins = {"v(trim2)": np.where(segment == 1, 1.3, 0.0),
+        "v(trim1)": np.where(segment == 2, 0.0, 1.3),
+        "v(trim0)": np.where(segment == 2, 0.0, 1.3)}
+trim_step = {"time": time, "vout": vout, "vocm": vocm, **pins, "v(vdd)": supply}
+wrdata("trim_step.txt", trim_step)
+wrdata("trim_step_garbled.txt", trim_step,
+       lambda text: text.replace(text.splitlines()[900].split()[1], "4.1x77e-02", 1))
+latched = np.where(segment == 2, 0.443, vocm)
+wrdata("trim_step_latched.txt", {**trim_step, "vocm": latched})
