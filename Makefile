@@ -8,7 +8,7 @@ JOBS ?= 2
 RUN ?= build/signoff/khub
 GM_RUN ?= build/signoff/khub_gm
 
-.PHONY: all gmid model layout layout-png test signoff sim-tt datasheet crossings cmstep gm-mismatch linearity ecg clean
+.PHONY: all gmid model layout layout-png test signoff sim-tt datasheet crossings cmstep gm-mismatch linearity ecg trim-step clean
 
 all: gmid model layout
 
@@ -90,6 +90,10 @@ ecg: model
 	signoff sim $(SWEEPS) ecg --corner tt,slow,fast --samples 0 -j $(JOBS) --out build/signoff/ecg
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/ecg_plot.py build/signoff/ecg/spec/ecg/tt doc/ecg_record.png
+
+# trim code changed while running under a 20 Hz tone, 011 to 111 and then 111 to 000
+trim-step: model
+	signoff sim $(SWEEPS) trim_step --corner tt,fast --samples 0 -j $(JOBS) --out build/signoff/trim_step
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the ac, thd, tran, startup and common-mode benches."""
+"""Figures from the wrdata records of the ac, thd, tran, startup, common-mode and trim-step benches."""
 
 import math
 import os
@@ -21,6 +21,7 @@ from khub_meas import (  # noqa: E402
     second_order_margin,
     settled_tone,
     settling_time,
+    step_departure,
     step_ringing,
     time_average,
     tone_amplitude,
@@ -54,6 +55,14 @@ CM_GAIN_TOLERANCE_V = 1e-3
 CM_TONE_HZ = 50.0
 CM_TONE_V = 0.1
 CM_TONE_SETTLED_V = 0.5e-6
+
+# trim code changed while running under a 20 Hz tone, 011 to 111 and then 111 to 000
+TRIM_TONE_HZ = 20.0
+TRIM_CODES = (0b011, 0b111, 0b000)
+TRIM_PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
+TRIM_BAND_V = 1e-3
+TRIM_SETTLED_V = 0.1e-3
+TRIM_VCM_BAND_V = 5e-3
 
 
 def ac(folder):
@@ -191,8 +200,59 @@ def cmstep(folder):
     return values
 
 
+def trim_codes(record):
+    """Code on the trim pins at every sample, each pin read against half the supply."""
+    half = record["v(vdd)"] / 2
+    code = np.zeros(record["time"].size, dtype=int)
+    for pin in TRIM_PINS:
+        code = 2 * code + (record[pin] > half)
+    return code
+
+
+def trim_step(folder):
+    record = read_wrdata(folder / "trim_step.txt", ["vout", "vocm", *TRIM_PINS, "v(vdd)"])
+    time = record["time"]
+    code = trim_codes(record)
+
+    # each step is timed from the last sample before the pins change
+    changes = np.nonzero(np.diff(code))[0]
+    codes = [int(code[0])] + [int(code[index + 1]) for index in changes]
+    if tuple(codes) != TRIM_CODES:
+        raise ValueError("trim pins run through codes " + ", ".join(f"{value:03b}" for value in codes)
+                         + ", not " + ", ".join(f"{value:03b}" for value in TRIM_CODES))
+    starts = [float(time[index]) for index in changes]
+    stops = starts[1:] + [float(time[-1])]
+
+    # A 50 mV tone moves the common mode by a few mV at twice its frequency, which
+    # brushes a 5 mV band about 0.5 V at code 000. So the common mode is timed against
+    # its own settled waveform, and its settled average must lie within 5 mV of 0.5 V.
+    values = {}
+    for new_code, start, stop in zip(TRIM_CODES[1:], starts, stops):
+        prefix = f"to{new_code:03b}"
+        output = step_departure(time, record["vout"], TRIM_TONE_HZ, start, stop,
+                                TRIM_BAND_V, TRIM_SETTLED_V)
+        common = step_departure(time, record["vocm"], TRIM_TONE_HZ, start, stop,
+                                TRIM_VCM_BAND_V, TRIM_SETTLED_V)
+        inside = (time >= start) & (time < stop)
+        swing = record["vocm"][inside]
+        _, (settled,) = last_whole_periods(time[inside], [swing], TRIM_TONE_HZ, periods=1)
+        average = float(np.mean(settled))
+        if abs(average - VCM_TARGET_V) > TRIM_VCM_BAND_V:
+            raise ValueError(f"output common mode settles at {average:.4g} V after the step to "
+                             f"{new_code:03b}, not within {TRIM_VCM_BAND_V * 1e3:g} mV of "
+                             f"{VCM_TARGET_V} V: latched")
+        values[f"{prefix}_disturbance_mv"] = output["peak"] * 1e3
+        values[f"{prefix}_settle_ms"] = output["settle"] * 1e3
+        values[f"{prefix}_fit_change_uv"] = output["change"] * 1e6
+        values[f"{prefix}_vocm_extreme_v"] = float(swing[np.argmax(np.abs(swing - VCM_TARGET_V))])
+        values[f"{prefix}_vocm_settle_ms"] = common["settle"] * 1e3
+        values[f"{prefix}_vocm_settled_v"] = average
+        values[f"{prefix}_vocm_settled_low_v"] = float(np.min(settled))
+    return values
+
 BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
-           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain, "cm_50hz": cm_50hz}
+           "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain, "cm_50hz": cm_50hz,
+           "trim_step": trim_step}
 
 
 def main():

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,6 +193,45 @@ def test_cm_50hz_bad_record_fails(tmp_path, case, message):
     assert result.stdout == ""
 
 
+def test_trim_step_figures(tmp_path):
+    shutil.copy(CASES / "trim_step.txt", tmp_path / "trim_step.txt")
+    result = post("trim_step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["to111_disturbance_mv"] == pytest.approx(12 * math.exp(-0.1), rel=1e-5)
+    assert values["to111_settle_ms"] == pytest.approx(2 * math.log(12), abs=5e-3)
+    assert values["to111_vocm_extreme_v"] == pytest.approx(0.498 + 0.022 * math.exp(-0.2), abs=1e-5)
+    assert values["to111_vocm_settle_ms"] == pytest.approx(math.log(22 / 5), abs=0.02)
+    assert values["to000_disturbance_mv"] == pytest.approx(15 * math.exp(-0.2 / 1.5), rel=1e-5)
+    assert values["to000_settle_ms"] == pytest.approx(1.5 * math.log(15), abs=5e-3)
+    assert values["to000_vocm_extreme_v"] == pytest.approx(0.498 - 0.055 * math.exp(-0.4), abs=1e-5)
+    assert values["to000_vocm_settle_ms"] == pytest.approx(0.5 * math.log(55 / 5), abs=0.03)
+    assert values["to000_fit_change_uv"] < 1e-3
+
+    # the 40 Hz dip of up to 1.5 mV averages to half of it
+    assert values["to000_vocm_settled_v"] == pytest.approx(0.498 - 0.75e-3, abs=1e-9)
+    assert values["to000_vocm_settled_low_v"] == pytest.approx(0.498 - 1.5e-3, abs=1e-9)
+
+
+def test_trim_step_latch_fails(tmp_path):
+    shutil.copy(CASES / "trim_step_latched.txt", tmp_path / "trim_step.txt")
+    result = post("trim_step", tmp_path)
+    assert result.returncode == 1
+    assert "settles at 0.443 V after the step to 000, not within 5 mV of 0.5 V: latched" in result.stderr
+    assert result.stdout == ""
+
+
+def test_trim_step_needs_the_planned_codes(tmp_path):
+    def stay_at_110(columns):
+        columns["v(trim2)"] = np.where(columns["time"] > 0.025, 1.3, 0.0)
+        columns["v(trim1)"] = np.where(columns["time"] > 0.175, 1.3, columns["v(trim1)"])
+
+    rewrite(CASES / "trim_step.txt", tmp_path / "trim_step.txt", stay_at_110)
+    result = post("trim_step", tmp_path)
+    assert result.returncode == 1
+    assert "trim pins run through codes 011, 111, 110, not 011, 111, 000" in result.stderr
+
+
 @pytest.mark.parametrize("bench, case", [
     ("ac", None), ("ac", "response_garbled.txt"), ("ac", "response_swapped_rows.txt"),
     ("ac", "butterworth_250hz.txt"), ("ac", "response_flat.txt"), ("ac", "tone_20hz_truncated.txt"),
@@ -200,7 +240,8 @@ def test_cm_50hz_bad_record_fails(tmp_path, case, message):
     ("startup_late", None), ("startup_late", "startup_overshoot.txt"),
     ("cmstep", None), ("cmstep", "tone_20hz_truncated.txt"),
     ("cm_gain", None), ("cm_50hz", None), ("cm_50hz", "cm_50hz_truncated.txt"),
-    ("cm_50hz", "cm_50hz_garbled.txt"), ("cm_50hz", "tone_20hz.txt")])
+    ("cm_50hz", "cm_50hz_garbled.txt"), ("cm_50hz", "tone_20hz.txt"),
+    ("trim_step", None), ("trim_step", "trim_step_garbled.txt"), ("trim_step", "tone_20hz.txt")])
 def test_bad_input_fails(tmp_path, bench, case):
     if case:
         shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
