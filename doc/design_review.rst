@@ -217,8 +217,8 @@ The filter as first signed off on the extracted khub_gm was run again outside CI
    * - V3
      - A trim code changed while running disturbs the differential output by 12 to 15 mV for about 5 ms. No latch.
      - minor
-     - Not built in this change: the one-off run and its datasheet line stand in signoff/pending.
-     - none yet.
+     - The datasheet states that the code is programmed before use, with the settling after a change from one run. Against the new code's settled waveform the output departs by 1.2 to 3.0 mV and is back within 1 mV in 1.1 ms. The common mode falls to 0.436 V at fast and is back within 5 mV in 0.3 ms. No latch.
+     - ``make trim-step`` (tt and fast, outside CI).
    * - V4
      - Every device of khub_gm had its own guard ring, so the cell was about 0.1 mm² with long empty channels.
      - minor

@@ -102,7 +102,7 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Five targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and overload recovery) and `make ecg` (minute-long synthetic ECG records on the model). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Six targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and overload recovery), `make ecg` (minute-long synthetic ECG records on the model) and `make trim-step` (the settling after a trim code change while running, at tt and fast). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
 
 ## Device probes
 

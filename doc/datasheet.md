@@ -330,6 +330,25 @@ For the overload case a 400 mV input is held for 10 ms and then released.
 
 While the input is held, the output common mode of the transistor filter sinks towards 0.3 V and the differential output creeps above the input as the cells leave their linear range. Nothing latches, and the filter is back to normal within about 5 ms of the release. The model saturates earlier and keeps its common mode, so it reads the recovery about 0.7 ms short.
 
+## Changing the trim code while running
+
+The trim pins are static inputs. The code is meant to be programmed before the filter is used, and a part is not expected to change it while a signal is being recorded. A change does not harm the filter, but the output needs a little time to settle on its new waveform.
+
+`make trim-step` (benches/trim_step.sp) was run once on 2026-12-25 outside CI at tt and fast, on the whole filter with khub_gm, khub_bias and khub_cap extracted (capacitance only), in 9.4 minutes on two cores. The filter takes a 20 Hz, 50 mV peak differential tone. The trim pins are switched by 5 us edges between 0 V and vdd, from 011 to 111 at 25 ms and from 111 to 000 at 175 ms. Both steps fall on zero crossings of the tone, where the two codes' waveforms lie furthest apart.
+
+Each step is measured against the settled waveform of the new code, which is fitted (offset and the first five harmonics of 20 Hz) over the last two periods before the next step or the end of the record. The fits of those two periods agree within 1 nV. A run without the change cannot serve as the reference, because the phase at 20 Hz differs between codes, so the old code's waveform stays more than 1 mV from the new one near every zero crossing.
+
+| step | corner | largest output departure (mV) | output back within 1 mV (ms) | common mode, extreme (V) | common mode back within 5 mV (ms) |
+|---|---|---|---|---|---|
+| 011 to 111 | tt | 1.26 | 0.24 | 0.523 | 0.14 |
+| 011 to 111 | fast | 1.22 | 0.22 | 0.525 | 0.16 |
+| 111 to 000 | tt | 3.02 | 1.10 | 0.445 | 0.25 |
+| 111 to 000 | fast | 2.92 | 1.05 | 0.436 | 0.27 |
+
+Times are counted from the start of the edge. The largest departure comes at the step itself, where the output still follows the old code's waveform, and the output moves over to the new one within 1.1 ms. The common mode jumps at the edge, down to 0.436 V when all three bits fall at fast, and is back within 0.3 ms. Nothing latches, and the bench fails if the settled common mode is more than 5 mV from 0.5 V.
+
+Note that a 50 mV tone alone moves the output common mode at twice its frequency, down to 0.495 V at code 000. The common mode is therefore timed against its own settled waveform, like the differential output, while its settled average (0.4975 to 0.4980 V) is held to the 5 mV band about 0.5 V.
+
 ## ECG records
 
 `make ecg` (benches/ecg.py) runs a minute of synthetic ECG through the model filter at each corner. The beats follow the sum-of-Gaussians waveform of McSharry et al., "A dynamical model for generating synthetic electrocardiogram signals" (IEEE Transactions on Biomedical Engineering, 2003), with heart-rate variability, baseline wander from 0.05 to 0.5 Hz, 50 Hz mains and broadband muscle noise, scaled to at most 100 mV peak at the filter input and written at 2 kHz. The bench finds the trimmed code on the transistors, fits the model at that code, runs the record and compares the output with an ideal second-order Butterworth at the model filter's own cutoff and 10 Hz gain, applied to the same input.

@@ -37,6 +37,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **A tie between codes picked code 7,** because ngspice kept the best distance as rounded text. A code must now beat the best by 1 mHz, so the lower code wins.
 - **The planted fault on the cancellation devices went uncaught.** With N = 12, wiring MN to its own side's mirror raises Gm by only about 18%, and the cutoff stays inside 190 to 320 Hz at every corner. The planted fault now halves the MR pairs in the schematic and the drawing together, which takes the cutoff below its window.
 - **The 50 Hz common-mode interference read half its size in .ac (tt, sample 1, extracted core).** With the preamplifier's common mode as the ac source, .ac gave 81.6 uV of 50 Hz at the output where a transient with 100 mV peak gives 164.6 uV. The conversion is far from linear over 100 mV, as the cm_gain bench shows: the 10 Hz gain drops 0.14 dB from 0.50 to 0.45 V but rises only 0.02 dB from 0.50 to 0.55 V at tt. Fix: the cm_50hz bench runs a transient and takes the 50 Hz phasor over the last period, once it has moved less than 0.5 uV from the period before.
+- **The trim-step bench read 139 ms for the common mode to settle after the step to 000 (tt and fast, extracted core).** A 50 mV tone at 20 Hz alone takes the output common mode down to 0.4950 V at twice the tone frequency, just outside a 5 mV band about 0.5 V, so the time back within that band was set by the last tone peak of the record and not by the step. Fix: the bench times the common mode against its own settled waveform, as it does the differential output, and fails when the settled average lies more than 5 mV from 0.5 V.
 
 ## Model
 
