@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -14,6 +16,11 @@ OSDI = ROOT / "build" / "model" / "khub_gm.osdi"
 
 MODEL_PEAKS_MV = (25, 50, 75, 100, 125, 150, 175, 200, 225, 250, 275, 300)
 TRANSISTOR_PEAKS_MV = (25, 300)
+
+# the THD row's tone on a differential DC offset
+OFFSET_PEAK_MV = 100
+MODEL_OFFSETS_MV = (0, 25, 50, 75, 100, 125, 150, 175, 200)
+TRANSISTOR_OFFSETS_MV = (0, 150)
 
 # 400 mV held for 10 ms, then released; recovery to 1% of the step and to the
 # 50 mV common-mode band of the start-up row
@@ -31,15 +38,22 @@ def fail(message):
     sys.exit(1)
 
 
-def thd_control(prefix, peaks_mv):
+def tone_record(prefix, offset_mv, peak_mv):
+    return f"{prefix}_{offset_mv}mv_{peak_mv}mv.txt"
+
+
+def thd_control(prefix, tones_mv):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for peak in peaks_mv:
+    for offset, peak in tones_mv:
+        # The sine's offset also sets the transient's operating point, so each
+        # record starts settled at its offset.
         lines += [
-            f"alter @vdin[sin] = [ 0 {peak * 1e-3:g} {model.THD_HZ:g} ]",
+            f"alter @vdin[sin] = [ {offset * 1e-3:g} {peak * 1e-3:g} {model.THD_HZ:g} ]",
             "tran 20u 75m 25m 20u",
             "linearize v(outp) v(outn)",
             "let vout = v(outp) - v(outn)",
-            f"wrdata {prefix}_thd_{peak}mv.txt vout",
+            "let vocm = (v(outp) + v(outn)) / 2",
+            f"wrdata {tone_record(prefix, offset, peak)} vout vocm",
             "destroy all",
         ]
     lines += [f'echo "{prefix}_complete = 1"', ".endc", ".end", ""]
@@ -63,10 +77,20 @@ def step_control(prefix):
         f'echo "{prefix}_complete = 1"', ".endc", ".end", ""])
 
 
-def thd_of(path):
-    record = read_wrdata(path, ["vout"])
-    time, (vout,) = last_whole_periods(record["time"], [record["vout"]], model.THD_HZ, periods=1)
-    return harmonics(time, vout, model.THD_HZ)["thd_db"]
+def tone_figures(path):
+    """THD, HD2 and the mean output common mode over the last period of a tone record."""
+    record = read_wrdata(path, ["vout", "vocm"])
+    time, (vout, vocm) = last_whole_periods(
+        record["time"], [record["vout"], record["vocm"]], model.THD_HZ, periods=1)
+    distortion = harmonics(time, vout, model.THD_HZ)
+    return {"thd_db": distortion["thd_db"], "hd2_db": distortion["hd2_db"],
+            "vocm_v": float(np.mean(vocm))}
+
+
+def tone_sweep(run_dir, name, deck, tones_mv):
+    """Figures of every (offset, peak) tone, run in one deck built by DECK from its control."""
+    run_deck(run_dir, name, deck(thd_control(name, tones_mv)), f"{name}_complete")
+    return {tone: tone_figures(run_dir / tone_record(name, *tone)) for tone in tones_mv}
 
 
 def main():
@@ -82,15 +106,23 @@ def main():
         params = model.cell_parameters(run_dir)
         capacitors = model.capacitor_array(netlist, run_dir)
 
-        run_deck(run_dir, "model_thd", model.model_filter_deck(
-            header, ROOT, params, capacitors, control=thd_control("model", MODEL_PEAKS_MV)),
-            "model_complete")
-        run_deck(run_dir, "transistor_thd", model.transistor_filter_deck(
-            header, netlist, ROOT, control=thd_control("transistor", TRANSISTOR_PEAKS_MV)),
-            "transistor_complete")
-        for prefix, peaks in (("model", MODEL_PEAKS_MV), ("transistor", TRANSISTOR_PEAKS_MV)):
-            for peak in peaks:
-                values[f"thd_{prefix}_{peak}mv_db"] = thd_of(run_dir / f"{prefix}_thd_{peak}mv.txt")
+        def model_filter(control):
+            return model.model_filter_deck(header, ROOT, params, capacitors, control=control)
+
+        def transistor_filter(control):
+            return model.transistor_filter_deck(header, netlist, ROOT, control=control)
+
+        sweeps = (("model", model_filter, MODEL_PEAKS_MV, MODEL_OFFSETS_MV),
+                  ("transistor", transistor_filter, TRANSISTOR_PEAKS_MV, TRANSISTOR_OFFSETS_MV))
+        for prefix, deck, peaks, offsets in sweeps:
+            amplitude = tone_sweep(run_dir, f"{prefix}_thd", deck, [(0, peak) for peak in peaks])
+            for (_, peak), figures in amplitude.items():
+                values[f"thd_{prefix}_{peak}mv_db"] = figures["thd_db"]
+
+            offset_tones = [(offset, OFFSET_PEAK_MV) for offset in offsets]
+            for (offset, _), figures in tone_sweep(run_dir, f"{prefix}_offset", deck, offset_tones).items():
+                for name, value in figures.items():
+                    values[f"offset_{prefix}_{offset}mv_{name}"] = value
 
         run_deck(run_dir, "model_step", model.model_filter_deck(
             header, ROOT, params, capacitors, source=step_source(), control=step_control("model")),
