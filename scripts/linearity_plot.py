@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""THD against amplitude and overload recovery plots, from a `make linearity` run."""
+"""THD against amplitude and offset, and overload recovery plots, from a `make linearity` run."""
 
 import argparse
 import re
@@ -10,11 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from khub_meas import OutputError, read_figures, read_wrdata  # noqa: E402
+from khub_meas.spice import read_text  # noqa: E402
 
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
 SIZE_IN = (9, 5)
 DPI = 100
 THD_FIGURE = re.compile(r"thd_(model|transistor)_(\d+)mv_db$")
+OFFSET_FIGURE = re.compile(r"offset_(model|transistor)_(\d+)mv_(thd_db|hd2_db|vocm_v)$")
+OFFSET_NAMES = ("thd_db", "hd2_db", "vocm_v")
 
 
 def thd_points(log):
@@ -27,6 +30,28 @@ def thd_points(log):
     if not points["model"] or not points["transistor"]:
         raise OutputError(f"{log}: no THD figures for both the model and the transistors")
     return {kind: sorted(values) for kind, values in points.items()}
+
+
+def offset_points(log):
+    """{"model": [(mV, THD dB, HD2 dB, common mode V), ...], "transistor": [...]} from a bench log."""
+    found = {"model": {}, "transistor": {}}
+    for name, value in read_figures(read_text(log), str(log)).items():
+        match = OFFSET_FIGURE.match(name)
+        if match:
+            kind, offset, figure = match.groups()
+            found[kind].setdefault(int(offset), {})[figure] = value
+
+    points = {}
+    for kind, offsets in found.items():
+        if not offsets:
+            raise OutputError(f"{log}: no offset figures for the {kind} filter")
+        for offset, figures in offsets.items():
+            missing = [name for name in OFFSET_NAMES if name not in figures]
+            if missing:
+                raise OutputError(f"{log}: {kind} at {offset} mV offset has no {', '.join(missing)}")
+        points[kind] = [(offset, *(offsets[offset][name] for name in OFFSET_NAMES))
+                        for offset in sorted(offsets)]
+    return points
 
 
 def draw_thd(corners, out, footer):
@@ -48,6 +73,39 @@ def draw_thd(corners, out, footer):
     figure.suptitle("THD against input amplitude, code 011", fontsize=11)
     figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
     path = out / "thd_amplitude.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
+def draw_offset(corners, out, footer):
+    import matplotlib.pyplot as plt
+
+    figure, (distortion, common) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI,
+                                                layout="constrained")
+    for corner, folder in corners.items():
+        points = offset_points(folder / "command.log")
+        colour = COLOURS.get(corner)
+        offset, thd, hd2, vocm = zip(*points["model"])
+        distortion.plot(offset, thd, color=colour, linewidth=1.2, label=f"model THD, {corner}")
+        distortion.plot(offset, hd2, "--", color=colour, linewidth=1.0, label=f"model HD2, {corner}")
+        common.plot(offset, vocm, color=colour, linewidth=1.2, label=f"model, {corner}")
+        offset, thd, hd2, vocm = zip(*points["transistor"])
+        distortion.plot(offset, thd, "o", color=colour, label=f"transistors THD, {corner}")
+        distortion.plot(offset, hd2, "x", color=colour, label=f"transistors HD2, {corner}")
+        common.plot(offset, vocm, "o", color=colour, label=f"transistors, {corner}")
+    distortion.axhline(-40, color="grey", linestyle="--", linewidth=0.8)
+    common.axhline(0.5, color="grey", linestyle=":", linewidth=0.8)
+    distortion.set_ylabel("at 20 Hz (dB)")
+    common.set_ylabel("output CM (V)")
+    common.set_xlabel("differential DC offset under the tone (mV)")
+    for axes in (distortion, common):
+        axes.grid(True, linewidth=0.3)
+    distortion.legend(fontsize=7, ncol=2)
+    common.legend(fontsize=7, ncol=2)
+    figure.suptitle("100 mV peak at 20 Hz on a DC offset, code 011", fontsize=11)
+    figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
+    path = out / "thd_offset.png"
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     return path
@@ -97,6 +155,7 @@ def main(argv=None):
     footer = "make linearity; scripts/linearity_plot.py"
     try:
         for path in (draw_thd(corners, arguments.out, footer),
+                     draw_offset(corners, arguments.out, footer),
                      draw_step(arguments.step_corner, corners[arguments.step_corner],
                                arguments.out, footer)):
             print(f"linearity_plot: wrote {path} ({path.stat().st_size // 1024} kB)")

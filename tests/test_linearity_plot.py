@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import linearity_plot  # noqa: E402
@@ -26,3 +27,16 @@ def test_thd_points_need_both_kinds_and_numbers(tmp_path, text):
     log.write_text(text + "thd_model_50mv_db = -65\n")
     with pytest.raises(OutputError):
         linearity_plot.thd_points(log)
+
+
+def test_offset_points_sorted_by_offset():
+    points = linearity_plot.offset_points(CASES / "linearity_offset.log")
+    assert points["model"] == [(0, -50.4, -71.2, 0.5), (150, -28.8, -29.1, 0.4995)]
+    assert points["transistor"] == [(0, -49.7, -68.3, 0.501), (150, -27.9, -29.0, 0.459)]
+
+
+@pytest.mark.parametrize("name", ["linearity_offset_no_cm.log", "linearity_offset_garbled.log",
+                                  "linearity_offset_model_only.log", "linearity_offset_absent.log"])
+def test_offset_points_need_every_figure(name):
+    with pytest.raises(OutputError):
+        linearity_plot.offset_points(CASES / name)
