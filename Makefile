@@ -73,7 +73,7 @@ crossings:
 cmstep:
 	signoff sim $(SWEEPS) cmloop cmstep --corner fast -j $(JOBS) --out build/signoff/cmstep
 
-# THD against amplitude and overload recovery, at tt and slow, for the datasheet
+# THD against amplitude and DC offset, and overload recovery, at tt and slow, for the datasheet
 linearity: model
 	signoff sim $(SWEEPS) linearity --corner tt,slow --samples 0 -j $(JOBS) --out build/signoff/linearity
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

@@ -22,6 +22,13 @@ OFFSET_PEAK_MV = 100
 MODEL_OFFSETS_MV = (0, 25, 50, 75, 100, 125, 150, 175, 200)
 TRANSISTOR_OFFSETS_MV = (0, 150)
 
+# The THD row's transient is kept for the amplitude sweep. The offset tones start
+# from an operating point on their offset, so they settle for 10 ms and step at
+# 40 us, which saves about 40 s a transistor run. At tt this moved THD by under
+# 0.001 dB and the output common mode by under 1 uV, at 0 and 150 mV of offset.
+THD_TRAN = "tran 20u 75m 25m 20u"
+OFFSET_TRAN = "tran 40u 60m 10m 40u"
+
 # 400 mV held for 10 ms, then released; recovery to 1% of the step and to the
 # 50 mV common-mode band of the start-up row
 STEP_V = 0.4
@@ -42,14 +49,14 @@ def tone_record(prefix, offset_mv, peak_mv):
     return f"{prefix}_{offset_mv}mv_{peak_mv}mv.txt"
 
 
-def thd_control(prefix, tones_mv):
+def thd_control(prefix, tones_mv, tran):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for offset, peak in tones_mv:
-        # The sine's offset also sets the transient's operating point, so each
-        # record starts settled at its offset.
+        # The transient's operating point takes the sine's offset, so each record
+        # starts settled on it. ngspice's note that the dc value is used concerns .op only.
         lines += [
             f"alter @vdin[sin] = [ {offset * 1e-3:g} {peak * 1e-3:g} {model.THD_HZ:g} ]",
-            "tran 20u 75m 25m 20u",
+            tran,
             "linearize v(outp) v(outn)",
             "let vout = v(outp) - v(outn)",
             "let vocm = (v(outp) + v(outn)) / 2",
@@ -87,9 +94,9 @@ def tone_figures(path):
             "vocm_v": float(np.mean(vocm))}
 
 
-def tone_sweep(run_dir, name, deck, tones_mv):
+def tone_sweep(run_dir, name, deck, tones_mv, tran):
     """Figures of every (offset, peak) tone, run in one deck built by DECK from its control."""
-    run_deck(run_dir, name, deck(thd_control(name, tones_mv)), f"{name}_complete")
+    run_deck(run_dir, name, deck(thd_control(name, tones_mv, tran)), f"{name}_complete")
     return {tone: tone_figures(run_dir / tone_record(name, *tone)) for tone in tones_mv}
 
 
@@ -115,12 +122,14 @@ def main():
         sweeps = (("model", model_filter, MODEL_PEAKS_MV, MODEL_OFFSETS_MV),
                   ("transistor", transistor_filter, TRANSISTOR_PEAKS_MV, TRANSISTOR_OFFSETS_MV))
         for prefix, deck, peaks, offsets in sweeps:
-            amplitude = tone_sweep(run_dir, f"{prefix}_thd", deck, [(0, peak) for peak in peaks])
+            amplitude = tone_sweep(run_dir, f"{prefix}_thd", deck, [(0, peak) for peak in peaks],
+                                   THD_TRAN)
             for (_, peak), figures in amplitude.items():
                 values[f"thd_{prefix}_{peak}mv_db"] = figures["thd_db"]
 
             offset_tones = [(offset, OFFSET_PEAK_MV) for offset in offsets]
-            for (offset, _), figures in tone_sweep(run_dir, f"{prefix}_offset", deck, offset_tones).items():
+            offset_figures = tone_sweep(run_dir, f"{prefix}_offset", deck, offset_tones, OFFSET_TRAN)
+            for (offset, _), figures in offset_figures.items():
                 for name, value in figures.items():
                     values[f"offset_{prefix}_{offset}mv_{name}"] = value
 
