@@ -94,7 +94,7 @@ def draw_offset(corners, out, footer):
         distortion.plot(offset, thd, "o", color=colour, label=f"transistors THD, {corner}")
         distortion.plot(offset, hd2, "x", color=colour, label=f"transistors HD2, {corner}")
         common.plot(offset, vocm, "o", color=colour, label=f"transistors, {corner}")
-    # the model's HD2 with no offset lies near -190 dB, so the axis is cut below
+    # HD2 with no offset lies 100 dB or more down, so the axis is cut below
     distortion.set_ylim(bottom=-90)
     distortion.axhline(-40, color="grey", linestyle="--", linewidth=0.8)
     common.axhline(0.5, color="grey", linestyle=":", linewidth=0.8)
