@@ -302,18 +302,37 @@ The bench then runs the transistor filter and the model filter at code 011 and c
 
 ## Linearity and overload
 
-These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI on the extracted core at tt and slow, about 12 minutes on two cores. Each corner fits the model as the model bench does, then sweeps the input amplitude on the model filter and runs the transistors at the two ends.
+These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI at tt and slow on the extracted khub_gm, khub_bias and khub_cap, in about 10 minutes on two cores. Each corner first fits the model at that corner as the model bench does. It then sweeps the input amplitude, and a DC offset under the 100 mV tone, on the model filter and runs the transistors at the ends of each sweep.
 
 ![THD against input amplitude](thd_amplitude.png)
 
 | amplitude (mV peak) | 25 | 50 | 100 | 150 | 200 | 250 | 300 |
 |---|---|---|---|---|---|---|---|
-| model, tt (dB) | -77.5 | -65.3 | -52.9 | -45.3 | -39.4 | -34.2 | -29.3 |
-| transistors, tt (dB) | -75.8 | | | | | | -25.4 |
-| model, slow (dB) | -75.9 | -63.7 | -51.3 | -43.6 | -37.5 | -32.2 | -27.1 |
-| transistors, slow (dB) | -74.2 | | | | | | -25.3 |
+| model, tt (dB) | -77.1 | -65.0 | -52.6 | -44.9 | -39.0 | -33.9 | -29.0 |
+| transistors, tt (dB) | -76.0 | | | | | | -30.8 |
+| model, slow (dB) | -75.5 | -63.4 | -51.0 | -43.3 | -37.2 | -31.9 | -26.9 |
+| transistors, slow (dB) | -74.1 | | | | | | -28.9 |
 
-The THD limit of -40 dB is reached near 194 mV at tt and 178 mV at slow, on the model. The model and the transistors agree within 1.7 dB at 25 mV, and at 300 mV the model reads 2 to 4 dB better, so it should not be used far beyond about 200 mV.
+The THD limit of -40 dB is reached near 191 mV at tt and 176 mV at slow, on the model. The model reads 1.1 to 1.4 dB better than the transistors at 25 mV and about 2 dB worse at 300 mV, so far above 200 mV it is pessimistic.
+
+![THD and output common mode against a DC offset](thd_offset.png)
+
+A differential DC offset at the input moves every khub_gm away from the middle of its Gm curve, and there the cubic term of the curve gives second harmonic as well as third. The 20 Hz, 100 mV peak tone of the THD row is put on offsets of 0 to 200 mV in steps of 25 mV on the model filter, and of 0 and 150 mV on the transistors. The output common mode is the mean of (v(outp) + v(outn)) / 2 over the analysed period.
+
+| offset (mV) | 0 | 50 | 100 | 150 | 200 |
+|---|---|---|---|---|---|
+| model THD, tt (dB) | -52.6 | -44.9 | -38.4 | -32.9 | -27.1 |
+| model HD2, tt (dB) | below -100 | -45.9 | -38.8 | -33.3 | -27.6 |
+| transistors THD, tt (dB) | -52.2 | | | -34.3 | |
+| transistors HD2, tt (dB) | -102.4 | | | -34.5 | |
+| transistors output common mode, tt (V) | 0.490 | | | 0.457 | |
+| model THD, slow (dB) | -51.0 | -43.1 | -36.4 | -30.7 | -24.2 |
+| model HD2, slow (dB) | below -100 | -44.2 | -36.9 | -31.0 | -24.6 |
+| transistors THD, slow (dB) | -50.4 | | | -32.0 | |
+| transistors HD2, slow (dB) | -102.4 | | | -32.3 | |
+| transistors output common mode, slow (V) | 0.491 | | | 0.459 | |
+
+On the transistors, 150 mV of offset raises THD by about 18 dB at both corners, and nearly all of it is second harmonic. On the model, THD passes -40 dB at about 86 mV of offset at tt and 72 mV at slow. The model is within 0.6 dB of the transistors with no offset and reads 1.3 to 1.4 dB worse at 150 mV. The output common mode of the transistor filter sits 10 mV below 0.5 V with the tone alone (9 mV at slow), and 43 mV below on 150 mV of offset (41 mV at slow). The model keeps its output common mode at 0.500 V at every offset, because its common-mode hold does not see the differential input, so only the transistor points give the common mode. These figures are reported and not judged.
 
 ![Overload recovery](overload_step.png)
 
@@ -321,14 +340,14 @@ For the overload case a 400 mV input is held for 10 ms and then released.
 
 | figure | tt | slow |
 |---|---|---|
-| transistor output while held (mV peak) | 488 | 446 |
-| transistor output common mode, lowest (V) | 0.31 | 0.32 |
-| transistor output back within 4 mV after the release (ms) | 4.9 | 5.0 |
-| transistor common mode back within 50 mV of 0.5 V (ms) | 1.8 | 1.8 |
-| model output while held (mV peak) | 323 | 292 |
-| model output back within 4 mV (ms) | 4.2 | 4.2 |
+| transistor output while held (mV peak) | 372 | 351 |
+| transistor output common mode, lowest (V) | 0.35 | 0.36 |
+| transistor output back within 4 mV after the release (ms) | 4.5 | 4.6 |
+| transistor common mode back within 50 mV of 0.5 V (ms) | 1.3 | 1.3 |
+| model output while held (mV peak) | 322 | 290 |
+| model output back within 4 mV (ms) | 4.3 | 4.4 |
 
-While the input is held, the output common mode of the transistor filter sinks towards 0.3 V and the differential output creeps above the input as the cells leave their linear range. Nothing latches, and the filter is back to normal within about 5 ms of the release. The model saturates earlier and keeps its common mode, so it reads the recovery about 0.7 ms short.
+While the input is held, the output common mode of the transistor filter sinks to about 0.35 V, and the differential output keeps creeping up as the cells leave their linear range. Nothing latches, and the filter is back to normal within about 4.6 ms of the release. The model saturates earlier and keeps its common mode, so it reads the held output 50 to 60 mV low and the recovery 0.2 to 0.3 ms short.
 
 ## ECG records
 
