@@ -24,8 +24,8 @@ TRANSISTOR_OFFSETS_MV = (0, 150)
 
 # The THD row's transient is kept for the amplitude sweep. The offset tones start
 # from an operating point on their offset, so they settle for 10 ms and step at
-# 40 us, which saves about 40 s a transistor run. At tt this moved THD by under
-# 0.001 dB and the output common mode by under 1 uV, at 0 and 150 mV of offset.
+# 40 us, which saves about half a minute a transistor run. At tt this moved THD by
+# under 0.001 dB and the output common mode by under 1 uV, at 0 and 150 mV of offset.
 THD_TRAN = "tran 20u 75m 25m 20u"
 OFFSET_TRAN = "tran 40u 60m 10m 40u"
 
