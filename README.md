@@ -87,7 +87,7 @@ Outside CI, on the same circuit with the extracted khub_gm and on 2026-12-25. Th
 - `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
 - `make crossings` gives an untrimmed cutoff of 201.8 Hz at ss, 1.2 V, 70 C with capacitance high, 292.7 Hz at ff, 1.5 V, 0 C with capacitance low, and 201.8 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 246.7 Hz (code 111), 250.0 Hz (code 001) and 252.0 Hz (code 111), with 54.0, 46.4 and 52.8 uV rms of noise. The target exits non-zero because the itune pin row misses at those corners too.
 - `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.4% at node 1 and 12.9% at the outputs, with no ringing above 0.2% of the step, which agrees with the 60.8 degrees of the cmloop bench.
-- `make linearity` puts THD at -40 dB near 194 mV peak at tt and 178 mV at slow, on the model fitted at each corner, with the model within 1.7 dB of the transistors at 25 mV. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.31 V at tt, and after the release the outputs are back within 1% of the step in 4.9 ms (5.0 ms at slow). No latch.
+- `make linearity` puts THD at -40 dB near 191 mV peak at tt and 176 mV at slow, on the model fitted at each corner, with the model within 1.4 dB of the transistors at 25 mV. On 150 mV of differential DC offset the 20 Hz, 100 mV tone gives -34.3 dB of THD at tt and -32.0 dB at slow on the transistors, nearly all second harmonic, and the output common mode sits 43 mV (41 mV) below 0.5 V. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.35 V at tt, and after the release the outputs are back within 1% of the step in 4.5 ms (4.6 ms at slow). No latch.
 - `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in 15 to 18 s of ngspice CPU time, with the model fitted on the extracted core. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
 khub_gm is drawn in 325.9 x 310.1 um (101067 um², from `signoff run signoff/khub_gm.toml` in the same CI run), so the four cells take about 0.40 mm². The MIM arrays, C1, C2 and the node-1 compensation, hold 134 units of 26.85 um, about 0.097 mm² of plate before spacing and wiring. Area is reported, never judged. doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
@@ -102,7 +102,7 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Five targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and overload recovery) and `make ecg` (minute-long synthetic ECG records on the model). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Five targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and against a DC offset, and overload recovery) and `make ecg` (minute-long synthetic ECG records on the model). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
 
 ## Device probes
 

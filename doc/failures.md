@@ -37,6 +37,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **A tie between codes picked code 7,** because ngspice kept the best distance as rounded text. A code must now beat the best by 1 mHz, so the lower code wins.
 - **The planted fault on the cancellation devices went uncaught.** With N = 12, wiring MN to its own side's mirror raises Gm by only about 18%, and the cutoff stays inside 190 to 320 Hz at every corner. The planted fault now halves the MR pairs in the schematic and the drawing together, which takes the cutoff below its window.
 - **The 50 Hz common-mode interference read half its size in .ac (tt, sample 1, extracted core).** With the preamplifier's common mode as the ac source, .ac gave 81.6 uV of 50 Hz at the output where a transient with 100 mV peak gives 164.6 uV. The conversion is far from linear over 100 mV, as the cm_gain bench shows: the 10 Hz gain drops 0.14 dB from 0.50 to 0.45 V but rises only 0.02 dB from 0.50 to 0.55 V at tt. Fix: the cm_50hz bench runs a transient and takes the 50 Hz phasor over the last period, once it has moved less than 0.5 uV from the period before.
+- **The two offset tones on the transistors took 3 minutes a corner** with the THD row's transient (25 ms of settling, 20 us steps), linearity bench at tt. About 15 s of each run goes to the operating point, where ngspice's gmin stepping fails before source stepping converges. Fix: each offset tone starts from an operating point on its offset, so it settles for 10 ms and steps at 40 us. THD moved by under 0.001 dB, and the two tones now take about 2 minutes (linearity bench at tt and slow, extracted core).
 
 ## Model
 
