@@ -30,7 +30,7 @@ set margin = 1
 foreach vd 0.1 -0.1
   alter Vd dc = $vd
   op
-  foreach unit $m1p $m1n $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn $mscp $mscn
+  foreach unit $m1p $m1n $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn
     let excess = abs(@m.xdut.{$unit}.{$pfet}[vds]) - abs(@m.xdut.{$unit}.{$pfet}[vdsat])
     if excess < $margin
       set margin = "$&excess"

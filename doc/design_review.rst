@@ -208,7 +208,7 @@ The filter as first signed off on the extracted khub_gm was run again outside CI
      - The itune pin sat near 0.1 V, where the bias splitter's self-cascoded sink leaves saturation, so gm1's tuning current followed the preamplifier's common mode. The 10 Hz gain moved by 0.16 to 0.26 dB between 0.45 and 0.55 V of input common mode, and a 100 mV peak 50 Hz common mode left up to 165 uV of 50 Hz at the output over 8 samples at tt.
      - serious
      - The replica's drain is now the pin, and an nfet follower MF (16/1, on a 20 nA sink mirrored from ibias) takes its gate down to MR's gate g, so the pin sits 0.20 to 0.33 V above g. MR is unchanged. 4 pF of pfet gate on the pin (MCF) makes it the loop's dominant pole. A 4/1 follower first left the replica with 0.18 V of Vsd at fast, and the gain still moved 0.08 dB there, so MF is 16 um wide.
-     - gm_headroom.itune_pin_v, project row itune_headroom at least 0.25 V (0.381, 0.435 and 0.296 V at tt, slow and fast). cm_gain, project row cm_gain_change at most 0.05 dB (0.005, 0.034 and 0.030 dB). cm_50hz, project row cm_50hz at most 30 uV over 8 samples at tt (2.2 to 26.4 uV). lsloop, project row level_shift_stability at least 45 degrees (54.7, 57.7 and 55.5 degrees, gm4 the worst cell). startup and startup_late, project rows level_shift_startup and level_shift_startup_late (MR's gates settled by 1.5 ms, and by 4.5 ms with the reference 3 ms late).
+     - gm_headroom.itune_pin_v, project row itune_headroom at least 0.25 V (0.381, 0.435 and 0.296 V at tt, slow and fast). cm_gain, project row cm_gain_change at most 0.05 dB (0.005, 0.034 and 0.030 dB). cm_50hz, project row cm_50hz at most 30 uV over 8 samples at tt (2.2 to 26.4 uV). lsloop, project row level_shift_stability at least 45 degrees (55.9, 58.1 and 57.2 degrees, gm4 the worst cell). startup and startup_late, project rows level_shift_startup and level_shift_startup_late (MR's gates settled by 1.5 ms, and by 4.5 ms with the reference 3 ms late).
    * - V2
      - A 20 Hz, 100 mV tone on a 150 mV differential DC offset gives THD near -28 dB, and the -40 dB linear range is about 180 mV peak. No limit is broken.
      - moderate
@@ -257,8 +257,8 @@ The fourth-order version is planned from the same transconductor. Its review ask
    * - F3
      - MS was taken to be the only uncascoded output device, with its conductance near 2% of Gm.
      - serious
-     - MS is self-cascoded (two 6/0.5 cascodes per side over its 22 units). The cell's differential output conductance at slow stayed at 4.8 nS, against 4.7 nS before. Replacing MS or the CMFB sinks by ideal sources in the same run moved it by under 0.25 nS, so the mirror outputs MO hold most of it. This matters for khub4's 40 Hz band and is left to its design.
-     - ac.gain_10hz_db (-0.094, -0.147 and -0.053 dB at tt, slow and fast); khub4's gain rows when built.
+     - Not done, because MS is not the conductance that matters. Self-cascoding MS (two 6/0.5 cascodes per side over its 22 units) moved the cell's differential output conductance at slow from 4.73 to 4.81 nS, and replacing MS or the CMFB sinks by ideal sources moved it by under 0.25 nS, so the mirror outputs MO hold most of it. The cascodes also made the filter's operating point fail in ngspice at some trim codes (Design failures, khub_gm), so they were taken out again. The output conductance of MO is left to khub4's design, where the 40 Hz band needs it.
+     - ac.gain_10hz_db (-0.094, -0.145 and -0.058 dB at tt, slow and fast); khub4's gain rows when built.
    * - F4
      - A sink of lower compliance cannot meet the 0.05 dB target.
      - moderate

@@ -15,7 +15,6 @@ set size(MDC)  {4  16   0.5} ;# its self-cascode
 set size(MO)   {4  16   16}  ;# mirror output
 set size(MOC)  {4  16   0.5} ;# its cascode
 set size(MS)   {22 0.42 20}  ;# output source
-set size(MSC)  {2  6    0.5} ;# its self-cascode
 set size(MK)   {2  0.42 16}  ;# CMFB sink
 set size(MKC)  {2  1    0.5} ;# its cascode
 set size(MT)   {8  0.42 20}  ;# CMFB tail
@@ -41,10 +40,8 @@ set output build/layout/khub_gm.gds
 group MBD  MBD  pfet {ibias ibias vdd vdd}
 group MBPp MBP  pfet {sp ibias vdd vdd}
 group MBPn MBP  pfet {sn ibias vdd vdd}
-group MSp  MS   pfet {ysp ibias vdd vdd}
-group MSn  MS   pfet {ysn ibias vdd vdd}
-group MSCp MSC  pfet {outp ibias ysp vdd}
-group MSCn MSC  pfet {outn ibias ysn vdd}
+group MSp  MS   pfet {outp ibias vdd vdd}
+group MSn  MS   pfet {outn ibias vdd vdd}
 group MBF  MBF  pfet {fb ibias vdd vdd}
 group MCF  MCF  pfet {vdd itune vdd vdd}
 group MTp  MT   pfet {tp ibias vdd vdd}
@@ -98,8 +95,8 @@ lappend rows {*}[array_rows {{MRp MRR MRn}}]
 lappend rows {*}[array_rows {{MMp MMn M1n M1p MNp MNn}}]
 # bias array: each group mirrored about the centre
 lappend rows {*}[array_rows {{MBPp MSp MTp MBD MBF MTn MSn MBPn}}]
-# output source cascodes about the pin capacitor
-lappend rows {*}[array_rows {{MSCp MCF MSCn}}]
+# pin capacitor
+lappend rows {*}[array_rows {{MCF}}]
 
 draw khub_gm $rows {vdd vss inp inn outp outn vcm ibias itune cmo cmc}
 quit -noprompt

@@ -14,9 +14,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Common-mode loop unstable, -11 degrees at tt.** The 9:1 pairs on 5 nA tails left 1 nA in the cmo diode, whose pole sat below the loop crossover, and the filter broke into common-mode oscillation with 100 mV at its input (thd bench at tt on the extracted core, -32 dB). The old cmloop bench had reported a comfortable margin, because its voltage injection drove the sink gates from an ideal source and so hid their load on cmo. Fix: the bench now measures with voltage and current injection, and the tails are 20 nA with two sinks of 0.42/16 against one diode, so the cmo diode carries 4 nA into a small gate load. The extracted core's wiring on cmo took 5 degrees more, which 11.7 pF of node-1 compensation per side gives back. The worst margin is 60.8 degrees at fast (cmloop bench, extracted core).
 - **itune pin near 0.1 V (S6).** The moderate-inversion replica that fixed THD has a larger Vsg, so the itune pin fell from 0.286 V to about 0.1 V with both inputs at 0.45 V, below the 0.25 V that the bias splitter's self-cascoded sinks need. Replica and MR units of 1/20 raise gm1's pin in the filter to 0.175 V at fast and units of 2/20 to 0.211 V, but THD at code 000 at slow falls to -43.2 and -39.8 dB. Fix: a level shift under the replica (the entries below). The pin now sits at 0.296 V at fast with a 0.45 V input (gm_headroom, extracted core).
 
-- **Level-shift loop unstable with no capacitor on the pin (scratch run of khub_gm alone).** The follower MF that takes MR's gate down from the pin forms a loop with the replica, whose second pole is MR's gates on g (about 1.5 pF) against the follower's transconductance. Without a capacitor on the pin its margin was -74 degrees at tt. 2 pF on the pin gave 74 degrees in that run, but in the filter gm4's loop had only 45 degrees (lsloop at tt). Fix: 4 pF of pfet gate on the pin (MCF) and 20 nA in the follower instead of 10 nA, which give 54.7 to 57.7 degrees (lsloop at every corner).
+- **Level-shift loop unstable with no capacitor on the pin (scratch run of khub_gm alone).** The follower MF that takes MR's gate down from the pin forms a loop with the replica, whose second pole is MR's gates on g (about 1.5 pF) against the follower's transconductance. Without a capacitor on the pin its margin was -74 degrees at tt. 2 pF on the pin gave 74 degrees in that run, but in the filter gm4's loop had only 45 degrees (lsloop at tt). Fix: 4 pF of pfet gate on the pin (MCF) and 20 nA in the follower instead of 10 nA, which give 55.9 to 58.1 degrees (lsloop at every corner, without the MS cascodes of the entry below).
 - **10 Hz gain still moving 0.08 dB with input common mode at fast.** With a 4/1 follower the replica kept only 0.18 to 0.20 V of Vsd at fast, and the follower's body effect narrowed it further as the input common mode rose, so Gm rose 0.9% from 0.45 to 0.55 V (cm_gain at fast, and khub_gm alone with ideal bias). Fix: MF 16/1, which lowers its Vgs by about 60 mV. The change is now 0.030 dB at fast (cm_gain).
-- **Self-cascoded MS did not lower the output conductance.** The cell's differential output conductance at slow went from 4.73 to 4.81 nS with MS self-cascoded (khub_gm alone, outputs driven apart). Replacing MS or the CMFB sinks by ideal sources in the same run moved it by less than 0.25 nS, so the mirror outputs MO hold most of it. Not fixed. The 10 Hz gain at slow is -0.147 dB (ac bench).
+- **Self-cascoded MS did not lower the output conductance, and it broke the filter's operating point.** The cell's differential output conductance at slow went from 4.73 to 4.81 nS with MS self-cascoded (khub_gm alone, outputs driven apart). Replacing MS or the CMFB sinks by ideal sources in the same run moved it by less than 0.25 nS, so the mirror outputs MO hold most of it. With the cascodes in, ngspice's gmin stepping failed on the whole filter for most trim codes, and source stepping then failed for 2 of 8 codes at tt and left a state with the outputs near 0.98 V (trim bench, every block extracted: code 6 dropped out of the search). The same run with the cascodes removed and everything else kept converged by gmin stepping at every code. Fix: MS is a plain source again, as it was before, and the trim search takes 2 minutes a sample instead of 3.3.
 - **One cell's HD3 stuck near -42 dB at slow.** See the MR inversion attempts in the design review. Not fixed, pending as cell_hd3.
 
 ## khub_biquad

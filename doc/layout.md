@@ -24,7 +24,7 @@ The groups are gathered into arrays, from the bottom up:
 | MR | MR halves, replica | p and n series pairs mirrored about the replica pairs | mid |
 | followers | MM, M1, MN | ABBA across the two wells | sp, sn |
 | bias array | MBD, MBF, MBP, MS, MT | each group mirrored about the centre | vdd |
-| output cascodes | MSC, MCF | p and n mirrored about the pin capacitor | vdd |
+| pin capacitor | MCF | its two units side by side | vdd |
 
 Each array wraps into as many rows as the width limit needs. Every group is spread evenly over those rows, and each row is ordered on its own. In a row, pairs of units of one group go to mirrored places, taken round-robin over the groups, and an odd unit is left in the middle with the other odd units. This makes every group with an even count per row exactly common-centroid. At 1:12:1 the single MM and MN units of each side cannot be, so they sit next to each other in the middle of the follower rows, with the p and n unit of each group one place apart.
 
@@ -57,7 +57,7 @@ A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNO
 
 | figure | value |
 |---|---|
-| drawn size | 329.9 x 366.4 um (120865 um²) |
+| drawn size | 327.9 x 362.9 um (118993 um²) |
 | devices matched by LVS | 245, dummies dropped |
 | extracted wiring capacitance | 8238 fF, most of it on vss (4.4 pF), vdd (2.5 pF), the follower wells sn and sp (1.4 and 1.3 pF) and ibias (1.4 pF) |
 | Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00023 to 0.0032 %/mV over the three corners |
