@@ -208,7 +208,7 @@ The filter as first signed off on the extracted khub_gm was run again outside CI
      - The itune pin sat near 0.1 V, where the bias splitter's self-cascoded sink leaves saturation, so gm1's tuning current followed the preamplifier's common mode. The 10 Hz gain moved by 0.16 to 0.26 dB between 0.45 and 0.55 V of input common mode, and a 100 mV peak 50 Hz common mode left up to 165 uV of 50 Hz at the output over 8 samples at tt.
      - serious
      - The replica's drain is now the pin, and an nfet follower MF (16/1, on a 20 nA sink mirrored from ibias) takes its gate down to MR's gate g, so the pin sits 0.20 to 0.33 V above g. MR is unchanged. 4 pF of pfet gate on the pin (MCF) makes it the loop's dominant pole. A 4/1 follower first left the replica with 0.18 V of Vsd at fast, and the gain still moved 0.08 dB there, so MF is 16 um wide.
-     - gm_headroom.itune_pin_v, project row itune_headroom at least 0.25 V (0.381, 0.435 and 0.296 V at tt, slow and fast). cm_gain, project row cm_gain_change at most 0.05 dB (0.005, 0.034 and 0.030 dB). cm_50hz, project row cm_50hz at most 30 uV over 8 samples at tt (2.2 to 26.4 uV). lsloop, project row level_shift_stability at least 45 degrees (55.9, 58.1 and 57.2 degrees, gm4 the worst cell). startup and startup_late, project rows level_shift_startup and level_shift_startup_late (MR's gates settled by 1.5 ms, and by 4.5 ms with the reference 3 ms late).
+     - gm_headroom.itune_pin_v, project row itune_headroom at least 0.25 V (0.381, 0.435 and 0.296 V at tt, slow and fast). cm_gain, project row cm_gain_change at most 0.05 dB (0.005, 0.034 and 0.030 dB). cm_50hz, project row cm_50hz at most 30 uV over 8 samples at tt (7.6 to 20.7 uV). lsloop, project row level_shift_stability at least 45 degrees (55.9, 58.1 and 57.2 degrees, gm4 the worst cell). startup and startup_late, project rows level_shift_startup and level_shift_startup_late (MR's gates settled by 1.5 ms, and by 4.5 ms with the reference 3 ms late).
    * - V2
      - A 20 Hz, 100 mV tone on a 150 mV differential DC offset gives THD near -28 dB, and the -40 dB linear range is about 180 mV peak. No limit is broken.
      - moderate
