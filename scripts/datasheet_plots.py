@@ -94,7 +94,7 @@ DRAW = {
     "response_corners.png": (draw_response_corners, [GAIN]),
     "response_codes.png": (draw_response_codes, [GAIN]),
     "noise_density.png": (draw_noise, ["inoise_spectrum"]),
-    "startup.png": (draw_startup, ["vocm", "isupply", "v(vdd)"]),
+    "startup.png": (draw_startup, ["vocm", "isupply", "v(vdd)", "gate1", "gate2", "gate3", "gate4"]),
 }
 
 
