@@ -1,4 +1,5 @@
 # khub_cap MIM array, drawn from the kit's unit capacitor
+source [file join [file dirname [info script]] common.tcl]
 
 # unit map, top row first, from scripts/cap_map.py
 # A, B: C1 halves; C, D: C2 halves; P, N: node-1 compensation; X: dummy
@@ -43,24 +44,6 @@ set output build/layout/khub_cap.gds
 # nets from the bottom track of a channel up; the pairs never sit side by side
 set nets {n1p outp vss outn n1n}
 set ports {n1p n1n outp outn vss}
-
-proc grid {value} {
-    format %.3f [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc bbox_of {layer x1 y1 x2 y2} {
-    select clear
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
 
 # map to rows of letters, bottom row first, with the dummy ring around it
 set inner [lreverse [lmap line [split [string trim $map] \n] {string trim $line}]]

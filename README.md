@@ -42,45 +42,51 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit c4070ee with an empty HOME on 2026-12-25 (exit 0, khub SIGNOFF OPEN with only the pending row itune_headroom failing, both planted circuit faults caught, khub_gm SIGNOFF PASS, 18.7 minutes on 8 cores). A second whole run on a fresh clone of commit 3b8d055, after the last code change, gave the same values.csv in 17.2 minutes. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm (capacitance only) in all four instances, while khub_bias and the capacitors stay schematic. signoff prints "met on the schematic" for any row that contains a schematic block, so that label covers these rows too. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit d2a9930 with an empty HOME on 2026-12-25 (exit 0 in 27.4 minutes on 8 cores; khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS). The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| cutoff at code 011 (Hz) | 190 to 320 | 248.8 | 233.7 | 257.3 | met |
-| trimmed cutoff (Hz) | 230 to 270 | 248.8 | 249.7 | 257.3 | met |
-| gain at 10 Hz (dB) | -1 to +1 | -0.10 | -0.15 | -0.06 | met |
-| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.54 to +0.32 | | met |
+| cutoff at code 011 (Hz) | 190 to 320 | 246.5 | 231.5 | 256.8 | met |
+| trimmed cutoff (Hz) | 230 to 270 | 246.5 | 247.6 | 256.8 | met |
+| gain at 10 Hz (dB) | -1 to +1 | -0.09 | -0.15 | -0.06 | met |
+| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.63 to +0.16 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |
-| THD, 20 Hz, 100 mV peak (dB) | at most -40 | -51.7 | -50.4 | -52.0 | met (stretch -50 met) |
-| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 48.3 | 45.2 | 54.5 | met (stretch 40 missed) |
-| supply power (uW) | at most 3 | 1.54 | | | met |
+| THD, 20 Hz, 100 mV peak (dB) | at most -40 | -52.5 | -50.7 | -54.5 | met (stretch -50 met) |
+| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 48.1 | 45.1 | 53.8 | met (stretch 40 missed) |
+| supply power (uW) | at most 3 | 1.65 | | | met |
 | 40 Hz gain in transient (dB) | -1 to +1 | -0.21 | | | met |
-| 2 kHz against 40 Hz (dB) | at least 30 | 35.5 | 36.2 | 35.2 | met |
-| CM loop phase margin, worst loop (deg) | at least 45 | 61.3 | 62.2 | 60.8 | met |
-| start-up (ms) | at most 10 | 1.01 | 1.10 | 0.82 | met |
-| model against transistors on the cutoff (%) | at most 3 | 0.20 | 0.26 | 0.20 | met |
+| 2 kHz against 40 Hz (dB) | at least 30 | 35.7 | 36.4 | 35.3 | met |
+| CM loop phase margin, worst loop (deg) | at least 45 | 66.3 | 67.3 | 63.5 | met |
+| start-up (ms) | at most 10 | 1.04 | 1.19 | 0.87 | met |
+| model against transistors on the cutoff (%) | at most 3 | 0.18 | 0.25 | 0.16 | met |
 
 The project's own rows are in the same run:
 
 | row | bound | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | saturation margin (UT) | at least 4 | 9.49 | 6.75 | 4.03 | met |
-| itune pin, inputs at 0.45 V (V) | at least 0.25 | 0.103 | 0.102 | 0.096 | missed, pending |
-| Gm change with input CM (%/mV) | within 0.3 | 0.0002 | 0.0032 | 0.0004 | met |
-| trim span up, code 111 over 011 | at least 1.21 | 1.256 | 1.260 | 1.248 | met |
-| trim span down, code 000 over 011 | at most 0.84 | 0.776 | 0.776 | 0.777 | met |
-| model filter cutoff at code 011 (Hz) | 190 to 320 | 248.3 | 233.1 | 256.8 | met |
-| model against transistors on THD (dB) | at most 3, stretch | 1.22 | 0.94 | 2.94 | met |
-| model against transistors on noise (%) | at most 10, stretch | 1.8 | 2.2 | 1.7 | met |
-| THD at code 000 (dB) | at most -40 | -48.3 | -46.7 | -50.0 | met |
-| THD at code 111 (dB) | at most -40 | -51.2 | -51.5 | -49.1 | met |
-| start-up, iref 3 ms late, outputs (ms) | at most 10 | 4.01 | 4.10 | 3.83 | met |
-| start-up, iref 3 ms late, node 1 (ms) | at most 10 | 3.96 | 4.11 | 3.84 | met |
-| bias output error down to 0.25 V on itune (%) | at most 1 | 0.031 | 0.027 | 0.038 | met |
-| output noise at code 011 (uV rms) | at most 70, stretch | 43.6 | 40.9 | 49.4 | met |
-| untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.27 | | missed by 3% |
+| itune pin, inputs at 0.45 V (V) | at least 0.25 | 0.381 | 0.435 | 0.296 | met |
+| level-shift loop phase margin, worst cell (deg) | at least 45 | 55.9 | 58.1 | 57.2 | met |
+| MR's gates settled after power-up (ms) | at most 10 | 1.30 | 1.47 | 1.14 | met |
+| the same, iref 3 ms late (ms) | at most 10 | 4.29 | 4.46 | 4.17 | met |
+| 10 Hz gain change, input CM 0.45 to 0.55 V (dB) | at most 0.05 | 0.005 | 0.034 | 0.030 | met |
+| 50 Hz output for a 100 mV peak 50 Hz input CM, 8 samples (uV) | at most 30 | 7.6 to 20.7 | | | met |
+| one cell's HD3, 100 mV peak (dB) | at most -48 | -43.4 | -42.3 | -45.0 | missed, pending |
+| Gm change with input CM (%/mV) | within 0.3 | 0.0005 | 0.0033 | 0.0034 | met |
+| trim span up, code 111 over 011 | at least 1.21 | 1.266 | 1.266 | 1.266 | met |
+| trim span down, code 000 over 011 | at most 0.84 | 0.774 | 0.775 | 0.775 | met |
+| model filter cutoff at code 011 (Hz) | 190 to 320 | 246.1 | 230.9 | 256.4 | met |
+| model against transistors on THD (dB) | at most 3, stretch | 0.30 | 0.53 | 0.34 | met |
+| model against transistors on noise (%) | at most 10, stretch | 1.9 | 2.3 | 1.9 | met |
+| THD at code 000 (dB) | at most -40 | -48.6 | -46.7 | -50.5 | met |
+| THD at code 111 (dB) | at most -40 | -56.3 | -54.4 | -58.3 | met |
+| start-up, iref 3 ms late, outputs (ms) | at most 10 | 4.03 | 4.18 | 3.91 | met |
+| start-up, iref 3 ms late, node 1 (ms) | at most 10 | 4.03 | 4.19 | 3.91 | met |
+| bias output error down to 0.25 V on itune (%) | at most 1 | 0.031 | 0.028 | 0.038 | met |
+| output noise at code 011 (uV rms) | at most 70, stretch | 43.5 | 40.8 | 48.9 | met |
+| untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.48 | | missed by 6% |
 
-The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +3.3 mV, a sigma of 8.27 mV and a range of -16.0 to +17.0 mV. It is reported and not judged. The itune pin sits near 0.1 V, below the range over which bias_dc holds the bias splitter, because the replica of MR is in moderate inversion for linearity. signoff/pending gives the three attempts made on it.
+The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +0.6 mV, a sigma of 8.48 mV and a range of -14.5 to +23.5 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
 
 Outside CI, on the same circuit with the extracted khub_gm and on 2026-12-25. The first three ran before the model and the reworked measurement code landed, and they have not been rerun since:
 
@@ -90,7 +96,7 @@ Outside CI, on the same circuit with the extracted khub_gm and on 2026-12-25. Th
 - `make linearity` puts THD at -40 dB near 191 mV peak at tt and 176 mV at slow, on the model fitted at each corner, with the model within 1.4 dB of the transistors at 25 mV. On 150 mV of differential DC offset the 20 Hz, 100 mV tone gives -34.3 dB of THD at tt and -32.0 dB at slow on the transistors, nearly all second harmonic, and the output common mode sits 43 mV (41 mV) below 0.5 V. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.35 V at tt, and after the release the outputs are back within 1% of the step in 4.5 ms (4.6 ms at slow). No latch.
 - `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in 15 to 18 s of ngspice CPU time, with the model fitted on the extracted core. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
-khub_gm is drawn in 325.9 x 310.1 um (101067 um², from `signoff run signoff/khub_gm.toml` in the same CI run), so the four cells take about 0.40 mm². The MIM arrays, C1, C2 and the node-1 compensation, hold 134 units of 26.85 um, about 0.097 mm² of plate before spacing and wiring. Area is reported, never judged. doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
+The drawn blocks take 327.9 x 362.9 um for khub_gm (118983 um², so about 0.48 mm² for the four cells), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 
 ## Running it
 

@@ -111,48 +111,54 @@ Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their tabl
 
 _Made by `make datasheet` (scripts/datasheet.py and scripts/datasheet_plots.py) from one whole sign-off run. Edit the prose outside these markers only._
 
-Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 04:13 UTC (its file time). Tables made on the tree at `c4070ee`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 09:35 UTC (its file time). Tables made on the tree at `e8800be`, whose decks and cells are the ones the run recorded.
 
 ### Filter
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_untrimmed | Hz | 190 to 320 | 233.7 | slow | 248.8 | 233.7 | 257.3 | met | extracted core |
-| fc_trimmed | Hz | 230 to 270 | 257.3 | fast | 248.8 | 249.7 | 257.3 | met | extracted core |
-| passband_gain | dB | -1 to 1 | -0.1478 | slow | -0.09736 | -0.1478 | -0.06343 | met | extracted core |
-| thd | dB | at most -40 | -50.36 | slow | -51.72 | -50.36 | -51.98 | met | extracted core |
-| thd_stretch | dB | at most -50 | -50.36 | slow | -51.72 | -50.36 | -51.98 | met, stretch | extracted core |
-| noise | uV rms | at most 70 | 54.48 | fast | 48.29 | 45.22 | 54.48 | met | extracted core |
-| noise_stretch | uV rms | at most 40 | 54.48 | fast | 48.29 | 45.22 | 54.48 | missed, stretch | extracted core |
-| power | uW | at most 3 | 1.539 | tt | 1.539 |  |  | met | extracted core |
-| model_agreement | % | at most 3 | 0.2648 | slow | 0.201 | 0.2648 | 0.1991 | met | model against extracted core |
-| function_passband | dB | -1 to 1 | -0.2075 | tt | -0.2075 |  |  | met | extracted core |
-| function_stopband | dB | at least 30 | 35.2 | fast | 35.49 | 36.22 | 35.2 | met | extracted core |
-| cm_stability | deg | at least 45 | 60.82 | fast | 61.31 | 62.24 | 60.82 | met | extracted core |
-| startup | ms | at most 10 | 1.102 | slow | 1.015 | 1.102 | 0.8223 | met | extracted core |
-| gm_sign |  | at least 1 | 1 | tt | 1 | 1 | 1 | met | extracted core |
-| gm_headroom | UT | at least 4 | 4.025 | fast | 9.492 | 6.747 | 4.025 | met | extracted core |
-| itune_headroom | V | at least 0.25 | 0.09578 | fast | 0.1026 | 0.102 | 0.09578 | missed, pending | extracted core |
-| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003232 | slow | 0.0002341 | 0.003232 | 0.0004374 | met | extracted core |
-| trim_span_up |  | at least 1.21 | 1.248 | fast | 1.256 | 1.26 | 1.248 | met | extracted core |
-| trim_span_down |  | at most 0.84 | 0.7773 | fast | 0.7757 | 0.7762 | 0.7773 | met | extracted core |
-| thd_code000 | dB | at most -40 | -46.66 | slow | -48.28 | -46.66 | -50.01 | met | extracted core |
-| thd_code111 | dB | at most -40 | -49.12 | fast | -51.21 | -51.51 | -49.12 | met | extracted core |
-| startup_late | ms | at most 10 | 4.098 | slow | 4.012 | 4.098 | 3.831 | met | extracted core |
-| startup_late_node1 | ms | at most 10 | 4.11 | slow | 3.956 | 4.11 | 3.835 | met | extracted core |
-| bias_compliance | % | at most 1 | 0.03805 | fast | 0.03127 | 0.02749 | 0.03805 | met | schematic |
-| model_fc_untrimmed | Hz | 190 to 320 | 233.1 | slow | 248.3 | 233.1 | 256.8 | met | model |
-| model_thd_agreement | dB | at most 3 | 2.938 | fast | 1.217 | 0.937 | 2.938 | met, stretch | model against extracted core |
-| model_noise_agreement | % | at most 10 | 2.174 | slow | 1.785 | 2.174 | 1.677 | met, stretch | model against extracted core |
-| noise_contributors | uV rms | at most 70 | 49.44 | fast | 43.64 | 40.87 | 49.44 | met, stretch | extracted core |
+| fc_untrimmed | Hz | 190 to 320 | 231.5 | slow | 246.5 | 231.5 | 256.8 | met | extracted |
+| fc_trimmed | Hz | 230 to 270 | 256.8 | fast | 246.5 | 247.6 | 256.8 | met | extracted |
+| passband_gain | dB | -1 to 1 | -0.145 | slow | -0.09429 | -0.145 | -0.05789 | met | extracted |
+| thd | dB | at most -40 | -50.68 | slow | -52.54 | -50.68 | -54.52 | met | extracted |
+| thd_stretch | dB | at most -50 | -50.68 | slow | -52.54 | -50.68 | -54.52 | met, stretch | extracted |
+| noise | uV rms | at most 70 | 53.81 | fast | 48.13 | 45.12 | 53.81 | met | extracted |
+| noise_stretch | uV rms | at most 40 | 53.81 | fast | 48.13 | 45.12 | 53.81 | missed, stretch | extracted |
+| power | uW | at most 3 | 1.65 | tt | 1.65 |  |  | met | extracted |
+| model_agreement | % | at most 3 | 0.248 | slow | 0.1838 | 0.248 | 0.1582 | met | model against extracted |
+| function_passband | dB | -1 to 1 | -0.2087 | tt | -0.2087 |  |  | met | extracted |
+| function_stopband | dB | at least 30 | 35.27 | fast | 35.67 | 36.41 | 35.27 | met | extracted |
+| cm_stability | deg | at least 45 | 63.47 | fast | 66.31 | 67.27 | 63.47 | met | extracted |
+| startup | ms | at most 10 | 1.186 | slow | 1.039 | 1.186 | 0.8673 | met | extracted |
+| gm_sign |  | at least 1 | 1 | tt | 1 | 1 | 1 | met | extracted |
+| gm_headroom | UT | at least 4 | 4.025 | fast | 9.492 | 6.748 | 4.025 | met | extracted |
+| itune_headroom | V | at least 0.25 | 0.2958 | fast | 0.3807 | 0.4346 | 0.2958 | met | extracted |
+| level_shift_stability | deg | at least 45 | 55.87 | tt | 55.87 | 58.11 | 57.2 | met | extracted |
+| level_shift_startup | ms | at most 10 | 1.469 | slow | 1.296 | 1.469 | 1.135 | met | extracted |
+| level_shift_startup_late | ms | at most 10 | 4.464 | slow | 4.289 | 4.464 | 4.173 | met | extracted |
+| cell_hd3 | dB | at most -48 | -42.28 | slow | -43.39 | -42.28 | -45 | missed, pending | extracted |
+| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003378 | fast | 0.0004675 | 0.003315 | 0.003378 | met | extracted |
+| trim_span_up |  | at least 1.21 | 1.266 | slow | 1.266 | 1.266 | 1.266 | met | extracted |
+| trim_span_down |  | at most 0.84 | 0.7752 | slow | 0.7743 | 0.7752 | 0.775 | met | extracted |
+| thd_code000 | dB | at most -40 | -46.75 | slow | -48.55 | -46.75 | -50.53 | met | extracted |
+| thd_code111 | dB | at most -40 | -54.44 | slow | -56.31 | -54.44 | -58.32 | met | extracted |
+| startup_late | ms | at most 10 | 4.183 | slow | 4.033 | 4.183 | 3.912 | met | extracted |
+| startup_late_node1 | ms | at most 10 | 4.19 | slow | 4.035 | 4.19 | 3.915 | met | extracted |
+| bias_compliance | % | at most 1 | 0.03807 | fast | 0.03119 | 0.02804 | 0.03807 | met | extracted |
+| model_fc_untrimmed | Hz | 190 to 320 | 230.9 | slow | 246.1 | 230.9 | 256.4 | met | model |
+| model_thd_agreement | dB | at most 3 | 0.5265 | slow | 0.2969 | 0.5265 | 0.3386 | met, stretch | model against extracted |
+| model_noise_agreement | % | at most 10 | 2.252 | slow | 1.889 | 2.252 | 1.886 | met, stretch | model against extracted |
+| noise_contributors | uV rms | at most 70 | 48.87 | fast | 43.47 | 40.76 | 48.87 | met, stretch | extracted |
+| cm_gain_change | dB | at most 0.05 | 0.03387 | slow | 0.00494 | 0.03387 | 0.03026 | met | extracted |
 
 Mismatch rows, over the samples of the run:
 
 | row | unit | limit | judged on | value | worst sample | mean | sigma | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| passband_gain_mismatch | dB | -1 to 1 | each of 40 | -0.5363 | -0.5363 (slow sample 33) | -0.1487 | 0.1888 | met | extracted core |
-| mismatch_yield |  | at least 0.95 | mean of 40 | 1 | 1 (slow sample 1) | 1 | 0 | met | extracted core |
-| offset_sigma | mV | at most 8 | sigma of 40 | 8.267 | 16.98 (slow sample 5) | 3.274 | 8.267 | missed, stretch | extracted core |
+| passband_gain_mismatch | dB | -1 to 1 | each of 40 | -0.633 | -0.633 (slow sample 15) | -0.1509 | 0.1666 | met | extracted |
+| mismatch_yield |  | at least 0.95 | mean of 40 | 1 | 1 (slow sample 1) | 1 | 0 | met | extracted |
+| offset_sigma | mV | at most 8 | sigma of 40 | 8.481 | 23.54 (slow sample 10) | 0.6323 | 8.481 | missed, stretch | extracted |
+| cm_50hz | uV | at most 30 | each of 8 | 20.66 | 20.66 (tt sample 6) | 15.22 | 4.552 | met | extracted |
 
 Conditions of each row:
 
@@ -176,6 +182,10 @@ Conditions of each row:
 | gm_sign | gm_dc.gm_sign | khub_gm sources current out of outp for v(inp) > v(inn), as the biquad wiring assumes |
 | gm_headroom | gm_headroom.margin_ut | smallest Vds - Vdsat of M1, MN, MBP, CMFB pairs and tails, output cascodes, inputs at 0.45/0.55 V |
 | itune_headroom | gm_headroom.itune_pin_v | itune pin of khub_gm with both inputs at 0.45 V, against the 0.25 V floor over which bias_dc holds the bias splitter |
+| level_shift_stability | lsloop.pm_deg | phase margin of the level-shift loop under MR's gate, worst of the four cells, broken at the follower gates |
+| level_shift_startup | startup.gate_settle_ms | MR's gate in every cell within 5 mV of its final value, from the start of the supply ramp |
+| level_shift_startup_late | startup_late.gate_settle_ms | as level_shift_startup, with the reference current arriving 3 ms after the supply |
+| cell_hd3 | gm_dc.cell_hd3_db | third harmonic of one khub_gm's output current for a 100 mV peak differential input, from its DC transfer |
 | gm_cm_sensitivity | gm_cm.dgm_pct_per_mv | Gm change per mV of input common mode, 0.48 to 0.52 V |
 | trim_span_up | trim.span_up | cutoff at code 111 over code 011, so a 190 Hz part reaches 230 Hz |
 | trim_span_down | trim.span_down | cutoff at code 000 over code 011, so a 320 Hz part reaches 270 Hz |
@@ -189,14 +199,16 @@ Conditions of each row:
 | model_noise_agreement | model.noise_diff_pct | model against transistors on input-referred noise, 0.5 to 250 Hz, code 011 |
 | noise_contributors | noise_top.out_noise_uvrms | output noise at code 011; the bench log lists the largest device groups |
 | offset_sigma | trim.offset_mv | untrimmed differential output offset, one sigma over the 40 slow samples; the specification reports it and judges nothing |
+| cm_gain_change | cm_gain.cm_gain_change_db | largest less smallest 10 Hz gain at code 011 over input common modes of 0.45, 0.50 and 0.55 V |
+| cm_50hz | cm_50hz.out_50hz_uv | 50 Hz differential output at code 011 with 100 mV peak of 50 Hz on both inputs, 70 dB below the input, in every mismatch sample |
 
 ### khub_gm as drawn
 
-Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 04:13 UTC (its file time). Tables made on the tree at `c4070ee`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 09:35 UTC (its file time). Tables made on the tree at `e8800be`, whose decks and cells are the ones the run recorded.
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003232 | slow | 0.0002341 | 0.003232 | 0.0004374 | met | extracted core |
+| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003378 | fast | 0.0004675 | 0.003315 | 0.003378 | met | extracted |
 
 Conditions of each row:
 
@@ -208,22 +220,22 @@ Conditions of each row:
 
 | code | tt (Hz) | slow (Hz) | fast (Hz) |
 |---|---|---|---|
-| 000 | 193 | 181.4 | 200 |
-| 001 | 212.5 | 199.6 | 220.1 |
-| 010 | 231 | 217 | 239.1 |
-| 011 | **248.8** | 233.7 | **257.3** |
-| 100 | 265.8 | **249.7** | 274.5 |
-| 101 | 282.1 | 265.1 | 290.9 |
-| 110 | 297.7 | 280 | 306.4 |
-| 111 | 312.6 | 294.3 | 321 |
+| 000 | 190.9 | 179.5 | 199 |
+| 001 | 210.2 | 197.5 | 219.1 |
+| 010 | 228.7 | 214.9 | 238.3 |
+| 011 | **246.5** | 231.5 | **256.8** |
+| 100 | 263.7 | **247.6** | 274.7 |
+| 101 | 280.3 | 263.1 | 291.9 |
+| 110 | 296.4 | 278.2 | 308.7 |
+| 111 | 312 | 293 | 325 |
 
-The code that the search chose at each corner is in bold. Source: extracted core.
+The code that the search chose at each corner is in bold. Source: extracted.
 
 ### Untrimmed offset
 
 | corner | samples | mean (mV) | sigma (mV) | range (mV) | source |
 |---|---|---|---|---|---|
-| slow | 40 | 3.274 | 8.267 | -16.04 to 16.98 | extracted core |
+| slow | 40 | 0.6323 | 8.481 | -14.53 to 23.54 | extracted |
 
 The offset is v(outp) - v(outn) at the trimmed code with no differential input, and sigma is the sample standard deviation.
 
@@ -231,17 +243,17 @@ The offset is v(outp) - v(outn) at the trimmed code with no differential input, 
 
 | parameter | unit | tt | slow | fast |
 |---|---|---|---|---|
-| gm0 | nS | 138.4 | 148 | 125.2 |
-| alpha1 | 1/V | -3.484e-8 | -1.314e-7 | -3.348e-8 |
-| alpha2 | 1/V² | -2.508 | -2.858 | -2.064 |
-| gout | nS | 2.922 | 4.705 | 1.626 |
-| cin | fF | 2378 | 2382 | 2392 |
-| cout | fF | 1077 | 1077 | 1071 |
-| tau | us | 10.16 | 9.821 | 10.83 |
-| sth | A²/Hz | 2.735e-26 | 2.416e-26 | 3.154e-26 |
-| kf | A² | 5.643e-25 | 6.956e-25 | 4.771e-25 |
+| gm0 | nS | 139 | 148.3 | 126.9 |
+| alpha1 | 1/V | -6.356e-8 | -5.217e-8 | 2.852e-8 |
+| alpha2 | 1/V² | -2.518 | -2.865 | -2.076 |
+| gout | nS | 2.917 | 4.701 | 1.621 |
+| cin | fF | 2392 | 2392 | 2429 |
+| cout | fF | 1113 | 1113 | 1109 |
+| tau | us | 10.16 | 9.807 | 10.86 |
+| sth | A²/Hz | 2.732e-26 | 2.414e-26 | 3.146e-26 |
+| kf | A² | 5.635e-25 | 6.949e-25 | 4.754e-25 |
 | vdfit | mV | 280 | 265 | 300 |
-| vdknee | mV | 126.7 | 124.1 | 125.2 |
+| vdknee | mV | 127.4 | 124.5 | 126 |
 
 Fitted by the model bench on the extracted core at code 011, one fit per corner.
 
@@ -249,28 +261,28 @@ Fitted by the model bench on the extracted core at code 011, one fit per corner.
 
 | item | value | source |
 |---|---|---|
-| khub_gm drawn size | 325.9 x 310.1 um | bounding box of build/layout/khub_gm.gds |
-| khub_gm area | 101067 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 04:13 UTC |
-| four khub_gm | 0.404 mm² | four times the cell |
-| MIM plate | 0.0966 mm² in 134 units | schematic (cells/khub_biquad.spice), before spacing and wiring |
+| khub_gm drawn size | 327.9 x 362.9 um | bounding box of build/layout/khub_gm.gds |
+| khub_gm area | 118983 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 09:35 UTC |
+| four khub_gm | 0.476 mm² | four times the cell |
+| MIM plate | 0.0966 mm² in 134 units | schematic (cells/khub_cap.spice), before spacing and wiring |
 
 ### Figures
 
 ![Magnitude response at code 011](response_corners.png)
 
-**Magnitude response at code 011.** Differential gain from the input source to the outputs at the default code, with 50 kOhm per input side and 1 pF per output. Source: extracted core, from the run above.
+**Magnitude response at code 011.** Differential gain from the input source to the outputs at the default code, with 50 kOhm per input side and 1 pF per output. Source: extracted, from the run above.
 
 ![Magnitude response at every trim code](response_codes.png)
 
-**Magnitude response at every trim code.** The same response at the typical corner for codes 000 to 111. Source: extracted core, from the run above.
+**Magnitude response at every trim code.** The same response at the typical corner for codes 000 to 111. Source: extracted, from the run above.
 
 ![Input-referred noise density](noise_density.png)
 
-**Input-referred noise density.** Noise density at the trimmed code of each corner, over the 0.5 to 250 Hz band that the noise row integrates. Source: extracted core, from the run above.
+**Input-referred noise density.** Noise density at the trimmed code of each corner, over the 0.5 to 250 Hz band that the noise row integrates. Source: extracted, from the run above.
 
 ![Start-up](startup.png)
 
-**Start-up.** Output common mode and supply current from a 100 us supply ramp with every node at 0 V. The dashed lines are the 50 mV settling band. Source: extracted core, from the run above.
+**Start-up.** Output common mode and supply current from a 100 us supply ramp with every node at 0 V. The dashed lines are the 50 mV settling band. Source: extracted, from the run above.
 
 ![khub_gm layout](khub_gm_layout.png)
 

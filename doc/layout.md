@@ -53,14 +53,14 @@ The unit count, W and L of every group are set at the top of the script and must
 
 signoff/khub_gm.toml is the configuration of kind analog for the drawn cell. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the gm_cm bench on the extracted cell at every corner. Its planted fault lands the drain strap of the p-side cancellation device on its own side's mirror node, and LVS must catch it.
 
-A whole `signoff run signoff/khub_gm.toml` on the sizes in the script gave SIGNOFF PASS in about 25 s (run on 2026-12-25 after the level shift was drawn, before the whole CI run). The wiring and Gm rows below are from the same run before the level shift and are not repeated here:
+The whole CI run of 2026-12-25 on commit d2a9930 gave SIGNOFF PASS for `signoff run signoff/khub_gm.toml` on the sizes in the script:
 
 | figure | value |
 |---|---|
-| drawn size | 327.9 x 362.9 um (118993 um²) |
+| drawn size | 327.9 x 362.9 um (118983 um²) |
 | devices matched by LVS | 245, dummies dropped |
-| extracted wiring capacitance | 8238 fF, most of it on vss (4.4 pF), vdd (2.5 pF), the follower wells sn and sp (1.4 and 1.3 pF) and ibias (1.4 pF) |
-| Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00023 to 0.0032 %/mV over the three corners |
+| extracted wiring capacitance | 8900 fF |
+| Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00047 to 0.0034 %/mV over the three corners |
 
 signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances.
 
@@ -207,7 +207,7 @@ The feeds from the four khub_gm cells to the array are not drawn. khub_biquad th
 
 signoff/khub_cap.toml is the configuration of kind analog for the array, on the corners of the block limits. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the cap_ac bench on the extracted array at every corner. cap_ac drives one node of a pair with 1 V ac at 1 kHz and holds the three other nodes at ac ground, then reads the current into the other node of the pair. C1 and C2 are thus floating capacitances, and the bottom plates' load to vss does not count. The row cap_ratio holds C2/C1 within 1% of 84/34, from 2.445882 to 2.495294. The array has no supply, so the row states that the corners' vdd does not reach it.
 
-A whole `signoff run signoff/khub_cap.toml` gave SIGNOFF PASS in about 60 s (run on 2026-12-25, with the narrow contact strip described below):
+The whole CI run of 2026-12-25 on commit d2a9930 gave SIGNOFF PASS for `signoff run signoff/khub_cap.toml`, with the narrow contact strip and the substrate tap described below:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -217,13 +217,15 @@ A whole `signoff run signoff/khub_cap.toml` gave SIGNOFF PASS in about 60 s (run
 
 | figure | value |
 |---|---|
-| drawn size | 523.2 x 377.8 um (197643 um²) |
+| drawn size | 523.2 x 381.3 um (199521 um²) |
 | devices matched by LVS | 134, with the 53 dummies dropped |
-| extracted wiring capacitance | 6421 fF |
+| extracted wiring capacitance | 5240 fF |
 
 On the schematic the same bench gives 49.57 pF, 122.47 pF and a ratio of 2.4706 at tt (`signoff sim signoff/khub_cap.toml cap_ac --corner tt --schematic`).
 
 The unit is generated with a top-plate contact strip over 10% of the plate (`ccov`, contact_cover in the script) instead of a full metal4 pad. Magic counts metal4 over metal3 as a plate-to-plate capacitance (84 aF/um²) on top of the MIM device, although the capm lies between them at metal4's potential. With the full 700 um² pad this added 63.6 fF to every unit, so C1 and C2 came out 4.4% above the schematic and the filter's cutoff fell by 4.8%. With the strip the excess is about 10.5 fF a unit (0.7%), and the extracted C1 is 0.7% above the schematic at tt. The rest of the wiring capacitance is real: about 0.5 pF to ground on n1p and on n1n and 1.0 pF on outp and on outn (plates and tracks over the substrate), and a few hundred femtofarads between neighbouring tracks.
+
+A p-tap strip under the bottom row ties the substrate below the array to the vss spine. Without it the extraction put the substrate on a node of its own (untied_substrate, tied to ground through 1 mOhm), and the whole filter's operating point stopped converging in ngspice at code 000 (Design failures, khub_cap).
 
 ### khub_cap in the filter
 
