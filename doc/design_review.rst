@@ -128,7 +128,7 @@ The first cut met every row except noise, with thin margins elsewhere. Its findi
    * - S9
      - Linear range and overload recovery are not reported.
      - minor
-     - Reported in the datasheet from ``make linearity`` (benches/linearity.py). It fits the model at tt and slow, sweeps THD from 25 to 300 mV peak on the model filter with a transistor run at each end, and holds a 400 mV input for 10 ms on both filters before releasing it. On the model, THD reaches -40 dB near 191 mV at tt and 176 mV at slow. After the release the transistor outputs are back within 4 mV (1% of the step) in 4.5 ms at tt and 4.6 ms at slow. The output common mode sags to 0.35 V at tt and 0.36 V at slow while the input is held, and it is back within 50 mV of 0.5 V 1.3 ms after the release. Nothing latches.
+     - Reported in the datasheet from ``make linearity`` (benches/linearity.py). It fits the model at tt and slow, sweeps THD from 25 to 300 mV peak on the model filter with a transistor run at each end, and holds a 400 mV input for 10 ms on both filters before releasing it. On the model, THD reaches -40 dB near 193 mV at tt and 178 mV at slow. After the release the transistor outputs are back within 4 mV (1% of the step) in 4.4 ms at tt and 4.5 ms at slow. The output common mode sags to 0.36 V at tt and 0.37 V at slow while the input is held, and it is back within 50 mV of 0.5 V 1.3 ms after the release (``make linearity`` on the circuit of the whole CI run). Nothing latches.
      - ``make linearity`` at tt and slow, doc/thd_amplitude.png and doc/overload_step.png.
 
 Noise and linearity candidates
@@ -212,12 +212,12 @@ The filter as first signed off on the extracted khub_gm was run again outside CI
    * - V2
      - A 20 Hz, 100 mV tone on a 150 mV differential DC offset gives THD near -28 dB, and the -40 dB linear range is about 180 mV peak. No limit is broken.
      - moderate
-     - Reported, not changed. The linearity bench puts the 20 Hz, 100 mV tone on offsets of 0 to 200 mV on the model filter and of 0 and 150 mV on the transistors, and the datasheet gives THD, HD2 and the output common mode. On 150 mV the transistors give -34.3 dB at tt and -32.0 dB at slow, nearly all second harmonic, and the output common mode sits 43 mV below 0.5 V at tt and 41 mV at slow. The model keeps its common mode at 0.5 V, so the common mode comes from the transistor points only.
+     - Reported, not changed. The linearity bench puts the 20 Hz, 100 mV tone on offsets of 0 to 200 mV on the model filter and of 0 and 150 mV on the transistors, and the datasheet gives THD, HD2 and the output common mode. On 150 mV the transistors give -34.5 dB at tt and -32.3 dB at slow, nearly all second harmonic, and the output common mode sits 40 mV below 0.5 V at tt and 39 mV at slow (``make linearity`` on the circuit of the whole CI run). The model keeps its common mode at 0.5 V, so the common mode comes from the transistor points only.
      - ``make linearity`` at tt and slow, doc/thd_offset.png.
    * - V3
      - A trim code changed while running disturbs the differential output by 12 to 15 mV for about 5 ms. No latch.
      - minor
-     - The datasheet states that the code is programmed before use, with the settling after a change from one run. Against the new code's settled waveform the output departs by 1.2 to 3.0 mV and is back within 1 mV in 1.1 ms. The common mode falls to 0.436 V at fast and is back within 5 mV in 0.3 ms. No latch.
+     - The datasheet states that the code is programmed before use, with the settling after a change from one run. Against the new code's settled waveform the output departs by 1.2 to 2.9 mV and is back within 1 mV in 1.0 ms. The common mode falls to 0.448 V at fast and is back within 5 mV in 0.3 ms. No latch (``make trim-step`` on the circuit of the whole CI run). The review's larger figures were taken on the cell before the level shift.
      - ``make trim-step`` (tt and fast, outside CI).
    * - V4
      - Every device of khub_gm had its own guard ring, so the cell was about 0.1 mm² with long empty channels.

@@ -315,18 +315,18 @@ The bench then runs the transistor filter and the model filter at code 011 and c
 
 ## Linearity and overload
 
-These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI at tt and slow on the extracted khub_gm, khub_bias and khub_cap, in about 10 minutes on two cores. Each corner first fits the model at that corner as the model bench does. It then sweeps the input amplitude, and a DC offset under the 100 mV tone, on the model filter and runs the transistors at the ends of each sweep.
+These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI on commit e8800be (the circuit of the whole CI run) at tt and slow, on the extracted khub_gm, khub_bias and khub_cap, in about 10 minutes on two cores. Each corner first fits the model at that corner as the model bench does. It then sweeps the input amplitude, and a DC offset under the 100 mV tone, on the model filter and runs the transistors at the ends of each sweep.
 
 ![THD against input amplitude](thd_amplitude.png)
 
 | amplitude (mV peak) | 25 | 50 | 100 | 150 | 200 | 250 | 300 |
 |---|---|---|---|---|---|---|---|
-| model, tt (dB) | -77.1 | -65.0 | -52.6 | -44.9 | -39.0 | -33.9 | -29.0 |
-| transistors, tt (dB) | -76.0 | | | | | | -30.8 |
-| model, slow (dB) | -75.5 | -63.4 | -51.0 | -43.3 | -37.2 | -31.9 | -26.9 |
-| transistors, slow (dB) | -74.1 | | | | | | -28.9 |
+| model, tt (dB) | -77.4 | -65.2 | -52.8 | -45.2 | -39.3 | -34.1 | -29.2 |
+| transistors, tt (dB) | -76.3 | | | | | | -31.1 |
+| model, slow (dB) | -75.8 | -63.6 | -51.2 | -43.5 | -37.4 | -32.1 | -27.0 |
+| transistors, slow (dB) | -74.4 | | | | | | -29.1 |
 
-The THD limit of -40 dB is reached near 191 mV at tt and 176 mV at slow, on the model. The model reads 1.1 to 1.4 dB better than the transistors at 25 mV and about 2 dB worse at 300 mV, so far above 200 mV it is pessimistic.
+The THD limit of -40 dB is reached near 193 mV at tt and 178 mV at slow, on the model. The model reads 1.1 to 1.4 dB better than the transistors at 25 mV and 1.9 to 2.1 dB worse at 300 mV, so far above 200 mV it is pessimistic.
 
 ![THD and output common mode against a DC offset](thd_offset.png)
 
@@ -334,18 +334,18 @@ A differential DC offset at the input moves every khub_gm away from the middle o
 
 | offset (mV) | 0 | 50 | 100 | 150 | 200 |
 |---|---|---|---|---|---|
-| model THD, tt (dB) | -52.6 | -44.9 | -38.4 | -32.9 | -27.1 |
-| model HD2, tt (dB) | below -100 | -45.9 | -38.8 | -33.3 | -27.6 |
-| transistors THD, tt (dB) | -52.2 | | | -34.3 | |
-| transistors HD2, tt (dB) | -102.4 | | | -34.5 | |
-| transistors output common mode, tt (V) | 0.490 | | | 0.457 | |
-| model THD, slow (dB) | -51.0 | -43.1 | -36.4 | -30.7 | -24.2 |
-| model HD2, slow (dB) | below -100 | -44.2 | -36.9 | -31.0 | -24.6 |
-| transistors THD, slow (dB) | -50.4 | | | -32.0 | |
-| transistors HD2, slow (dB) | -102.4 | | | -32.3 | |
-| transistors output common mode, slow (V) | 0.491 | | | 0.459 | |
+| model THD, tt (dB) | -52.8 | -45.1 | -38.6 | -33.2 | -27.4 |
+| model HD2, tt (dB) | below -100 | -46.2 | -39.1 | -33.5 | -27.8 |
+| transistors THD, tt (dB) | -52.5 | | | -34.5 | |
+| transistors HD2, tt (dB) | -94.8 | | | -34.8 | |
+| transistors output common mode, tt (V) | 0.493 | | | 0.460 | |
+| model THD, slow (dB) | -51.2 | -43.4 | -36.7 | -30.9 | -24.4 |
+| model HD2, slow (dB) | below -100 | -44.4 | -37.1 | -31.2 | -24.8 |
+| transistors THD, slow (dB) | -50.7 | | | -32.3 | |
+| transistors HD2, slow (dB) | -95.1 | | | -32.5 | |
+| transistors output common mode, slow (V) | 0.493 | | | 0.461 | |
 
-On the transistors, 150 mV of offset raises THD by about 18 dB at both corners, and nearly all of it is second harmonic. On the model, THD passes -40 dB at about 86 mV of offset at tt and 72 mV at slow. The model is within 0.6 dB of the transistors with no offset and reads 1.3 to 1.4 dB worse at 150 mV. The output common mode of the transistor filter sits 10 mV below 0.5 V with the tone alone (9 mV at slow), and 43 mV below on 150 mV of offset (41 mV at slow). The model keeps its output common mode at 0.500 V at every offset, because its common-mode hold does not see the differential input, so only the transistor points give the common mode. These figures are reported and not judged.
+On the transistors, 150 mV of offset raises THD by about 18 dB at both corners, and nearly all of it is second harmonic. On the model, THD passes -40 dB at about 89 mV of offset at tt and 73 mV at slow. The model is within 0.5 dB of the transistors with no offset and reads about 1.4 dB worse at 150 mV. The output common mode of the transistor filter sits 7 mV below 0.5 V with the tone alone (7 mV at slow), and 40 mV below on 150 mV of offset (39 mV at slow). The model keeps its output common mode at 0.500 V at every offset, because its common-mode hold does not see the differential input, so only the transistor points give the common mode. These figures are reported and not judged.
 
 ![Overload recovery](overload_step.png)
 
@@ -353,33 +353,33 @@ For the overload case a 400 mV input is held for 10 ms and then released.
 
 | figure | tt | slow |
 |---|---|---|
-| transistor output while held (mV peak) | 372 | 351 |
-| transistor output common mode, lowest (V) | 0.35 | 0.36 |
-| transistor output back within 4 mV after the release (ms) | 4.5 | 4.6 |
-| transistor common mode back within 50 mV of 0.5 V (ms) | 1.3 | 1.3 |
-| model output while held (mV peak) | 322 | 290 |
-| model output back within 4 mV (ms) | 4.3 | 4.4 |
+| transistor output while held (mV peak) | 372 | 353 |
+| transistor output common mode, lowest (V) | 0.36 | 0.37 |
+| transistor output back within 4 mV after the release (ms) | 4.4 | 4.5 |
+| transistor common mode back within 50 mV of 0.5 V (ms) | 1.2 | 1.3 |
+| model output while held (mV peak) | 322 | 291 |
+| model output back within 4 mV (ms) | 4.2 | 4.3 |
 
-While the input is held, the output common mode of the transistor filter sinks to about 0.35 V, and the differential output keeps creeping up as the cells leave their linear range. Nothing latches, and the filter is back to normal within about 4.6 ms of the release. The model saturates earlier and keeps its common mode, so it reads the held output 50 to 60 mV low and the recovery 0.2 to 0.3 ms short.
+While the input is held, the output common mode of the transistor filter sinks to about 0.35 V, and the differential output keeps creeping up as the cells leave their linear range. Nothing latches, and the filter is back to normal within about 4.5 ms of the release. The model saturates earlier and keeps its common mode, so it reads the held output 50 to 60 mV low and the recovery 0.1 to 0.3 ms short.
 
 ## Changing the trim code while running
 
 The trim pins are static inputs. The code is meant to be programmed before the filter is used, and a part is not expected to change it while a signal is being recorded. A change does not harm the filter, but the output needs a little time to settle on its new waveform.
 
-`make trim-step` (benches/trim_step.sp) was run once on 2026-12-25 outside CI at tt and fast, on the whole filter with khub_gm, khub_bias and khub_cap extracted (capacitance only), in 9.4 minutes on two cores. The filter takes a 20 Hz, 50 mV peak differential tone. The trim pins are switched by 5 us edges between 0 V and vdd, from 011 to 111 at 25 ms and from 111 to 000 at 175 ms. Both steps fall on zero crossings of the tone, where the two codes' waveforms lie furthest apart.
+`make trim-step` (benches/trim_step.sp) was run once on 2026-12-25 outside CI on commit e8800be (the circuit of the whole CI run) at tt and fast, on the whole filter with khub_gm, khub_bias and khub_cap extracted (capacitance only), in about 10 minutes on two cores. The filter takes a 20 Hz, 50 mV peak differential tone. The trim pins are switched by 5 us edges between 0 V and vdd, from 011 to 111 at 25 ms and from 111 to 000 at 175 ms. Both steps fall on zero crossings of the tone, where the two codes' waveforms lie furthest apart.
 
 Each step is measured against the settled waveform of the new code, which is fitted (offset and the first five harmonics of 20 Hz) over the last two periods before the next step or the end of the record. The fits of those two periods agree within 1 nV. A run without the change cannot serve as the reference, because the phase at 20 Hz differs between codes, so the old code's waveform stays more than 1 mV from the new one near every zero crossing.
 
 | step | corner | largest output departure (mV) | output back within 1 mV (ms) | common mode, extreme (V) | common mode back within 5 mV (ms) |
 |---|---|---|---|---|---|
-| 011 to 111 | tt | 1.26 | 0.24 | 0.523 | 0.14 |
-| 011 to 111 | fast | 1.22 | 0.22 | 0.525 | 0.16 |
-| 111 to 000 | tt | 3.02 | 1.10 | 0.445 | 0.25 |
-| 111 to 000 | fast | 2.92 | 1.05 | 0.436 | 0.27 |
+| 011 to 111 | tt | 1.23 | 0.23 | 0.524 | 0.14 |
+| 011 to 111 | fast | 1.19 | 0.21 | 0.527 | 0.16 |
+| 111 to 000 | tt | 2.93 | 1.04 | 0.453 | 0.26 |
+| 111 to 000 | fast | 2.83 | 1.00 | 0.448 | 0.29 |
 
-Times are counted from the start of the edge. The largest departure comes at the step itself, where the output still follows the old code's waveform, and the output moves over to the new one within 1.1 ms. The common mode jumps at the edge, down to 0.436 V when all three bits fall at fast, and is back within 0.3 ms. Nothing latches, and the bench fails if the settled common mode is more than 5 mV from 0.5 V.
+Times are counted from the start of the edge. The largest departure comes at the step itself, where the output still follows the old code's waveform, and the output moves over to the new one within 1.1 ms. The common mode jumps at the edge, down to 0.448 V when all three bits fall at fast, and is back within 0.3 ms. Nothing latches, and the bench fails if the settled common mode is more than 5 mV from 0.5 V.
 
-Note that a 50 mV tone alone moves the output common mode at twice its frequency, down to 0.495 V at code 000. The common mode is therefore timed against its own settled waveform, like the differential output, while its settled average (0.4975 to 0.4980 V) is held to the 5 mV band about 0.5 V.
+Note that a 50 mV tone alone moves the output common mode at twice its frequency, down to 0.495 V at code 000. The common mode is therefore timed against its own settled waveform, like the differential output, while its settled average (0.5010 to 0.5018 V) is held to the 5 mV band about 0.5 V.
 
 ## ECG records
 
