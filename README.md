@@ -88,13 +88,14 @@ The project's own rows are in the same run:
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +0.6 mV, a sigma of 8.48 mV and a range of -14.5 to +23.5 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
 
-Outside CI, on the same circuit with the extracted khub_gm and on 2026-12-25. The first three ran before the model and the reworked measurement code landed, and they have not been rerun since:
+Outside CI, on the circuit of the same CI run (commit e8800be, every block extracted) and on 2026-12-25:
 
 - `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
-- `make crossings` gives an untrimmed cutoff of 201.8 Hz at ss, 1.2 V, 70 C with capacitance high, 292.7 Hz at ff, 1.5 V, 0 C with capacitance low, and 201.8 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 246.7 Hz (code 111), 250.0 Hz (code 001) and 252.0 Hz (code 111), with 54.0, 46.4 and 52.8 uV rms of noise. The target exits non-zero because the itune pin row misses at those corners too.
-- `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.4% at node 1 and 12.9% at the outputs, with no ringing above 0.2% of the step, which agrees with the 60.8 degrees of the cmloop bench.
-- `make linearity` puts THD at -40 dB near 191 mV peak at tt and 176 mV at slow, on the model fitted at each corner, with the model within 1.4 dB of the transistors at 25 mV. On 150 mV of differential DC offset the 20 Hz, 100 mV tone gives -34.3 dB of THD at tt and -32.0 dB at slow on the transistors, nearly all second harmonic, and the output common mode sits 43 mV (41 mV) below 0.5 V. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.35 V at tt, and after the release the outputs are back within 1% of the step in 4.5 ms (4.6 ms at slow). No latch.
-- `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code in 15 to 18 s of ngspice CPU time, with the model fitted on the extracted core. Against an ideal Butterworth at the same cutoff, the rms error is 19.6 to 22.3 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
+- `make crossings` gives an untrimmed cutoff of 205.1 Hz at ss, 1.2 V, 70 C with capacitance high, 289.4 Hz at ff, 1.5 V, 0 C with capacitance low, and 202.2 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 247.0 Hz (code 110), 247.1 Hz (code 001) and 255.9 Hz (code 111), with 52.1, 46.3 and 51.6 uV rms of noise. The itune pin stays at 0.287 V or more and the saturation margin at 4.03 UT or more. The target exits non-zero because the stretch noise row and cell_hd3 (-43.0 to -45.0 dB) miss there too.
+- `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.8% at node 1 and 6.7% at the outputs, which agrees with the 63.5 degrees of the cmloop bench at fast.
+- `make linearity` puts THD at -40 dB near 193 mV peak at tt and 178 mV at slow, on the model fitted at each corner, with the model within 1.4 dB of the transistors at 25 mV. On 150 mV of differential DC offset the 20 Hz, 100 mV tone gives -34.5 dB of THD at tt and -32.3 dB at slow on the transistors, nearly all second harmonic, and the output common mode sits 40 mV (39 mV) below 0.5 V. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.36 V at tt, and after the release the outputs are back within 1% of the step in 4.4 ms (4.5 ms at slow). No latch.
+- `make trim-step` changes the code from 011 to 111 and from 111 to 000 under a 20 Hz, 50 mV tone at tt and fast. The output departs from the new code's settled waveform by at most 2.9 mV and is back within 1 mV in 1.0 ms, and the output common mode dips to 0.448 V and is back within 5 mV in 0.3 ms. No latch.
+- `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code, with the model fitted on the extracted netlist, in 27 to 38 s of ngspice CPU time on a shared machine. Against an ideal Butterworth at the same cutoff, the rms error is 18.9 to 22.0 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
 The drawn blocks take 327.9 x 362.9 um for khub_gm (118983 um², so about 0.48 mm² for the four cells), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 

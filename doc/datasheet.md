@@ -387,18 +387,20 @@ Note that a 50 mV tone alone moves the output common mode at twice its frequency
 
 ![Synthetic ECG record](ecg_record.png)
 
-The figures below are from one `make ecg` run on 2026-12-25, with the record's seed fixed at 1. The trimmed code and the transistor cutoff come from the transistors with the extracted khub_gm, and the rest from the model filter fitted on that core.
+The figures below are from one `make ecg` run on 2026-12-25 on commit e8800be (the circuit of the whole CI run), with the record's seed fixed at 1. The trimmed code and the transistor cutoff come from the transistors with every block extracted, and the rest from the model filter fitted on that netlist.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | trimmed code | 011 | 100 | 011 |
-| transistor cutoff at that code (Hz) | 248.8 | 249.7 | 257.3 |
-| model filter cutoff (Hz) | 248.3 | 249.0 | 256.8 |
+| transistor cutoff at that code (Hz) | 246.5 | 247.6 | 256.8 |
+| model filter cutoff (Hz) | 246.1 | 247.0 | 256.4 |
 | beats | 68 | 68 | 68 |
-| rms error against the ideal filter (uV) | 20.2 | 22.3 | 19.6 |
-| R-peak amplitude error, mean and worst (%) | -0.06, -0.14 | -0.09, -0.20 | -0.04, -0.12 |
-| R-peak delay after the input (ms) | 0.98 | 0.97 | 0.94 |
+| rms error against the ideal filter (uV) | 19.6 | 22.0 | 18.9 |
+| R-peak amplitude error, mean and worst (%) | -0.06, -0.14 | -0.09, -0.19 | -0.04, -0.12 |
+| R-peak delay after the input (ms) | 0.99 | 0.97 | 0.94 |
 | R-peak delay against the ideal filter (ms) | 0.06 | 0.05 | 0.05 |
-| ngspice CPU time for the record (s) | 16.8 | 18.1 | 15.5 |
+| ngspice CPU time for the record (s) | 27.1 | 37.5 | 30.7 |
+
+The CPU times were taken with other simulations sharing the machine, so they are longer than the 15 to 18 s that an earlier run on an idle machine gave.
 
 Most of the 20 uV of rms error is the model filter's small departure from an ideal Butterworth, not its distortion. The R peaks come through within 0.2% of the ideal filter's, about 1 ms late, which is the Butterworth's own delay.
