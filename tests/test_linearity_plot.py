@@ -30,13 +30,13 @@ def test_thd_points_need_both_kinds_and_numbers(tmp_path, text):
 
 
 def test_offset_points_sorted_by_offset():
-    points = linearity_plot.offset_points(CASES / "linearity_offset.log")
+    points = linearity_plot.offset_points(CASES / "linearity_offset.out")
     assert points["model"] == [(0, -50.4, -71.2, 0.5), (150, -28.8, -29.1, 0.4995)]
     assert points["transistor"] == [(0, -49.7, -68.3, 0.501), (150, -27.9, -29.0, 0.459)]
 
 
-@pytest.mark.parametrize("name", ["linearity_offset_no_cm.log", "linearity_offset_garbled.log",
-                                  "linearity_offset_model_only.log", "linearity_offset_absent.log"])
+@pytest.mark.parametrize("name", ["linearity_offset_no_cm.out", "linearity_offset_garbled.out",
+                                  "linearity_offset_model_only.out", "linearity_offset_absent.out"])
 def test_offset_points_need_every_figure(name):
     with pytest.raises(OutputError):
         linearity_plot.offset_points(CASES / name)
