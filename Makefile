@@ -80,9 +80,13 @@ linearity: model
 	$(PYTHON) scripts/linearity_plot.py build/signoff/linearity/spec/linearity --out doc
 
 # Gm spread of one khub_gm over 300 mismatch samples
+# The spread is computed even when a row of gm_dc misses (cell_hd3 is pending), and the
+# target then still exits with signoff's status.
 gm-mismatch:
-	signoff sim $(SWEEPS) gm_dc --corner tt --samples 300 -j $(JOBS) --out build/signoff/gm_mismatch
-	$(PYTHON) scripts/gm_spread.py build/signoff/gm_mismatch/spec/values.csv --samples 300
+	signoff sim $(SWEEPS) gm_dc --corner tt --samples 300 -j $(JOBS) --out build/signoff/gm_mismatch; \
+	status=$$?; \
+	$(PYTHON) scripts/gm_spread.py build/signoff/gm_mismatch/spec/values.csv --samples 300 || exit 1; \
+	exit $$status
 
 # A minute of synthetic ECG through the model filter at each corner's trimmed code,
 # and doc/ecg_record.png from the tt record

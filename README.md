@@ -90,7 +90,7 @@ The untrimmed differential output offset over the 40 slow samples of the same ru
 
 Outside CI, on the circuit of the same CI run (commit e8800be, every block extracted) and on 2026-12-25:
 
-- `make gm-mismatch` gives a khub_gm Gm of 138.84 nS mean and 1.650 nS sigma over 300 mismatch samples at tt (sigma/mean 1.19%), on the extracted cell with ideal bias currents.
+- `make gm-mismatch` gives a khub_gm Gm of 139.13 nS mean and 1.77 nS sigma over 300 mismatch samples at tt (sigma/mean 1.27%), on the extracted cell with ideal bias currents. The target exits non-zero because cell_hd3 misses in every sample.
 - `make crossings` gives an untrimmed cutoff of 205.1 Hz at ss, 1.2 V, 70 C with capacitance high, 289.4 Hz at ff, 1.5 V, 0 C with capacitance low, and 202.2 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 247.0 Hz (code 110), 247.1 Hz (code 001) and 255.9 Hz (code 111), with 52.1, 46.3 and 51.6 uV rms of noise. The itune pin stays at 0.287 V or more and the saturation margin at 4.03 UT or more. The target exits non-zero because the stretch noise row and cell_hd3 (-43.0 to -45.0 dB) miss there too.
 - `make cmstep` steps 2 nA of common-mode current per side into node 1 and into the outputs at fast. The overshoot is 8.8% at node 1 and 6.7% at the outputs, which agrees with the 63.5 degrees of the cmloop bench at fast.
 - `make linearity` puts THD at -40 dB near 193 mV peak at tt and 178 mV at slow, on the model fitted at each corner, with the model within 1.4 dB of the transistors at 25 mV. On 150 mV of differential DC offset the 20 Hz, 100 mV tone gives -34.5 dB of THD at tt and -32.3 dB at slow on the transistors, nearly all second harmonic, and the output common mode sits 40 mV (39 mV) below 0.5 V. On the transistors, a 400 mV input held for 10 ms sags the output common mode to 0.36 V at tt, and after the release the outputs are back within 1% of the step in 4.4 ms (4.5 ms at slow). No latch.
