@@ -1,6 +1,6 @@
 # KHUB
 
-KHUB is the anti-alias low-pass filter of a wearable ECG patch in SKY130. It sits between the biopotential preamplifier and the ADC driver. It is a fully differential second-order Butterworth Gm-C filter with a 250 Hz cutoff, running from 1.2 to 1.5 V at 0 to 70 C on about 1.5 uW. Its four transconductors use current division with current cancellation. A pfet follower pair drives a linearising pfet MR in moderate inversion, and MR's signal current splits 1:12:1 into division, unit and cancellation devices. MR's gate comes from a replica whose drain is the itune pin, held about 0.2 to 0.33 V above the gate by an nfet follower, so the bias splitter's sink stays saturated whatever the preamplifier's common mode. A bias splitter with a 3-bit trim on static pins sets the cutoff. Every block is drawn and simulated as extracted.
+KHUB is the anti-alias low-pass filter of a wearable ECG patch in SKY130. It sits between the biopotential preamplifier and the ADC driver. It is a fully differential second-order Butterworth Gm-C filter with a 250 Hz cutoff, running from 1.2 to 1.5 V at 0 to 70 C on about 1.65 uW. Its four transconductors use current division with current cancellation. A pfet follower pair drives a linearising pfet MR in moderate inversion, and MR's signal current splits 1:12:1 into division, unit and cancellation devices. MR's gate comes from a replica whose drain is the itune pin, held about 0.2 to 0.33 V above the gate by an nfet follower, so the bias splitter's sink stays saturated whatever the preamplifier's common mode. A bias splitter with a 3-bit trim on static pins sets the cutoff. Every block is drawn and simulated as extracted.
 
 ```
                  iref (20 nA)     trim2..trim0
