@@ -54,6 +54,17 @@ def offset_points(log):
     return points
 
 
+def finish(figure, title, footer, path):
+    """Title, footer and save; returns the path written."""
+    import matplotlib.pyplot as plt
+
+    figure.suptitle(title, fontsize=11)
+    figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
 def draw_thd(corners, out, footer):
     import matplotlib.pyplot as plt
 
@@ -70,12 +81,7 @@ def draw_thd(corners, out, footer):
     axes.set_ylabel("THD at 20 Hz (dB)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
-    figure.suptitle("THD against input amplitude, code 011", fontsize=11)
-    figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
-    path = out / "thd_amplitude.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return finish(figure, "THD against input amplitude, code 011", footer, out / "thd_amplitude.png")
 
 
 def draw_offset(corners, out, footer):
@@ -105,12 +111,7 @@ def draw_offset(corners, out, footer):
         axes.grid(True, linewidth=0.3)
     distortion.legend(fontsize=7, ncol=2)
     common.legend(fontsize=7, ncol=2)
-    figure.suptitle("100 mV peak at 20 Hz on a DC offset, code 011", fontsize=11)
-    figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
-    path = out / "thd_offset.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return finish(figure, "100 mV peak at 20 Hz on a DC offset, code 011", footer, out / "thd_offset.png")
 
 
 def draw_step(corner, folder, out, footer):
@@ -131,12 +132,7 @@ def draw_step(corner, folder, out, footer):
     for axes in (differential, common):
         axes.grid(True, linewidth=0.3)
     differential.legend(fontsize=8)
-    figure.suptitle(f"400 mV input held for 10 ms and released, {corner}, code 011", fontsize=11)
-    figure.text(0.01, 0.005, footer, fontsize=7, color="dimgrey", ha="left", va="bottom")
-    path = out / "overload_step.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return finish(figure, f"400 mV input held for 10 ms and released, {corner}, code 011", footer, out / "overload_step.png")
 
 
 def main(argv=None):

@@ -18,6 +18,12 @@ def post(bench, folder):
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
+def assert_fails(result, message):
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 def figures(stdout):
     lines = [line for line in stdout.splitlines() if not line.startswith("#")]
     return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
@@ -75,9 +81,7 @@ def test_startup_figures(tmp_path):
 def test_startup_gate_still_moving_fails(tmp_path):
     shutil.copy(CASES / "startup_gate_creeping.txt", tmp_path / "startup.txt")
     result = post("startup", tmp_path)
-    assert result.returncode == 1
-    assert "gate2 is still moving" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "gate2 is still moving")
 
 
 def test_startup_power_is_the_last_two_milliseconds(tmp_path):
@@ -92,9 +96,7 @@ def test_startup_power_is_the_last_two_milliseconds(tmp_path):
 def test_startup_too_late_for_the_power_window_fails(tmp_path):
     shutil.copy(CASES / "startup_settles_late.txt", tmp_path / "startup.txt")
     result = post("startup", tmp_path)
-    assert result.returncode == 1
-    assert "too late for a 2 ms power window" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "too late for a 2 ms power window")
 
 
 def test_startup_late_figures(tmp_path):
@@ -114,9 +116,7 @@ def test_startup_late_figures(tmp_path):
 def test_startup_late_latch_fails(tmp_path, case, node):
     shutil.copy(CASES / case, tmp_path / "startup_late.txt")
     result = post("startup_late", tmp_path)
-    assert result.returncode == 1
-    assert f"{node} common mode never settles" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, f"{node} common mode never settles")
 
 
 def test_cmstep_figures(tmp_path):
@@ -159,17 +159,14 @@ def test_cm_gain_figures(tmp_path):
 def test_cm_gain_bad_record_fails(tmp_path, case, message):
     copy_cm_gain(tmp_path, replace=case)
     result = post("cm_gain", tmp_path)
-    assert result.returncode == 1
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, message)
 
 
 def test_cm_gain_missing_record_fails(tmp_path):
     copy_cm_gain(tmp_path)
     (tmp_path / "cm_gain_550mv.txt").unlink()
     result = post("cm_gain", tmp_path)
-    assert result.returncode == 1
-    assert "cm_gain_550mv.txt: no such file" in result.stderr
+    assert_fails(result, "cm_gain_550mv.txt: no such file")
 
 
 def test_cm_50hz_figures(tmp_path):
@@ -188,9 +185,7 @@ def test_cm_50hz_figures(tmp_path):
 def test_cm_50hz_bad_record_fails(tmp_path, case, message):
     shutil.copy(CASES / case, tmp_path / "cm_50hz.txt")
     result = post("cm_50hz", tmp_path)
-    assert result.returncode == 1
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, message)
 
 
 def test_trim_step_figures(tmp_path):
@@ -216,9 +211,7 @@ def test_trim_step_figures(tmp_path):
 def test_trim_step_latch_fails(tmp_path):
     shutil.copy(CASES / "trim_step_latched.txt", tmp_path / "trim_step.txt")
     result = post("trim_step", tmp_path)
-    assert result.returncode == 1
-    assert "settles at 0.443 V after the step to 000, not within 5 mV of 0.5 V: latched" in result.stderr
-    assert result.stdout == ""
+    assert_fails(result, "settles at 0.443 V after the step to 000, not within 5 mV of 0.5 V: latched")
 
 
 def test_trim_step_needs_the_planned_codes(tmp_path):
@@ -228,8 +221,7 @@ def test_trim_step_needs_the_planned_codes(tmp_path):
 
     rewrite(CASES / "trim_step.txt", tmp_path / "trim_step.txt", stay_at_110)
     result = post("trim_step", tmp_path)
-    assert result.returncode == 1
-    assert "trim pins run through codes 011, 111, 110, not 011, 111, 000" in result.stderr
+    assert_fails(result, "trim pins run through codes 011, 111, 110, not 011, 111, 000")
 
 
 @pytest.mark.parametrize("bench, case", [
