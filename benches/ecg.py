@@ -95,7 +95,7 @@ def main():
             header, netlist, ROOT, control=TRIM_CONTROL.format(
                 codes=" ".join(str(code) for code in trim.CODES), response=RESPONSE)),
             "trim_complete")
-        _, cutoffs = trim.measure(trim.read_responses(run_dir))
+        _, cutoffs = trim.measure(trim.read_responses(run_dir, trim.CODES))
         code = trim.nearest_code(cutoffs)
         run_deck(run_dir, "cell", model.cell_deck(header, netlist, code=code), "cell_complete")
         parameters = model.cell_parameters(run_dir)

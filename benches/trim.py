@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim search bench: one ngspice run per sample, figures on stdout."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -18,13 +19,22 @@ def fail(message):
     sys.exit(1)
 
 
+def corner_run():
+    """True at a corner, where signoff sets no seed; a mismatch sample has one."""
+    return not os.environ.get("SIGNOFF_SEED", "").strip()
+
+
 def main():
     try:
         run_dir, header, netlist = bench_environment()
     except OutputError as error:
         fail(str(error))
 
-    (run_dir / "trim.sp").write_text(trim.build_deck(header, netlist, ROOT))
+    # Only the corners' rows read the noise, the spans and every code's cutoff.
+    # A mismatch sample is judged on its gain, common mode and trimmed cutoff,
+    # so it runs the walk alone.
+    every_code = corner_run()
+    (run_dir / "trim.sp").write_text(trim.build_deck(header, netlist, ROOT, every_code))
     (run_dir / ".spiceinit").write_text(trim.SPICEINIT)
 
     # records from an earlier run must never be read as this one's
@@ -44,13 +54,16 @@ def main():
 
     try:
         trim.check_errors(result.stderr)
-        run = trim.confirm(trim.parse_log(result.stdout), trim.read_responses(run_dir))
+        log = trim.parse_log(result.stdout)
+        run = trim.confirm(log, trim.read_responses(run_dir, log.gain_db), every_code)
         noise = (read_wrdata(noise_path, ["inoise_spectrum"], scale="frequency")
-                 if run.code is not None else None)
+                 if every_code and run.code is not None else None)
         values = trim.figures(run, noise)
     except OutputError as error:
         fail(str(error))
 
+    if run.note:
+        print(f"# trim walk broke ({run.note}), so every code was searched")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

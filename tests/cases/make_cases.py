@@ -162,31 +162,48 @@ sweep = [178.2, 196.0, 213.1, 229.9, 246.3, 262.0, 277.4, 292.5]
 for code, (gain, fc) in enumerate(zip(low_gains, sweep)):
     response(f"trim_low_gain/response_code{code}.txt", trim_freq, fc, gain)
 
+# code 100 of that sample with no cutoff inside the sweep
+wrdata("response_flat_code4.txt",
+       {"frequency": trim_freq, RESPONSE: butterworth_db(trim_freq, 20e3) + low_gains[4]})
+
 
 # Trim search output in the form ngspice prints it, None marking a failed meas.
 # The refined cutoffs read 0.04% high and the gains 0.004 dB high against the
 # records above, inside the 0.1% that the search allows, so a test can tell
-# which figures were printed.
-def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None):
+# which figures were printed. order lists the codes as the deck runs them: the
+# walk from code 011 first, then the codes left at a corner or after a broken walk.
+CORNER_ORDER = [3, 4, 5, 0, 1, 2, 6, 7]
+WALK_ORDER = [3, 4, 5]
+BROKEN_AT_4 = [3, 4, 0, 1, 2, 5, 6, 7]
+BROKEN_AT_3 = [3, 0, 1, 2, 4, 5, 6, 7]
+
+
+def trim_log(name, gains, cutoffs, chosen, order=CORNER_ORDER, walked=True, broken=None,
+             every_code=True, tail=True, cut_after=None, edit=None):
     lines = ["", "Note: Compatibility modes selected: hs a", "", "", "Circuit: * KHUB trim search", ""]
-    for code, (gain, fc) in enumerate(zip(gains, cutoffs)):
-        if code == cut_after:
+    for index, code in enumerate(order):
+        if index == cut_after:
             break
-        if code:
+        if index:
             lines += ["Reset re-loads circuit * KHUB trim search", "", "Circuit: * KHUB trim search", ""]
         lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
                   "Using SPARSE 1.3 as Direct Linear Solver", "", "No. of Data Rows : 166"]
+        gain, fc = gains[code], cutoffs[code]
         if gain is not None:
             lines.append(f"gain_10hz_db_code{code:<2d} =  {gain + 0.004:.6e}")
         if fc is not None:
             lines.append(f"fc_line_code{code:<7d} =  {fc * (1 - 1.8e-4):.6e}")
             lines.append(f"fc_hz_code{code} = {fc * (1 + 4e-4):.10e}")
+        if broken and broken[0] == code:
+            lines.append(f"# trim walk: code {code} {broken[1]}, so every code is searched")
     if tail:
+        lines.append(f"trim_walk = {int(walked)}")
         lines.append(f"trim_code = {chosen}")
         if chosen >= 0:
-            lines += ["Reset re-loads circuit * KHUB trim search", "",
-                      "No. of Data Rows : 500", "", "No. of Data Rows : 1",
-                      "No. of Data Rows : 1",
+            lines += ["Reset re-loads circuit * KHUB trim search", ""]
+            if every_code:
+                lines += ["No. of Data Rows : 500", ""]
+            lines += ["No. of Data Rows : 1", "No. of Data Rows : 1",
                       "trim_vcm_v = 0.5031",
                       "trim_offset_v = 0.0021"]
         lines += ["trim_complete = 1", "Note: Simulation executed from .control section"]
@@ -196,9 +213,14 @@ def trim_log(name, gains, cutoffs, chosen, tail=True, cut_after=None, edit=None)
     (HERE / name).write_text(text)
 
 
+no_cutoff = (4, "has no cutoff")
+missing_4 = sweep[:4] + [None] + sweep[5:]
 trim_log("trim_low_gain.out", low_gains, sweep, 4)
-trim_log("trim_missing_code.out", low_gains, sweep[:4] + [None] + sweep[5:], 5)
-trim_log("trim_no_code.out", low_gains, [None] * 8, -1)
+trim_log("trim_walk_sample.out", low_gains, sweep, 4, order=WALK_ORDER, every_code=False)
+trim_log("trim_missing_code.out", low_gains, missing_4, 5, order=BROKEN_AT_4, walked=False,
+         broken=no_cutoff)
+trim_log("trim_no_code.out", low_gains, [None] * 8, -1, order=BROKEN_AT_3, walked=False,
+         broken=(3, "has no cutoff"))
 trim_log("trim_truncated.out", low_gains, sweep, 4, tail=False, cut_after=6)
 trim_log("trim_garbled.out", low_gains, sweep, 4,
          edit=lambda text: text.replace("2.4639852000e+02", "2.46#9852000e+02"))
@@ -206,14 +228,28 @@ trim_log("trim_wrong_choice.out", low_gains, sweep, 5)
 
 # a code chosen with no code measured, a choice without a cutoff, and no
 # common-mode and offset lines after the choice
-trim_log("trim_choice_without_codes.out", low_gains, [None] * 8, 3)
-trim_log("trim_choice_without_cutoff.out", low_gains, sweep[:4] + [None] + sweep[5:], 4)
+trim_log("trim_choice_without_codes.out", low_gains, [None] * 8, 3, order=BROKEN_AT_3, walked=False,
+         broken=(3, "has no cutoff"))
+trim_log("trim_choice_without_cutoff.out", low_gains, missing_4, 4, order=BROKEN_AT_4, walked=False,
+         broken=no_cutoff)
 trim_log("trim_no_operating_point.out", low_gains, sweep, 4,
          edit=lambda text: text.replace("trim_vcm_v = 0.5031\ntrim_offset_v = 0.0021\n", ""))
 
-# every figure there, but ngspice stopped before its closing line
+# every figure there, but ngspice stopped before its closing line, or printed
+# no word on its walk
 trim_log("trim_no_complete.out", low_gains, sweep, 4,
          edit=lambda text: text.replace("trim_complete = 1\n", ""))
+trim_log("trim_no_walk_line.out", low_gains, sweep, 4,
+         edit=lambda text: text.replace("trim_walk = 1\n", ""))
+
+# walks that do not fit their codes: a walk that claims to have gone through a
+# code without a cutoff, a walk that stopped short of the target, a full search
+# that the walk did not need, and a broken walk that left codes unsearched
+trim_log("trim_walk_claimed.out", low_gains, missing_4, 5, order=BROKEN_AT_4)
+trim_log("trim_walk_cut_short.out", low_gains, sweep, 4, order=[3, 4], every_code=False)
+trim_log("trim_walk_not_needed.out", low_gains, sweep, 4, walked=False)
+trim_log("trim_walk_broken_early.out", low_gains, missing_4, 5, order=BROKEN_AT_4[:6], walked=False,
+         broken=no_cutoff)
 
 # ngspice's figures against the records: a cutoff 0.2% off, a gain of the wrong sign
 trim_log("trim_cutoff_off.out", low_gains, sweep[:4] + [246.3 * 1.0016] + sweep[5:], 4)
