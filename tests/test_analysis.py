@@ -16,6 +16,7 @@ from khub_meas import (
     second_order_margin,
     settled_tone,
     settling_time,
+    static_harmonics,
     step_departure,
     step_ringing,
     time_average,
@@ -26,6 +27,7 @@ from khub_meas import (
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 
+from make_probe_cases import cubic_harmonics  # noqa: E402
 from shapes import relative_corner, step_response  # noqa: E402
 
 
@@ -227,6 +229,56 @@ def test_more_periods_than_recorded_raise():
     time = np.arange(0, 0.1100001, 20e-6)
     with pytest.raises(ValueError, match="holds 2 whole periods, 3 wanted"):
         last_whole_periods(time, [np.sin(2 * math.pi * 20 * time)], 20.0, periods=3)
+
+
+# harmonics of a DC transfer curve
+
+def transfer(a2, a3, step=0.1e-3):
+    """y = x + a2 x^2 + a3 x^3 swept from -200 to 200 mV."""
+    sweep = np.linspace(-0.2, 0.2, int(round(0.4 / step)) + 1)
+    return sweep, sweep + a2 * sweep ** 2 + a3 * sweep ** 3
+
+
+# harmonics() takes no dB of a harmonic that is exactly zero, which a curve with
+# only odd or only even terms can give, so each curve has both
+@pytest.mark.parametrize("amplitude", [0.05, 0.1])
+def test_static_harmonics_of_a_cubic(amplitude):
+    a2, a3 = 0.01, -2.4
+    result = static_harmonics(*transfer(a2, a3), amplitude)
+    hd2, hd3 = cubic_harmonics(a2, a3, amplitude)
+    # about a3 A^2 / 4: -56.4 dB at 50 mV and -44.3 dB at 100 mV
+    assert hd3 == pytest.approx(20 * math.log10(abs(a3) * amplitude ** 2 / 4), abs=0.2)
+    assert result["hd3_db"] == pytest.approx(hd3, abs=0.01)
+    assert result["hd2_db"] == pytest.approx(hd2, abs=0.01)
+    assert result["fundamental"] == pytest.approx(amplitude * (1 + 0.75 * a3 * amplitude ** 2), rel=1e-6)
+    assert result["thd_db"] == pytest.approx(10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10)), abs=0.01)
+
+
+def test_static_harmonics_of_a_square_term():
+    a2, a3 = 0.4, 0.05
+    result = static_harmonics(*transfer(a2, a3, step=1e-3), 0.1)
+    hd2, hd3 = cubic_harmonics(a2, a3, 0.1)
+    # about a2 A / 2 = 0.02, or -34 dB
+    assert hd2 == pytest.approx(20 * math.log10(a2 * 0.1 / 2), abs=0.01)
+    assert result["hd2_db"] == pytest.approx(hd2, abs=0.01)
+    assert result["hd3_db"] == pytest.approx(hd3, abs=0.01)
+
+
+def test_static_harmonics_rejects_damaged_curves():
+    sweep, response = transfer(0.01, -2.4)
+    with pytest.raises(ValueError, match="does not reach"):
+        static_harmonics(sweep[sweep < 0.09], response[sweep < 0.09], 0.1)
+    with pytest.raises(ValueError, match="does not reach"):
+        static_harmonics(sweep[sweep > -0.09], response[sweep > -0.09], 0.1)
+    with pytest.raises(ValueError, match="does not rise"):
+        static_harmonics(sweep[::-1], response[::-1], 0.1)
+    for bad in (float("nan"), float("inf")):
+        damaged = response.copy()
+        damaged[1500] = bad
+        with pytest.raises(ValueError, match="not finite"):
+            static_harmonics(sweep, damaged, 0.1)
+    with pytest.raises(ValueError, match="one response a point"):
+        static_harmonics(sweep, response[:-1], 0.1)
 
 
 # noise

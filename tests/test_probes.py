@@ -6,20 +6,33 @@ from pathlib import Path
 
 import pytest
 
+from khub_meas.netlist import Element, khub_gm_groups, read_subcircuits
+from khub_meas.spice import read_figure_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
 
-# stands in for ngspice: prints what PROBE_OUTPUT holds and copies PROBE_RECORDS
-# into the run folder as noise_devices.txt
+from make_probe_cases import (  # noqa: E402
+    CELL_LOOPS,
+    TRANSFER_A2,
+    TRANSFER_A3,
+    cubic_harmonics,
+    two_pole_unity,
+)
+
+# stands in for ngspice: prints what PROBE_OUTPUT holds and copies PROBE_RECORD
+# into the run folder as PROBE_RECORD_NAME
 STAND_IN = """\
 #!/bin/sh
 printf '%s' "$PROBE_OUTPUT"
 printf '%s' "$PROBE_ERRORS" >&2
-if [ -n "$PROBE_RECORD" ]; then cp "$PROBE_RECORD" noise_devices.txt; fi
+if [ -n "$PROBE_RECORD" ]; then cp "$PROBE_RECORD" "$PROBE_RECORD_NAME"; fi
 """
 
 
-def probes(tmp_path, bench, output="", record=None, errors=""):
+def probes(tmp_path, bench, output="", record=None, errors="", record_name="noise_devices.txt",
+           netlist=CASES / "khub_gm_flat.spice"):
     tools = tmp_path / "tools"
     tools.mkdir(exist_ok=True)
     (tools / "ngspice").write_text(STAND_IN)
@@ -28,8 +41,8 @@ def probes(tmp_path, bench, output="", record=None, errors=""):
     run_dir.mkdir(exist_ok=True)
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(run_dir),
                        SIGNOFF_HEADER="/kit/header.spice",
-                       SIGNOFF_NETLIST=str(CASES / "khub_gm_flat.spice"),
-                       PROBE_OUTPUT=output, PROBE_ERRORS=errors, PROBE_RECORD=str(record or ""))
+                       SIGNOFF_NETLIST=str(netlist), PROBE_OUTPUT=output, PROBE_ERRORS=errors,
+                       PROBE_RECORD=str(record or ""), PROBE_RECORD_NAME=record_name)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "probes.py"), bench], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -75,3 +88,135 @@ def test_missing_figures_fail(tmp_path):
     result = probes(tmp_path, "gm_dc", output=output)
     assert result.returncode == 1
     assert "ngspice printed no g0mr_ns, gm100_ns, gm100_pct, gm50_ns, r_ratio" in result.stderr
+
+
+# the cell's harmonics from the gm_dc transfer curve
+
+GM_DC_OUTPUT = ("supply_na = 220\ngmf_ns = 400\ngm_ns = 140\ngm_sign = 1\ng0mr_ns = 35\n"
+                "r_ratio = 0.25\ngm50_ns = 139\ngm100_ns = 137\ngm100_pct = -2.1\n")
+
+
+def test_gm_dc_prints_the_cell_harmonics(tmp_path):
+    result = probes(tmp_path, "gm_dc", GM_DC_OUTPUT, CASES / "transfer.txt", record_name="transfer.txt")
+    assert result.returncode == 0, result.stderr
+    figures = read_figure_lines(result.stdout)
+    printed = [line.split(" = ")[0] for line in GM_DC_OUTPUT.splitlines()]
+    assert [name for name, _ in figures] == printed + ["cell_hd2_db", "cell_hd3_db"]
+
+    # the bench drives the curve at 100 mV peak: -51.9 and -44.3 dB
+    hd2, hd3 = cubic_harmonics(TRANSFER_A2, TRANSFER_A3, 0.1)
+    assert figures[-2][1] == pytest.approx(hd2, abs=0.01)
+    assert figures[-1][1] == pytest.approx(hd3, abs=0.01)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("transfer_garbled.txt", "is not a number"),
+    (None, "transfer.txt: no such file"),
+])
+def test_gm_dc_rejects_damaged_transfer(tmp_path, record, message):
+    # a good record from an earlier run, which must never be read as this one's
+    (tmp_path / "run").mkdir()
+    shutil.copy(CASES / "transfer.txt", tmp_path / "run" / "transfer.txt")
+    result = probes(tmp_path, "gm_dc", GM_DC_OUTPUT, record and CASES / record, record_name="transfer.txt")
+    assert result.returncode == 1
+    assert result.stderr.startswith("gm_dc: ") and message in result.stderr
+    assert result.stdout == ""
+
+
+# the level-shift loop, broken at the follower gates
+
+LSLOOP_OUTPUT = "lsloop_complete = 1\n"
+
+
+def one_line_netlist(tmp_path):
+    """khub_gm_flat.spice with each device on one line, as Magic writes an extraction.
+
+    Another subcircuit follows khub_gm, with a device of the follower's name whose
+    gate is on itune too, which the loop break must leave alone.
+    """
+    lines = []
+    for line in (CASES / "khub_gm_flat.spice").read_text().splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    text = "\n".join(lines) + "\n"
+    followers = khub_gm_groups(read_subcircuits(text)).members["mf"]
+    lines += [".subckt pin_load itune vss",
+              f"{followers[0].name.upper()} vss itune vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+              ".ends"]
+    path = tmp_path / "khub_gm_one_line.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def lsloop(tmp_path, record):
+    return probes(tmp_path, "lsloop", LSLOOP_OUTPUT, record, record_name="lsloop.txt",
+                  netlist=one_line_netlist(tmp_path))
+
+
+def test_lsloop_prints_each_cell_margin_and_the_worst(tmp_path):
+    result = lsloop(tmp_path, CASES / "lsloop.txt")
+    assert result.returncode == 0, result.stderr
+    figures = read_figure_lines(result.stdout)
+    names = ["lsloop_complete"] + [f"{kind}{cell}_{unit}" for cell in range(1, 5)
+                                   for kind, unit in (("ugf", "khz"), ("pm", "deg"))] + ["pm_deg"]
+    assert [name for name, _ in figures] == names
+    values = dict(figures)
+
+    margins = []
+    for cell, loop in enumerate(CELL_LOOPS, start=1):
+        crossing, margin = two_pole_unity(*loop)
+        assert values[f"ugf{cell}_khz"] == pytest.approx(crossing / 1e3, rel=2e-3)
+        assert values[f"pm{cell}_deg"] == pytest.approx(margin, abs=0.1)
+        margins.append(margin)
+    # the worst is cell 3's 53.8 degrees
+    assert min(margins) == margins[2]
+    assert values["pm_deg"] == values["pm3_deg"]
+
+
+def test_lsloop_breaks_the_loop_at_the_follower_gates(tmp_path):
+    result = lsloop(tmp_path, CASES / "lsloop.txt")
+    assert result.returncode == 0, result.stderr
+    before = read_subcircuits((tmp_path / "khub_gm_one_line.spice").read_text())
+    after = read_subcircuits((tmp_path / "run" / "lsloop_netlist.spice").read_text())
+    followers = {device.name for device in khub_gm_groups(before).members["mf"]}
+    assert followers
+
+    # every follower gate on lsb and nothing else changed, then Vbreak inside khub_gm
+    expected = []
+    for element in before["khub_gm"].elements:
+        if element.name in followers:
+            element = Element(element.name, element.positional[:1] + ("lsb",) + element.positional[2:],
+                              element.params)
+        expected.append(element)
+    expected.append(Element("vbreak", ("lsb", "itune", "dc", "0", "ac", "1")))
+    assert after["khub_gm"].elements == expected
+    assert [element.params for element in after["khub_gm"].elements[:-1]] == \
+        [element.params for element in expected[:-1]]
+    assert after["khub_gm"].ports == before["khub_gm"].ports
+    assert after["pin_load"].elements == before["pin_load"].elements
+
+
+@pytest.mark.parametrize("record, message", [
+    ("lsloop_garbled.txt", "is not a number"),
+    ("lsloop_truncated.txt", "truncated"),
+    ("lsloop_short.txt", "never falls through unity"),
+    (None, "lsloop.txt: no such file"),
+])
+def test_lsloop_rejects_damaged_records(tmp_path, record, message):
+    # a good record from an earlier run, which must never be read as this one's
+    (tmp_path / "run").mkdir()
+    shutil.copy(CASES / "lsloop.txt", tmp_path / "run" / "lsloop.txt")
+    result = lsloop(tmp_path, record and CASES / record)
+    assert result.returncode == 1
+    assert result.stderr.startswith("lsloop: ") and message in result.stderr
+    assert result.stdout == ""
+
+
+def test_lsloop_needs_followers_on_one_line(tmp_path):
+    # khub_gm_flat.spice continues every device on a second line
+    result = probes(tmp_path, "lsloop", LSLOOP_OUTPUT, CASES / "lsloop.txt", record_name="lsloop.txt")
+    assert result.returncode == 1
+    assert result.stderr.startswith("lsloop: ") and "is not a one-line transistor" in result.stderr
+    assert result.stdout == ""
