@@ -15,6 +15,7 @@ Vdin din 0 dc 0
 * mismatch sample it reads half of the transient's figure.
 .control
 alter @Vincm[sin] = [ 0.5 0.1 50 ]
+save outp outn incm
 tran 50u 45m 5m 50u
 linearize v(outp) v(outn) v(incm)
 set wr_singlescale

@@ -22,8 +22,8 @@ OFFSET_PEAK_MV = 100
 MODEL_OFFSETS_MV = (0, 25, 50, 75, 100, 125, 150, 175, 200)
 TRANSISTOR_OFFSETS_MV = (0, 150)
 
-# The THD row's transient is kept for the amplitude sweep. The offset tones start
-# from an operating point on their offset, so they settle for 10 ms and step at
+# The amplitude sweep settles for 25 ms and keeps the 20 Hz period after it. The
+# offset tones start from an operating point on their offset, so they settle for 10 ms and step at
 # 40 us, which saves about half a minute a transistor run. At tt this moved THD by
 # under 0.001 dB and the output common mode by under 1 uV, at 0 and 150 mV of offset.
 THD_TRAN = "tran 20u 75m 25m 20u"

@@ -6,9 +6,12 @@ Vsupply vdd 0 pwl(0 0 100u {vdd})
 Iref vdd iref pwl(0 0 100u 20n)
 Vdin din 0 dc 0
 
-* 15 ms covers the 10 ms limit with room to show the output staying put
+* 12.5 ms covers the 10 ms limit and the 2 ms after it over which post.py startup
+* averages the power and checks that the gates hold
 .control
-tran 10u 15m 0 10u uic
+save outp outn vdd vsupply#branch
+save xkhub.xcore.xcore.xgm1.g xkhub.xcore.xcore.xgm2.g xkhub.xcore.xcore.xgm3.g xkhub.xcore.xcore.xgm4.g
+tran 10u 12.5m 0 10u uic
 let vocm = (v(outp) + v(outn)) / 2
 let isupply = -i(vsupply)
 let gate1 = v(xkhub.xcore.xcore.xgm1.g)

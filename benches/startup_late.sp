@@ -7,9 +7,12 @@ Iref vdd iref pwl(0 0 3m 0 3.1m 20n)
 Vdin din 0 dc 0
 
 * Node 1 is recorded as well, because the common-mode latch met at power-up held node 1
-* near vdd together with the outputs. 15 ms leaves 12 ms after the reference arrives.
+* near vdd together with the outputs. 12.5 ms covers the 10 ms limit and the 2 ms after
+* it over which post.py startup_late checks that the gates hold.
 .control
-tran 10u 15m 0 10u uic
+save outp outn xkhub.xcore.xcore.n1p xkhub.xcore.xcore.n1n
+save xkhub.xcore.xcore.xgm1.g xkhub.xcore.xcore.xgm2.g xkhub.xcore.xcore.xgm3.g xkhub.xcore.xcore.xgm4.g
+tran 10u 12.5m 0 10u uic
 let vocm = (v(outp) + v(outn)) / 2
 let n1cm = (v(xkhub.xcore.xcore.n1p) + v(xkhub.xcore.xcore.n1n)) / 2
 let gate1 = v(xkhub.xcore.xcore.xgm1.g)

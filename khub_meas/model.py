@@ -71,6 +71,7 @@ Hn hn 0 Eoutn 0.5
 .control
 set wr_singlescale
 set wr_vecnames
+save eoutp#branch eoutn#branch vsinp#branch
 
 dc Vd -{sweep} {sweep_end} {fit_step}
 wrdata cell_transfer.txt i(eoutp) i(eoutn)
@@ -98,6 +99,8 @@ wrdata cell_output_ac.txt iout_re iout_im
 
 alter Vod ac = 0
 alter Vd ac = 1
+* ngspice runs no noise analysis under a save list, so the list is cleared first
+delete all
 noise v(hp, hn) Vd dec 20 {noise_low} {noise_high}
 setplot previous
 wrdata cell_noise.txt onoise_spectrum
@@ -106,19 +109,24 @@ echo "cell_complete = 1"
 .end
 """
 
-# The filter, at the default code, for its cutoff, distortion and noise
+# The filter, at the default code, for its cutoff, distortion and noise. The transient
+# keeps the thd bench's record, one 20 Hz period from 15 to 65 ms.
 _FILTER_CONTROL = """\
 .control
 set wr_singlescale
 set wr_vecnames
+save outp outn
 ac dec 50 1 10k
 wrdata {prefix}_ac.txt {response}
 
+* ngspice runs no noise analysis under a save list, so the list is cleared first
+delete all
 noise v(outp,outn) vdin lin {noise_points} {noise_low} {noise_high}
 setplot previous
 wrdata {prefix}_noise.txt inoise_spectrum
 
-tran 20u 75m 25m 20u
+save outp outn din
+tran 20u 65m 15m 20u
 linearize v(outp) v(outn) v(din)
 let vout = v(outp) - v(outn)
 wrdata {prefix}_thd.txt vout v(din)
@@ -168,6 +176,31 @@ def cell_deck(header, netlist, code=DEFAULT_CODE):
         sweep=SWEEP_RANGE_V, sweep_end=SWEEP_RANGE_V + FIT_STEP_V / 2, fit_step=FIT_STEP_V,
         out=OUTPUT_RANGE_V, out_end=OUTPUT_RANGE_V + OUTPUT_STEP_V / 2, out_step=OUTPUT_STEP_V,
         ac_hz=CAPACITANCE_HZ, ac_hz2=2 * CAPACITANCE_HZ, noise_low=NOISE_FIT_HZ[0] / 2, noise_high=NOISE_FIT_HZ[1] * 2)
+
+
+# The model filter's response alone, for the short bench that carries the model's
+# cutoff row
+CUTOFF_CONTROL = """\
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+ac dec 50 1 10k
+wrdata {prefix}_ac.txt {response}
+echo "{prefix}_complete = 1"
+.endc
+.end
+"""
+
+
+def cutoff_control(prefix):
+    return CUTOFF_CONTROL.format(prefix=prefix, response=RESPONSE)
+
+
+def model_cutoff(folder, prefix):
+    """Cutoff of one filter run from its ac record alone."""
+    frequency, gain_db = read_response(Path(folder) / f"{prefix}_ac.txt")
+    return cutoff(frequency, gain_db)
 
 
 def _filter_control(prefix):
