@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Model bench: fit the khub_gm model at this corner and compare the filters."""
+"""Model bench: fit the khub_gm model at this corner and compare the filters.
+
+With the argument cutoff, only the model filter's cutoff is run, on the same fit.
+"""
 
 import sys
 from pathlib import Path
@@ -18,12 +21,34 @@ def fail(message):
     sys.exit(1)
 
 
+def cutoff_only(run_dir, header, netlist):
+    """The model filter's cutoff at code 011, with this corner's fit."""
+    run_deck(run_dir, "cell", model.cell_deck(header, netlist), "cell_complete")
+    params = model.cell_parameters(run_dir)
+    capacitors = model.capacitor_array(netlist, run_dir)
+    run_deck(run_dir, "model", model.model_filter_deck(header, ROOT, params, capacitors,
+                                                       control=model.cutoff_control("model")),
+             "model_complete")
+    return model.model_cutoff(run_dir, "model")
+
+
 def main():
+    if sys.argv[1:] not in ([], ["cutoff"]):
+        print("usage: model.py [cutoff]", file=sys.stderr)
+        sys.exit(2)
     try:
         run_dir, header, netlist = bench_environment()
         model_environment(OSDI, run_dir)
     except OutputError as error:
         fail(str(error))
+
+    if sys.argv[1:] == ["cutoff"]:
+        try:
+            fc = cutoff_only(run_dir, header, netlist)
+        except (OutputError, ValueError) as error:
+            fail(str(error))
+        print(f"fc_model_hz = {fc:.6g}")
+        return
 
     try:
         run_deck(run_dir, "cell", model.cell_deck(header, netlist), "cell_complete")

@@ -266,3 +266,24 @@ def test_overload_recovery_fails_when_the_output_stays_out():
         model.overload_recovery(time, vout, vocm, 11e-3, 4e-3, 0.5, 0.05)
     with pytest.raises(ValueError):
         model.overload_recovery(time, vout, vocm, 30e-3, 4e-3, 0.5, 0.05)
+
+
+# the model filter's cutoff alone
+
+def test_cutoff_deck_runs_the_filters_ac_alone():
+    control = model.cutoff_control("model")
+    full = model._filter_control("model")
+    sweep = "ac dec 50 1 10k\nwrdata model_ac.txt vdb(outp,outn)\n"
+    assert sweep in control and sweep in full
+    assert "noise" not in control and "tran" not in control
+    assert 'echo "model_complete = 1"' in control
+
+
+def test_model_cutoff_reads_the_ac_record(tmp_path):
+    shutil.copy(CASES / "ac_response.txt", tmp_path / "model_ac.txt")
+    assert model.model_cutoff(tmp_path, "model") == pytest.approx(233.6, rel=2e-4)
+    with pytest.raises(OutputError, match="no such file"):
+        model.model_cutoff(tmp_path, "transistor")
+    shutil.copy(CASES / "response_garbled.txt", tmp_path / "model_ac.txt")
+    with pytest.raises(OutputError, match="not a number"):
+        model.model_cutoff(tmp_path, "model")
