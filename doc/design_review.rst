@@ -270,6 +270,46 @@ The fourth-order version is planned from the same transconductor. Its review ask
      - Reported per band by khub4's trim bench. The level shift removes the conversion of a 50 Hz common mode into the output through the offset (V1).
      - cm_50hz; khub4's trim bench when built.
 
+Review of the repaired filter
+-----------------------------
+
+The filter with the level shift and all three blocks drawn and extracted was run again on a clean clone and through single benches outside CI. Its findings W1 to W5 are answered below. W1 and W3 are left to later work, which the table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - W1
+     - 50 Hz common-mode rejection at slow. The cm_50hz row runs at tt only. Four slow samples gave 14.8 to 48.9 uV of 50 Hz differential output for a 100 mV peak input common mode (66.2 dB against the 70 dB target), because the cell's output common-mode current moves 3.08 pA per mV of input common mode at slow against 0.45 at tt.
+     - moderate
+     - Not fixed yet. The device that nears its edge at slow as the input common mode rises has not been found (MBP's drain is the first suspect). The finding stands in signoff/pending as cm-50hz-slow, and the work that finds the device also runs cm_50hz at slow.
+     - signoff/pending (cm-50hz-slow); cm_50hz at tt over 8 samples in the meantime.
+   * - W2
+     - Sign-off time. khub alone took 31.2 minutes of a 30 minute aim, and the trim bench was 64% of its CPU time, because each of its 43 runs measured all eight codes and ran .noise although the 40 samples are judged only on gain, common mode and the trimmed cutoff.
+     - serious
+     - The trim search walks from code 011 toward 250 Hz and stops once a code passes it, keeping the nearer of the last two codes, which is the full search's choice wherever the cutoff rises with the code. .noise, codes 000 and 111 and the rest of the per-code table run at the corners only, where the walk's choice is also checked against every code. A step that moves the cutoff the wrong way, or a code without a cutoff, makes the run measure and search every code, and the bench says which (full_search = 1). The common mode and offset come from the operating point kept by the chosen code's .ac. The transient benches save only the nodes their figures read and start their records at 10 ms (tran) and 15 ms (thd, thd_codes, the model bench), and the start-up benches run 12.5 ms, which moved no printed figure by more than 0.0005 dB. The model's cutoff row and its planted fault moved to model_fc, which fits the cell and runs the model filter's .ac alone. @@W2FIGURES@@
+     - ``.ci/run`` wall time and each bench's CPU time, in the closing note of the change. tests/test_trim.py: the walk on the cutoff tables of the whole run at tt, slow and fast and in one slow sample, with targets below code 000, above code 111, on both sides of code 011 and exactly between two codes, a missing measure, a falling table and a step back, and the deck itself on a behavioural filter in both directions and with a broken walk.
+   * - W3
+     - One cell's HD3 stays at -42.3 dB at slow, the same in a 20 Hz transient as from the DC transfer, and khub4's THD rows in the 40 Hz band rest on this cell.
+     - serious
+     - Left to khub4, whose plan puts the high-Q stage first and tries a more linear input and feedback cell in its candidates' table. cell_hd3 stays in signoff/pending.
+     - khub4's THD rows in both bands at every corner, when khub4 is built; gm_dc.cell_hd3_db now.
+   * - W4
+     - phase_margin (level_shift_stability) and static_harmonics (cell_hd3) had no tests, nor had the lsloop and gm_dc paths of benches/probes.py. Five mutants left pytest green.
+     - serious
+     - Tests with a known answer for both, and for both probe paths with a stand-in for ngspice. The mirrored margin, the crossing that is not interpolated, the last crossing taken for the first, the positive-feedback check removed and the transfer driven at half the amplitude each fail at least one of them.
+     - tests/test_margin.py (two poles, a pole with a delay, crossings between points of a five-per-decade sweep, a loop that falls through unity twice, positive feedback, damaged loops); tests/test_analysis.py (a cubic transfer at 50 and 100 mV, a square term, damaged curves); tests/test_probes.py (the lsloop and gm_dc paths, damaged and missing records).
+   * - W5
+     - signoff/pending listed nothing of khub4.
+     - minor
+     - A line for khub4 (a key with no colon) until its configuration exists.
+     - signoff/pending, printed by CI.
+
 MR inversion attempts (F2)
 --------------------------
 

@@ -111,14 +111,16 @@ echo "cell_complete = 1"
 
 # The filter, at the default code, for its cutoff, distortion and noise. The transient
 # keeps the thd bench's record, one 20 Hz period from 15 to 65 ms.
-_FILTER_CONTROL = """\
+_RESPONSE_CONTROL = """\
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn
 ac dec 50 1 10k
 wrdata {prefix}_ac.txt {response}
+"""
 
+_FILTER_CONTROL = _RESPONSE_CONTROL + """
 * ngspice runs no noise analysis under a save list, so the list is cleared first
 delete all
 noise v(outp,outn) vdin lin {noise_points} {noise_low} {noise_high}
@@ -131,6 +133,12 @@ linearize v(outp) v(outn) v(din)
 let vout = v(outp) - v(outn)
 wrdata {prefix}_thd.txt vout v(din)
 echo "{prefix}_complete = 1"
+.endc
+.end
+"""
+
+# the response alone, for the short bench that carries the model's cutoff row
+_CUTOFF_CONTROL = _RESPONSE_CONTROL + """echo "{prefix}_complete = 1"
 .endc
 .end
 """
@@ -178,23 +186,8 @@ def cell_deck(header, netlist, code=DEFAULT_CODE):
         ac_hz=CAPACITANCE_HZ, ac_hz2=2 * CAPACITANCE_HZ, noise_low=NOISE_FIT_HZ[0] / 2, noise_high=NOISE_FIT_HZ[1] * 2)
 
 
-# The model filter's response alone, for the short bench that carries the model's
-# cutoff row
-CUTOFF_CONTROL = """\
-.control
-set wr_singlescale
-set wr_vecnames
-save outp outn
-ac dec 50 1 10k
-wrdata {prefix}_ac.txt {response}
-echo "{prefix}_complete = 1"
-.endc
-.end
-"""
-
-
 def cutoff_control(prefix):
-    return CUTOFF_CONTROL.format(prefix=prefix, response=RESPONSE)
+    return _CUTOFF_CONTROL.format(prefix=prefix, response=RESPONSE)
 
 
 def model_cutoff(folder, prefix):

@@ -137,6 +137,15 @@ def test_chosen_code_needs_its_noise_record():
         trim.figures(run, {"frequency": record["frequency"], "onoise_spectrum": record["inoise_spectrum"]})
 
 
+def test_integrated_input_noise():
+    record = read_wrdata(CASES / "trim_noise.txt")
+    assert trim.integrated_input_noise(record) * 1e6 == pytest.approx(34.39, rel=5e-3)
+    with pytest.raises(OutputError, match="no noise record"):
+        trim.integrated_input_noise(None)
+    with pytest.raises(OutputError, match="noise record: "):
+        trim.integrated_input_noise({name: values[::-1] for name, values in record.items()})
+
+
 def butterworth_responses(cutoffs, gain_db=0.0):
     freq = 10 ** (np.arange(166) / 50)
     return {code: (freq, butterworth_db(freq, corner_for(fc)) + gain_db) for code, fc in enumerate(cutoffs)}

@@ -79,7 +79,7 @@ The ratio of one code's cutoff to another's hardly moves between corners, so the
 2. Scale it by each code's ratio to code 011 in the table and pick the code that lands nearest 250 Hz. The lower code wins a tie.
 3. Program that code on the trim pins and measure the cutoff again to confirm it.
 
-For example, a part that measures 234 Hz at code 011 is near the slow corner, where code 100 gives about 7% more than code 011, so it trims to about 250 Hz at code 100. The trim bench makes the same choice at every corner by measuring all eight codes and keeping the one nearest 250 Hz.
+For example, a part that measures 234 Hz at code 011 is near the slow corner, where code 100 gives about 7% more than code 011, so it trims to about 250 Hz at code 100. The trim bench makes the same choice. It starts at code 011 and steps toward 250 Hz until a code reaches or passes it, then keeps the nearer of the last two codes. At each corner it also measures the other codes and checks that none of them lies nearer, and a mismatch sample that meets a code without a cutoff, or a step that moves the cutoff the wrong way, has every code measured instead.
 
 Note that the code scales the bias currents of the cells as well as the tuning currents, so the supply current rises with the code. The power row is judged at code 011 only. The offset is not trimmed at all and is reported untrimmed.
 

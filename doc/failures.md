@@ -44,6 +44,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The 50 Hz common-mode interference read half its size in .ac (tt, sample 1, extracted core).** With the preamplifier's common mode as the ac source, .ac gave 81.6 uV of 50 Hz at the output where a transient with 100 mV peak gives 164.6 uV. The conversion is far from linear over 100 mV, as the cm_gain bench shows: the 10 Hz gain drops 0.14 dB from 0.50 to 0.45 V but rises only 0.02 dB from 0.50 to 0.55 V at tt. Fix: the cm_50hz bench runs a transient and takes the 50 Hz phasor over the last period, once it has moved less than 0.5 uV from the period before.
 - **The trim-step bench read 139 ms for the common mode to settle after the step to 000 (tt and fast, extracted core).** A 50 mV tone at 20 Hz alone takes the output common mode down to 0.4950 V at twice the tone frequency, just outside a 5 mV band about 0.5 V, so the time back within that band was set by the last tone peak of the record and not by the step. Fix: the bench times the common mode against its own settled waveform, as it does the differential output, and fails when the settled average lies more than 5 mV from 0.5 V.
 - **The two offset tones on the transistors took 3 minutes a corner** with the THD row's transient (25 ms of settling, 20 us steps), linearity bench at tt. About 15 s of each run goes to the operating point, where ngspice's gmin stepping fails before source stepping converges. Fix: each offset tone starts from an operating point on its offset, so it settles for 10 ms and steps at 40 us. THD moved by under 0.001 dB, and the two tones now take about 2 minutes (linearity bench at tt and slow, extracted core).
+- **The trim walk read no output common mode (tests/test_trim.py, behavioural filter).** The walk takes the common mode and offset of the chosen code from the operating point that each .ac keeps, instead of a reset and .op of its own, which saves about 13 s a sample. `option keepopinfo` given inside .control was dropped by the next `reset`, so no operating-point plot was kept and the deck stopped. Fix: `.options keepopinfo` stands in the netlist part of the deck. The behavioural filter now shifts its output common mode by 1 mV a code, so a test can tell which code's operating point was read.
+- **ngspice ran no .noise after a `save` list (model bench, tt).** Saving only the nodes that a figure reads made ngspice refuse the noise analysis that follows ("no data saved for Noise analysis"). Fix: `delete all` clears the list before each .noise.
 
 ## Model
 
@@ -57,5 +59,6 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## Open
 
 - **The startup bench holds the input common mode and the 0.5 V reference from t = 0** while vdd ramps, so for the first microseconds current flows back into the supply (down to -2.2 uA at fast, startup bench of the whole CI run). It moves neither the settling time nor the power window. Not changed.
+- **The model's cell DC sweep falls back to gmin stepping at about 160 of its 181 points** (model bench at tt, extracted core), so it takes 90 to 100 s of the model and model_fc benches' time at tt. A limit of 500 iterations a point instead of ngspice's default changed nothing. A coarser or shorter sweep would move the fitted parameters, so it is not changed.
 
 The rows still missed stand, with their best figures, in signoff/pending.
