@@ -57,7 +57,7 @@ datasheet:
 
 # every bench once at typical, for a quick look while designing
 sim-tt:
-	for bench in ac trim model thd thd_codes tran cmloop lsloop startup startup_late cm_gain cm_50hz gm_dc gm_headroom gm_cm bias_dc noise_top; do \
+	for bench in ac trim model model_fc thd thd_codes tran cmloop lsloop startup startup_late cm_gain cm_50hz gm_dc gm_headroom gm_cm bias_dc noise_top; do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 

@@ -111,7 +111,7 @@ Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their tabl
 
 _Made by `make datasheet` (scripts/datasheet.py and scripts/datasheet_plots.py) from one whole sign-off run. Edit the prose outside these markers only._
 
-Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 09:35 UTC (its file time). Tables made on the tree at `e8800be`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 14:08 UTC (its file time). Tables made on the tree at `ff94fea-dirty`, whose decks and cells are the ones the run recorded.
 
 ### Filter
 
@@ -194,7 +194,7 @@ Conditions of each row:
 | startup_late | startup_late.settle_ms | as the startup row, with the reference current arriving 3 ms after the supply |
 | startup_late_node1 | startup_late.node1_settle_ms | node-1 common mode in the same run, to the same 50 mV band about 0.5 V |
 | bias_compliance | bias_dc.compliance_pct | worst bias output error for pin voltages up to vdd - 0.3 V, from 0.3 V (ibias) and 0.25 V (itune) |
-| model_fc_untrimmed | model.fc_model_hz | cutoff of the model filter at code 011, with this corner's fitted khub_gm, in the untrimmed window |
+| model_fc_untrimmed | model_fc.fc_model_hz | cutoff of the model filter at code 011, with this corner's fitted khub_gm, in the untrimmed window; the model bench prints the same figure for its agreement row |
 | model_thd_agreement | model.thd_diff_db | model against transistors on THD, 20 Hz, 100 mV peak differential, code 011 |
 | model_noise_agreement | model.noise_diff_pct | model against transistors on input-referred noise, 0.5 to 250 Hz, code 011 |
 | noise_contributors | noise_top.out_noise_uvrms | output noise at code 011; the bench log lists the largest device groups |
@@ -204,7 +204,7 @@ Conditions of each row:
 
 ### khub_gm as drawn
 
-Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 09:35 UTC (its file time). Tables made on the tree at `e8800be`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 14:10 UTC (its file time). Tables made on the tree at `ff94fea-dirty`, whose decks and cells are the ones the run recorded.
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -262,7 +262,7 @@ Fitted by the model bench on the extracted core at code 011, one fit per corner.
 | item | value | source |
 |---|---|---|
 | khub_gm drawn size | 327.9 x 362.9 um | bounding box of build/layout/khub_gm.gds |
-| khub_gm area | 118983 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 09:35 UTC |
+| khub_gm area | 118983 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 14:10 UTC |
 | four khub_gm | 0.476 mm² | four times the cell |
 | MIM plate | 0.0966 mm² in 134 units | schematic (cells/khub_cap.spice), before spacing and wiring |
 
