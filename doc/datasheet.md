@@ -111,7 +111,7 @@ Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their tabl
 
 _Made by `make datasheet` (scripts/datasheet.py and scripts/datasheet_plots.py) from one whole sign-off run. Edit the prose outside these markers only._
 
-Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 14:08 UTC (its file time). Tables made on the tree at `ff94fea-dirty`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 14:08 UTC (its file time). Tables made on the tree at `525c8a1`, whose decks and cells are the ones the run recorded.
 
 ### Filter
 
@@ -204,7 +204,7 @@ Conditions of each row:
 
 ### khub_gm as drawn
 
-Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 14:10 UTC (its file time). Tables made on the tree at `ff94fea-dirty`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 14:10 UTC (its file time). Tables made on the tree at `525c8a1`, whose decks and cells are the ones the run recorded.
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
