@@ -292,7 +292,7 @@ The filter with the level shift and all three blocks drawn and extracted was run
    * - W2
      - Sign-off time. khub alone took 31.2 minutes of a 30 minute aim, and the trim bench was 64% of its CPU time, because each of its 43 runs measured all eight codes and ran .noise although the 40 samples are judged only on gain, common mode and the trimmed cutoff.
      - serious
-     - The trim search walks from code 011 toward 250 Hz and stops once a code passes it, keeping the nearer of the last two codes, which is the full search's choice wherever the cutoff rises with the code. .noise, codes 000 and 111 and the rest of the per-code table run at the corners only, where the walk's choice is also checked against every code. A step that moves the cutoff the wrong way, or a code without a cutoff, makes the run measure and search every code, and the bench says which (full_search = 1). The common mode and offset come from the operating point kept by the chosen code's .ac. The transient benches save only the nodes their figures read and start their records at 10 ms (tran) and 15 ms (thd, thd_codes, the model bench), and the start-up benches run 12.5 ms, which moved no printed figure by more than 0.0005 dB. The model's cutoff row and its planted fault moved to model_fc, which fits the cell and runs the model filter's .ac alone.
+     - The trim search walks from code 011 toward 250 Hz and stops once a code passes it, keeping the nearer of the last two codes, which is the full search's choice wherever the cutoff rises with the code. .noise, codes 000 and 111 and the rest of the per-code table run at the corners only, where the walk's choice is also checked against every code. A step that moves the cutoff the wrong way, or a code without a cutoff, makes the run measure and search every code, and the bench says which (full_search = 1). The common mode and offset come from the operating point kept by the chosen code's .ac. The transient benches save only the nodes their figures read and start their records at 10 ms (tran) and 15 ms (thd, thd_codes, the model bench), and the start-up benches run 12.5 ms. The model's cutoff row and its planted fault moved to model_fc, which fits the cell and runs the model filter's .ac alone. In the whole ``.ci/run`` of ff94fea (14.7 minutes on 8 cores) khub took 10.2 minutes for its rows and 2.9 for its faults, and the trim bench used 24 CPU-minutes. Against a run of the rows on a clean clone of 55ea562 on the same machine, every row's figure in spec/values.csv is the same except four THD figures, which moved by at most 1.4e-5 of their value (thd_code000 at slow from -46.7464 to -46.7463 dB, model_thd_agreement from 0.296909 to 0.296905 dB at tt).
      - ``.ci/run`` wall time and each bench's CPU time, in the closing note of the change. tests/test_trim.py: the walk on the cutoff tables of the whole run at tt, slow and fast and in one slow sample, with targets below code 000, above code 111, on both sides of code 011 and exactly between two codes, a missing measure, a falling table and a step back, and the deck itself on a behavioural filter in both directions and with a broken walk.
    * - W3
      - One cell's HD3 stays at -42.3 dB at slow, the same in a 20 Hz transient as from the DC transfer, and khub4's THD rows in the 40 Hz band rest on this cell.

@@ -42,7 +42,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit d2a9930 with an empty HOME on 2026-12-25 (exit 0 in 27.4 minutes on 8 cores; khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS). The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit ff94fea with an empty HOME on 2026-12-25 (exit 0 in 14.7 minutes on 8 cores; khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS). The commits after it change only documents and the Makefile's sim-tt list. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -87,6 +87,8 @@ The project's own rows are in the same run:
 | untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.48 | | missed by 6% |
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of +0.6 mV, a sigma of 8.48 mV and a range of -14.5 to +23.5 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
+
+The same run spent 10.2 minutes on khub's rows and 2.9 minutes on its two planted faults. Its benches used 75 CPU-minutes, most of them in the trim search (24), the model bench (11), the model's cutoff bench (6) and the transient tones (tran 9, thd_codes 4.9, cm_50hz 4.3, thd 3.9). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.8 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
 
 Outside CI, on the circuit of the same CI run (commit e8800be, every block extracted) and on 2026-12-25:
 
