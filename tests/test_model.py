@@ -287,3 +287,34 @@ def test_model_cutoff_reads_the_ac_record(tmp_path):
     shutil.copy(CASES / "response_garbled.txt", tmp_path / "model_ac.txt")
     with pytest.raises(OutputError, match="not a number"):
         model.model_cutoff(tmp_path, "model")
+
+
+# one filter run's figures, as the model bench reads them
+
+def filter_run(folder, prefix, ac="ac_response.txt"):
+    shutil.copy(CASES / ac, folder / f"{prefix}_ac.txt")
+    shutil.copy(CASES / "trim_noise.txt", folder / f"{prefix}_noise.txt")
+    tone = (CASES / "tone_20hz.txt").read_text()
+    (folder / f"{prefix}_thd.txt").write_text(tone.replace("v(outp,outn)", "vout        ", 1))
+
+
+def test_filter_figures_of_known_records(tmp_path):
+    filter_run(tmp_path, "transistor")
+    values = model.filter_figures(tmp_path, "transistor")
+    assert values["fc_hz"] == pytest.approx(233.6, rel=2e-4)
+    assert values["gain_10hz_db"] == pytest.approx(-0.5, abs=1e-3)
+    # HD2 at -46 dB and HD3 at -52 dB, higher harmonics none
+    assert values["thd_db"] == pytest.approx(10 * math.log10(10 ** -4.6 + 10 ** -5.2), abs=0.01)
+    assert values["noise_uvrms"] == pytest.approx(34.39, rel=5e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("garbled", "not a number"),
+    ("missing", "no such file"),
+])
+def test_filter_figures_reject_damaged_records(tmp_path, damage, message):
+    filter_run(tmp_path, "model", ac="response_garbled.txt" if damage == "garbled" else "ac_response.txt")
+    if damage == "missing":
+        (tmp_path / "model_thd.txt").unlink()
+    with pytest.raises(OutputError, match=message):
+        model.filter_figures(tmp_path, "model")
