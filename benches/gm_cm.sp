@@ -1,5 +1,5 @@
 * khub_gm transconductance against input common mode, 0.48 to 0.52 V
-Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm khub_gm
+Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm vdd khub_gm
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.5

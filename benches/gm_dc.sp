@@ -1,5 +1,5 @@
 * khub_gm transconductance, MR conductance, follower gm and supply current
-Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm khub_gm
+Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm vdd khub_gm
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.5
@@ -25,7 +25,7 @@ set pfet = msky130_fd_pr__pfet_01v8_lvt
 op
 let supply_na = -i(vdd) * 1e9
 let gmf = 0
-foreach unit $mmp $m1p $mnp
+foreach unit $mmp $m1p $m1sp $mnp
   let gmf = gmf + @m.xdut.{$unit}.{$pfet}[gm]
 end
 let gmf_ns = gmf * 1e9

@@ -1,7 +1,7 @@
 * khub_gm saturation margin with the inputs at 0.45/0.55 V and 0.55/0.45 V, and the itune pin
 * The self-cascoded mirror units sit near the edge of saturation on purpose. Diode and
 * output stacks share that Vds, so they are printed apart and not held to 4 UT.
-Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm khub_gm
+Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm vdd khub_gm
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.5
@@ -30,7 +30,7 @@ set margin = 1
 foreach vd 0.1 -0.1
   alter Vd dc = $vd
   op
-  foreach unit $m1p $m1n $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn
+  foreach unit $m1p $m1n $m1sp $m1sn $mnp $mnn $mbpp $mbpn $mcp1 $mcp2 $mcn1 $mcn2 $mtp $mtn $mtsp $mtsn
     let excess = abs(@m.xdut.{$unit}.{$pfet}[vds]) - abs(@m.xdut.{$unit}.{$pfet}[vdsat])
     if excess < $margin
       set margin = "$&excess"

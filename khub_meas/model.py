@@ -47,7 +47,7 @@ Vsupply vdd 0 {{vdd}}
 Iref vdd iref 20n
 {trim}
 Xbias vdd 0 iref trim0 trim1 trim2 ibias vdd vdd vdd itune vdd vdd vdd khub_bias
-Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm khub_gm
+Xdut vdd 0 inp inn outp outn vcm ibias itune cm cm vdd khub_gm
 Vcm vcm 0 0.5
 
 * differential input vd around 0.5 V, each input through a 0 V source for its current

@@ -225,6 +225,8 @@ def group_devices(subcircuit, groups):
 # The kind is the label under which noise_top adds both halves of the cell.
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
+SWITCH_PFET = "sky130_fd_pr__pfet_01v8"
+SWITCH_NFET = "sky130_fd_pr__nfet_01v8"
 
 KHUB_GM_GROUPS = (
     # ibias diode and the sources it feeds
@@ -233,18 +235,24 @@ KHUB_GM_GROUPS = (
     Group("mbpn", "mbp", PFET, "ibias", "vdd", ("sn", "vdd")),
     Group("msp", "ms", PFET, "ibias", "vdd", ("outp", "vdd")),
     Group("msn", "ms", PFET, "ibias", "vdd", ("outn", "vdd")),
+    Group("mssp", "ms", PFET, "ibias", "vdd", ("outp", "vsp")),
+    Group("mssn", "ms", PFET, "ibias", "vdd", ("outn", "vsn")),
     Group("mbf", "mbf", PFET, "ibias", "vdd", ("fb", "vdd")),
     Group("mcf", "mcf", PFET, "itune", "vdd", ("vdd", "vdd")),
     Group("mtp", "mt", PFET, "ibias", "vdd", ("tp", "vdd")),
     Group("mtn", "mt", PFET, "ibias", "vdd", ("tn", "vdd")),
+    Group("mtsp", "mt", PFET, "ibias", "vdd", ("tp", "vtp")),
+    Group("mtsn", "mt", PFET, "ibias", "vdd", ("tn", "vtn")),
 
-    # followers: division, unit and cancellation
+    # followers: division, fixed and steered units, cancellation
     Group("mmp", "mm", PFET, "inp", "sp", ("vss", "sp")),
     Group("m1p", "m1", PFET, "inp", "sp", ("ma", "sp")),
-    Group("mnp", "mn", PFET, "inp", "sp", ("mb", "sp")),
+    Group("m1sp", "m1", PFET, "inp", "sp", ("up", "sp")),
+    Group("mnp", "mn", PFET, "inp", "sp", ("cp", "sp")),
     Group("mmn", "mm", PFET, "inn", "sn", ("vss", "sn")),
     Group("m1n", "m1", PFET, "inn", "sn", ("mb", "sn")),
-    Group("mnn", "mn", PFET, "inn", "sn", ("ma", "sn")),
+    Group("m1sn", "m1", PFET, "inn", "sn", ("un", "sn")),
+    Group("mnn", "mn", PFET, "inn", "sn", ("cn", "sn")),
 
     # MR halves and replica; a is the upper device of each series pair
     Group("mrpa", "mr", PFET, "g", "mid", ("sp", "rp*")),
@@ -282,6 +290,22 @@ KHUB_GM_GROUPS = (
     Group("mcn2", "mc", PFET, "vcm", "tn", ("cmo", "tn")),
     Group("mcd", "mcd", NFET, "cmo", "vss", ("ycd", "vss")),
     Group("mcdc", "mcdc", NFET, "cmo", "vss", ("cmo", "ycd")),
+
+    # band steering: inverter, drain switches of the steered units, source switches
+    Group("mip", "sw", SWITCH_PFET, "band", "vdd", ("bandb", "vdd")),
+    Group("min", "sw", SWITCH_NFET, "band", "vss", ("bandb", "vss")),
+    Group("sup", "sw", SWITCH_NFET, "band", "vss", ("ma", "up")),
+    Group("sgp", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "up")),
+    Group("scp", "sw", SWITCH_NFET, "band", "vss", ("mb", "cp")),
+    Group("skp", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "cp")),
+    Group("sun", "sw", SWITCH_NFET, "band", "vss", ("mb", "un")),
+    Group("sgn", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "un")),
+    Group("scn", "sw", SWITCH_NFET, "band", "vss", ("ma", "cn")),
+    Group("skn", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "cn")),
+    Group("ssp", "sw", SWITCH_PFET, "bandb", "vdd", ("vsp", "vdd")),
+    Group("ssn", "sw", SWITCH_PFET, "bandb", "vdd", ("vsn", "vdd")),
+    Group("stp", "sw", SWITCH_PFET, "bandb", "vdd", ("vtp", "vdd")),
+    Group("stn", "sw", SWITCH_PFET, "bandb", "vdd", ("vtn", "vdd")),
 )
 
 

@@ -5,12 +5,13 @@
 + cin={cin} cout={cout} tau={tau} sth={sth} kf={kf} vdfit={vdfit}
 + vdknee={vdknee} gcm={gcm}
 
-.subckt khub_gm vdd vss inp inn outp outn vcm ibias itune cmo cmc
+.subckt khub_gm vdd vss inp inn outp outn vcm ibias itune cmo cmc band
 N1 inp inn outp outn vcm khub_gm_va
 
-* bias and loop pins are not used by the model, so they are tied off
+* bias, loop and band pins are not used by the model, so they are tied off
 Ribias ibias vss 1G
 Ritune itune vss 1G
 Rcmo cmo vss 1G
 Rcmc cmc vss 1G
+Rband band vss 1G
 .ends khub_gm

@@ -27,8 +27,9 @@ def groups_of(path):
 def test_schematic_fills_every_group():
     grouping = groups_of(SCHEMATIC)
     counts = {name: len(devices) for name, devices in grouping.members.items()}
-    assert sum(counts.values()) == 245
-    assert counts["mmp"] == 1 and counts["m1p"] == 12 and counts["mnp"] == 1
+    assert sum(counts.values()) == 259
+    assert counts["mmp"] == 1 and counts["m1p"] == 3 and counts["m1sp"] == 9 and counts["mnp"] == 1
+    assert counts["mssp"] == 17 and counts["mtsn"] == 6 and counts["sup"] == 1 and counts["stn"] == 1
     assert counts["mrpa"] == 6 and counts["mrra"] == 3 and counts["mkcn"] == 2
     assert [device.name for device in grouping.members["mcp2"]] == ["xmcp2"]
     assert grouping.capacitors == [] and grouping.dummies == []

@@ -4,7 +4,7 @@ Three blocks are drawn, the transconductor, the bias splitter and the capacitor 
 
 ## khub_gm
 
-The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour.
+The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour. The band inverter and the twelve steering switches are standard-vt nfet_01v8 and pfet_01v8 devices, named in full.
 
 ![khub_gm layout](khub_gm_layout.png)
 
@@ -22,28 +22,34 @@ The groups are gathered into arrays, from the bottom up:
 | mirror cascodes | MDC, MOC | as the mirrors | vss |
 | CMFB pairs | MC (output side), MCR (reference side) | AABAA, each pair in its own well | tp, tn |
 | MR | MR halves, replica | p and n series pairs mirrored about the replica pairs | mid |
-| followers | MM, M1, MN | ABBA across the two wells | sp, sn |
-| bias array | MBD, MBF, MBP, MS, MT | each group mirrored about the centre | vdd |
+| followers | MM, M1 (fixed), M1S (steered), MN | ABBA across the two wells, fixed and steered unit paths interleaved | sp, sn |
+| steering | MIP, MIN, the drain switches SU, SG, SC, SK and the source switches SS, ST | drain switches of each side mirrored about the inverter and the source switches | vss, vdd |
+| CMFB tails | MT (fixed), MTS (switched) | fixed units in the middle of the switched ones, each side mirrored about the centre | vdd |
+| bias array | MBD, MBF, MBP, MS (fixed), MSS (switched) | each group mirrored about the centre | vdd |
 | pin capacitor | MCF | its two units side by side | vdd |
 
-Each array wraps into as many rows as the width limit needs. Every group is spread evenly over those rows, and each row is ordered on its own. In a row, pairs of units of one group go to mirrored places, taken round-robin over the groups, and an odd unit is left in the middle with the other odd units. This makes every group with an even count per row exactly common-centroid. At 1:12:1 the single MM and MN units of each side cannot be, so they sit next to each other in the middle of the follower rows, with the p and n unit of each group one place apart.
+Each array wraps into as many rows as the width limit needs. Every group is spread evenly over those rows, and each row is ordered on its own. In a row, pairs of units of one group go to mirrored places, taken round-robin over the groups, and an odd unit is left in the middle with the other odd units. This makes every group with an even count per row exactly common-centroid. At 1:12:1 the single MM and MN units of each side cannot be, so they sit in the middle of the lower follower row, MM on the left and MN on the right of the odd steered M1 units, with the p and n unit of each group one place apart.
 
-Each row, and each CMFB well, ends in a dummy at both sides. A dummy sits in its neighbour's well with all four terminals on the well's net (sp, mid or vdd, for example), so LVS drops it as a shorted device.
+The band steering splits the M1, MS and MT groups of each side into a fixed group, which keeps its drain or source, and a steered or switched one: M1 into 3 fixed and 9 steered units (drain up or un), MS into 5 fixed and 17 switched units (source vsp or vsn), and MT into 2 fixed and 6 switched units (source vtp or vtn). The split groups keep their cell and body net, so they share guard rings with their neighbours as before. In the two follower rows the fixed units of each side go 2 and 1, the steered ones 5 and 4. The lower row holds each side's fixed pair at mirrored places among the steered pairs, and the upper row the single fixed unit of each side next to the centre. The fixed units of each side then have their centroid within 3 um of the array's centre, and the steered units within 1 um, where a place is 13.4 um (15.4 um across a well gap). MT now has an array of its own, two rows of one fixed and three switched units a side. The bias array is held to eleven rows (`row_limit` 200 for that array alone), and there the five fixed MS units of each side fill the odd rows where the switched group has one unit, so every row still holds two MS units a side. With MT in the bias array, its units and MBP's third unit fell in the same rows, which made two rows 16 places long and the cell 380 um wide.
+
+The steering row sits between the followers and the CMFB tails. From the left it holds the p-side drain switches (SUp, SGp, SCp, SKp), the p-side source switches (SSp, STp), the inverter (MIN, MIP), then the n side in mirrored order. Its nfet and pfet neighbours are placed 1.4 um apart, as any two neighbours that cannot share a ring.
+
+Each row, and each CMFB well, ends in a dummy at both sides. A dummy sits in its neighbour's well with all four terminals on the well's net (sp, mid or vdd, for example, and vss at the ends of the steering row), so LVS drops it as a shorted device.
 
 ### Wiring
 
 Between two rows there is a channel of horizontal metal2 tracks at a 0.7 um pitch. The drains, sources and guard-ring ties of the row below rise on metal1 to the lower tracks of the channel, and the gates of the row above drop to its upper tracks, so the two sets of stubs never cross. Every net that has more than one track gets a vertical metal3 spine at a 1 um pitch to the right of the rows. Guard rings are tied at their top corners through an mcon, so the follower wells go to sp and sn, the MR well to mid, the CMFB wells to tp and tn, the other pfet wells to vdd, and every nfet ring to vss.
 
-Every net carries a label on its spine or on its track, so the extracted netlist keeps the schematic's inner names (sp, ma, mid, rp1, ykp and so on) and probes such as `v(xdut.sp)` still work. The eleven ports are labelled in the schematic's order.
+Every net carries a label on its spine or on its track, so the extracted netlist keeps the schematic's inner names (sp, ma, mid, rp1, ykp, and the steering nets up, un, cp, cn, vsp, vsn, vtp, vtn and bandb) and probes such as `v(xdut.sp)` still work. The twelve ports are labelled in the schematic's order, with band last.
 
 ### Sizes
 
-The unit count, W and L of every group are set at the top of the script and must agree with cells/khub_gm.spice, or LVS fails. Counts are per side where the schematic has two sides, and MR and its replica count series pairs. Rows, channels and spines follow from these values. The script was also run against a resized copy of the schematic (followers 1:8:1, MD 4 and MO 2 per side, six MS units of 1/10, three MK and MKC units, two MR pairs and three CMFB output units), with matching values, and gave no DRC error and an LVS match there too.
+The unit count, W and L of every group are set at the top of the script and must agree with cells/khub_gm.spice, or LVS fails. Counts are per side where the schematic has two sides, and MR and its replica count series pairs. The inverter halves and the steering switches are groups of one unit each, sized by size(INV) and size(SW). Rows, channels and spines follow from these values. The script was also run against a resized copy of the schematic (followers 1:8:1, MD 4 and MO 2 per side, six MS units of 1/10, three MK and MKC units, two MR pairs and three CMFB output units), with matching values, and gave no DRC error and an LVS match there too.
 
 | variable | meaning |
 |---|---|
 | size(GROUP) | unit count, W and L (um) of one group |
-| row_limit | width (um) beyond which an array wraps into another row |
+| row_limit | width (um) beyond which an array wraps into another row; 240, and 200 for the bias array |
 | track_pitch | pitch (um) of the metal2 tracks in a channel |
 | spine_pitch | pitch (um) of the metal3 spines |
 | well_gap | space (um) between neighbours that cannot share a guard ring |
@@ -51,7 +57,7 @@ The unit count, W and L of every group are set at the top of the script and must
 
 ### Checks
 
-signoff/khub_gm.toml is the configuration of kind analog for the drawn cell. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the gm_cm bench on the extracted cell at every corner. Its planted fault lands the drain strap of the p-side cancellation device on its own side's mirror node, and LVS must catch it.
+signoff/khub_gm.toml is the configuration of kind analog for the drawn cell. It runs DRC in KLayout and Magic, LVS, extraction with capacitance only, and the gm_cm bench on the extracted cell at every corner. Its planted fault lands the drain strap of the p-side cancellation path, the switch XSCp that takes MN's current to mb, on its own side's mirror node ma, and LVS must catch it.
 
 The whole CI run of 2026-12-25 on commit d2a9930 gave SIGNOFF PASS for `signoff run signoff/khub_gm.toml` on the sizes in the script:
 
@@ -62,9 +68,18 @@ The whole CI run of 2026-12-25 on commit d2a9930 gave SIGNOFF PASS for `signoff 
 | extracted wiring capacitance | 8900 fF |
 | Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00047 to 0.0034 %/mV over the three corners |
 
+With band steering drawn, `signoff run signoff/khub_gm.toml` on the work tree of 2026-12-25 (before commit) gave SIGNOFF PASS in 32 s, with the planted fault caught by LVS:
+
+| figure | value |
+|---|---|
+| drawn size | 320.9 x 402.3 um (129113 um²) |
+| devices matched by LVS | 259 and the 12 ports, dummies dropped |
+| extracted wiring capacitance | 9542 fF |
+| Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00056 to 0.0034 %/mV over the three corners |
+
 signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances.
 
-Every device has its own guard ring, so no well is without a tap. The p-taps of the substrate sit in the nfet rings of the lower arrays, and the upper pfet rows are up to about 150 um from the nearest one. signoff's DRC runs Magic's drc(full) style, which holds the kit's latch-up rules LU.2 and LU.3 (every diffusion within 15 um of a tap of the other type), and the cell passes it, so no taps were added.
+Every device has its own guard ring, so no well is without a tap. The p-taps of the substrate sit in the nfet rings of the lower arrays and of the steering row, and the pfet rows above the steering row are up to about 160 um from the nearest one. signoff's DRC runs Magic's drc(full) style, which holds the kit's latch-up rules LU.2 and LU.3 (every diffusion within 15 um of a tap of the other type), and the cell passes it, so no taps were added.
 
 ## khub_bias
 
