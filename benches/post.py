@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures from the wrdata records of the ac, thd, tran, startup, common-mode and trim-step benches."""
+"""Figures from the wrdata records of the ac, thd, tran, startup, common-mode and trim-step benches,
+and of khub4's thd4, startup4 and cmloop4."""
 
 import math
 import os
@@ -17,6 +18,7 @@ from khub_meas import (  # noqa: E402
     gain_at,
     harmonics,
     last_whole_periods,
+    phase_margin,
     read_wrdata,
     second_order_margin,
     settled_tone,
@@ -63,6 +65,17 @@ TRIM_PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
 TRIM_BAND_V = 1e-3
 TRIM_SETTLED_V = 0.1e-3
 TRIM_VCM_BAND_V = 5e-3
+
+# khub4 THD tone of each band, and the band pin's threshold, half the lowest supply
+BAND_TONES_HZ = {1: 20.0, 0: 10.0}
+TONE_V = 0.1
+BAND_PIN_THRESHOLD_V = 0.6
+
+# how long the common mode must stay in its band before a khub4 record ends or the band changes
+CM_HOLD_S = 2e-3
+
+# khub4 common-mode loops, each stage's node 1 and output, in both bands
+CM_LOOPS = ("a_node1", "a_out", "b_node1", "b_out")
 
 
 def ac(folder):
@@ -250,9 +263,104 @@ def trim_step(folder):
         values[f"{prefix}_vocm_settled_low_v"] = float(np.min(settled))
     return values
 
+
+def band_pin(record, band, where):
+    """Check that the band pin held one band over a whole record."""
+    high = record["v(band)"] > BAND_PIN_THRESHOLD_V
+    if not np.all(high == bool(band)):
+        raise ValueError(f"band pin is not at {band} over the whole {where} record")
+
+
+def thd4(folder):
+    values = {}
+    for band, tone in BAND_TONES_HZ.items():
+        name = f"thd4_band{band}.txt"
+        record = read_wrdata(folder / name, [OUT, IN, "v(band)"])
+        band_pin(record, band, name)
+        time, (out, into) = last_whole_periods(
+            record["time"], [record[OUT], record[IN]], tone, periods=1)
+        drive = tone_amplitude(time, into, tone)
+        if abs(drive / TONE_V - 1) > 0.01:
+            raise ValueError(f"{name}: input holds {drive * 1e3:.4g} mV peak at {tone:g} Hz, "
+                             f"not {TONE_V * 1e3:g} mV")
+        result = harmonics(time, out, tone)
+        values[f"thd_band{band}_db"] = result["thd_db"]
+        values[f"hd3_band{band}_db"] = result["hd3_db"]
+    return values
+
+
+def common_mode_settling(time, signal, start, stop, label):
+    """Settling time from start into the 50 mV band about 0.5 V, held for CM_HOLD_S before stop."""
+    inside = (time >= start) & (time <= stop)
+    try:
+        settle = settling_time(time[inside], signal[inside], VCM_TARGET_V, VCM_BAND_V, start=start)
+    except ValueError as error:
+        raise ValueError(f"{label} never settles ({error})") from None
+    if start + settle > stop - CM_HOLD_S:
+        raise ValueError(f"{label} is still outside the band {CM_HOLD_S * 1e3:g} ms "
+                         f"before its record ends: latched or too slow")
+    return settle
+
+
+def startup4(folder):
+    values = {}
+    changes = {}
+    for first in (1, 0):
+        other = 1 - first
+        name = f"startup4_band{first}.txt"
+        record = read_wrdata(folder / name, ["vocm", "vacm", "isupply", "v(vdd)", "v(band)"])
+        time = record["time"]
+
+        # the band change is timed from the last sample before the pin crosses half the supply
+        powered = time >= RAMP_S
+        band = record["v(band)"] > record["v(vdd)"] / 2
+        flips = np.nonzero(np.diff(band[powered]))[0]
+        if flips.size != 1 or band[powered][0] != bool(first):
+            raise ValueError(f"{name}: band pin does not start at {first} and change once to {other}")
+        change = float(time[powered][flips[0]])
+
+        for prefix, node, label in (("", "vocm", "output"), ("a_", "vacm", "stage A output")):
+            signal = record[node]
+            # start-up is timed from the start of the supply ramp
+            values[f"{prefix}band{first}_settle_ms"] = 1e3 * (RAMP_S + common_mode_settling(
+                time, signal, RAMP_S, change, f"{label} common mode in band {first}"))
+            changes[f"{prefix}to{other}_settle_ms"] = 1e3 * common_mode_settling(
+                time, signal, change, float(time[-1]),
+                f"{label} common mode after the change to band {other}")
+
+        after = time > change
+        swing = record["vocm"][after]
+        changes[f"to{other}_vocm_extreme_v"] = float(swing[np.argmax(np.abs(swing - VCM_TARGET_V))])
+
+        # idle power over the last 2 ms before the change, iref included
+        values[f"power_band{first}_uw"] = 1e6 * time_average(
+            time, record["isupply"] * record["v(vdd)"], change - POWER_WINDOW_S, change)
+
+    values.update(changes)
+    values["a_settle_ms"] = max(value for name, value in values.items()
+                                if name.startswith("a_") and name.endswith("_settle_ms"))
+    return values
+
+
+def cmloop4(folder):
+    values = {}
+    for band in (1, 0):
+        margins = []
+        for loop in CM_LOOPS:
+            record = read_wrdata(folder / f"cmloop4_{loop}_band{band}.txt", [loop], scale="frequency")
+            try:
+                crossing, margin = phase_margin(record["frequency"], record[loop])
+            except ValueError as error:
+                raise ValueError(f"{loop} loop in band {band}: {error}") from None
+            values[f"ugf_{loop}_band{band}_khz"] = crossing / 1e3
+            values[f"pm_{loop}_band{band}_deg"] = margin
+            margins.append(margin)
+        values[f"pm_band{band}_deg"] = min(margins)
+    return values
+
 BENCHES = {"ac": ac, "thd": thd, "thd_codes": thd_codes, "tran": tran, "startup": startup,
            "startup_late": startup_late, "cmstep": cmstep, "cm_gain": cm_gain, "cm_50hz": cm_50hz,
-           "trim_step": trim_step}
+           "trim_step": trim_step, "thd4": thd4, "startup4": startup4, "cmloop4": cmloop4}
 
 
 def main():

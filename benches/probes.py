@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Benches that probe khub_gm devices, found in the netlist by their nets."""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -34,21 +35,44 @@ LOOP_BREAK = ["Vbreak lsb itune dc 0 ac 1"]
 HD_AMPLITUDE_V = 0.1
 SHOWN_GROUPS = 6
 
+# The optional band argument; band1 builds each bench as it stands. In band 0 the
+# source switches leave these units without current, so no bench probes them.
+BANDS = ("band1", "band0")
+IDLE_IN_BAND0 = ("mssp", "mssn", "mtsp", "mtsn")
+
 
 def fail(bench, message):
     print(f"{bench}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def build_deck(bench, header, netlist, probes):
+def build_deck(bench, header, netlist, probes, band_ports=None):
+    """The bench's deck with the run's includes, and with band_ports (khub_gm's port
+    list) every khub_gm instance's band pin on ground."""
     title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     lines = [title, f".include {header}", f".include {netlist}", f".include {probes}"]
+    tied = 0
     for line in body:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
             line = f".include {ROOT / words[1]}"
+        if band_ports and words and words[0][0].lower() == "x" and words[-1].lower() == "khub_gm":
+            line = tie_band_low(words, band_ports)
+            tied += 1
         lines.append(line)
+    if band_ports and not tied:
+        raise NetlistError(f"benches/{bench}.sp has no one-line khub_gm instance to put in band 0")
     return "\n".join(lines) + "\n"
+
+
+def tie_band_low(words, ports):
+    nodes = words[1:-1]
+    if len(nodes) != len(ports):
+        raise NetlistError(f"{words[0]} has {len(nodes)} nodes, khub_gm has {len(ports)} ports")
+    if "band" not in ports:
+        raise NetlistError("khub_gm has no band port")
+    nodes[ports.index("band")] = "0"
+    return " ".join([words[0], *nodes, words[-1]])
 
 
 def annotate(line, groups_of):
@@ -99,21 +123,28 @@ def loop_margins(path):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
-        print(f"usage: probes.py {{{'|'.join(FIGURES)}}}", file=sys.stderr)
+    arguments = sys.argv[1:]
+    if not (len(arguments) in (1, 2) and arguments[0] in FIGURES and set(arguments[1:]) <= set(BANDS)):
+        print(f"usage: probes.py {{{'|'.join(FIGURES)}}} [{'|'.join(BANDS)}]", file=sys.stderr)
         sys.exit(2)
-    bench = sys.argv[1]
+    bench = arguments[0]
+    band0 = arguments[1:] == ["band0"]
     try:
         run_dir, header, netlist = bench_environment()
     except OutputError as error:
         fail(bench, str(error))
 
     try:
-        grouping = khub_gm_groups(read_netlist(netlist))
+        subcircuits = read_netlist(netlist)
+        grouping = khub_gm_groups(subcircuits)
     except NetlistError as error:
         fail(bench, str(error))
+    probed = grouping
+    if band0:
+        probed = dataclasses.replace(grouping, members={
+            name: [] if name in IDLE_IN_BAND0 else devices for name, devices in grouping.members.items()})
     probes = run_dir / "probes.inc"
-    probes.write_text(probe_include(grouping))
+    probes.write_text(probe_include(probed))
     groups_of = {device.name: name for name, devices in grouping.members.items()
                  for device in devices}
 
@@ -129,12 +160,15 @@ def main():
             fail(bench, str(error))
 
     try:
-        output = run_deck(run_dir, bench, build_deck(bench, header, netlist, probes))
+        band_ports = subcircuits["khub_gm"].ports if band0 else None
+        output = run_deck(run_dir, bench, build_deck(bench, header, netlist, probes, band_ports))
         figures = read_figure_lines(output, f"{bench} output")
         missing = sorted(set(FIGURES[bench]) - {name for name, _ in figures})
         if missing:
             raise OutputError(f"ngspice printed no {', '.join(missing)}")
         notes = [annotate(line, groups_of) for line in output.splitlines() if line.startswith("# ")]
+        if band0:
+            notes.insert(0, "# band 0, unprobed without current: " + ", ".join(IDLE_IN_BAND0))
         if bench == "noise_top":
             group_notes, noise = summary(run_dir / NOISE_FILE, grouping.kinds(), SHOWN_GROUPS)
             notes += group_notes
@@ -143,7 +177,7 @@ def main():
             figures += cell_harmonics(run_dir / TRANSFER_FILE)
         if bench == "lsloop":
             figures += loop_margins(run_dir / LOOP_FILE)
-    except (OutputError, ValueError) as error:
+    except (OutputError, NetlistError, ValueError) as error:
         fail(bench, str(error))
 
     for note in notes:

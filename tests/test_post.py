@@ -296,3 +296,207 @@ def test_cmstep_output_window_starts_before_its_own_step(tmp_path):
     values = figures(result.stdout)
     assert values["out_step_mv"] == pytest.approx(9.0, rel=1e-3)
     assert values["out_overshoot_pct"] == pytest.approx(0, abs=1e-3)
+
+
+# khub4 benches, on records captured from their tt runs
+
+THD4_PRINTED = {"thd_band1_db": -43.0701, "hd3_band1_db": -43.0742,
+                "thd_band0_db": -39.351, "hd3_band0_db": -39.3542}
+
+
+def copy_case(bench, folder):
+    for path in (CASES / bench).iterdir():
+        shutil.copy(path, folder / path.name)
+
+
+def rewrite_loop(source, target, change):
+    """Copy a complex loop record with change(frequency, loop) applied to its loop gain."""
+    from khub_meas import read_wrdata
+
+    columns = read_wrdata(source, scale="frequency")
+    (name,) = [key for key in columns if key != "frequency"]
+    loop = change(columns["frequency"], columns[name])
+    text = f"{'frequency':<17} {name:<17} {name:<17}\n"
+    text += "".join(f"{freq: .10e} {value.real: .10e} {value.imag: .10e}\n"
+                    for freq, value in zip(columns["frequency"], loop))
+    target.write_text(text)
+
+
+def test_thd4_figures(tmp_path):
+    copy_case("thd4", tmp_path)
+    result = post("thd4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["thd_band1_db", "hd3_band1_db", "thd_band0_db", "hd3_band0_db"]
+
+    # the bench printed these from every sample; the cases keep every fifth
+    assert values == pytest.approx(THD4_PRINTED, abs=0.02)
+
+
+def test_thd4_records_hold_their_own_band(tmp_path):
+    copy_case("thd4", tmp_path)
+    (tmp_path / "thd4_band1.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "thd4_band0.txt").rename(tmp_path / "thd4_band1.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "thd4_band0.txt")
+    assert_fails(post("thd4", tmp_path), "band pin is not at 1 over the whole thd4_band1.txt record")
+
+
+def test_thd4_needs_each_band_tone(tmp_path):
+    # the 40 Hz band's record still driven at 20 Hz, as if the sine had not been altered
+    def twenty_hz(columns):
+        columns["v(din)"] = 0.1 * np.sin(2 * math.pi * 20.0 * columns["time"])
+
+    copy_case("thd4", tmp_path)
+    rewrite(CASES / "thd4" / "thd4_band0.txt", tmp_path / "thd4_band0.txt", twenty_hz)
+    assert_fails(post("thd4", tmp_path), "input holds")
+
+
+@pytest.mark.parametrize("name", ["thd4_band1.txt", "thd4_band0.txt"])
+def test_thd4_missing_record_fails(tmp_path, name):
+    copy_case("thd4", tmp_path)
+    (tmp_path / name).unlink()
+    assert_fails(post("thd4", tmp_path), f"{name}: no such file")
+
+
+STARTUP4_PRINTED = {
+    "band1_settle_ms": 1.61584, "a_band1_settle_ms": 1.63206, "power_band1_uw": 2.90529,
+    "band0_settle_ms": 1.80792, "a_band0_settle_ms": 1.91172, "power_band0_uw": 1.84137,
+    "to0_settle_ms": 0.283971, "a_to0_settle_ms": 0.291182, "to0_vocm_extreme_v": 0.313151,
+    "to1_settle_ms": 0.0450607, "a_to1_settle_ms": 0.053185, "to1_vocm_extreme_v": 0.590459,
+    "a_settle_ms": 1.91172}
+
+STARTUP4_NAMES = ["band1_settle_ms", "a_band1_settle_ms", "power_band1_uw",
+                  "band0_settle_ms", "a_band0_settle_ms", "power_band0_uw",
+                  "to0_settle_ms", "a_to0_settle_ms", "to0_vocm_extreme_v",
+                  "to1_settle_ms", "a_to1_settle_ms", "to1_vocm_extreme_v", "a_settle_ms"]
+
+
+def test_startup4_figures(tmp_path):
+    copy_case("startup4", tmp_path)
+    result = post("startup4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == STARTUP4_NAMES
+
+    # the cases keep every fourth sample, about 40 us apart
+    for name, printed in STARTUP4_PRINTED.items():
+        if name.startswith("power"):
+            assert values[name] == pytest.approx(printed, rel=0.005), name
+        elif name.endswith("_v"):
+            assert values[name] == pytest.approx(printed, abs=0.02), name
+        else:
+            assert values[name] == pytest.approx(printed, abs=0.03), name
+    assert values["a_settle_ms"] == max(values[name] for name in STARTUP4_NAMES[:-1]
+                                        if name.startswith("a_"))
+
+
+def test_startup4_latch_after_the_band_change_fails(tmp_path):
+    def latch(columns):
+        after = columns["time"] > 14e-3
+        columns["vocm"][after] = 0.33
+
+    copy_case("startup4", tmp_path)
+    rewrite(CASES / "startup4" / "startup4_band1.txt", tmp_path / "startup4_band1.txt", latch)
+    assert_fails(post("startup4", tmp_path), "output common mode after the change to band 0 never settles")
+
+
+def test_startup4_settling_must_hold_before_the_change(tmp_path):
+    # stage A enters the band 1.5 ms before the change, too late for the 2 ms hold
+    def late(columns):
+        early = (columns["time"] > 1e-3) & (columns["time"] < 11e-3)
+        columns["vacm"][early] = 0.9
+
+    copy_case("startup4", tmp_path)
+    rewrite(CASES / "startup4" / "startup4_band0.txt", tmp_path / "startup4_band0.txt", late)
+    assert_fails(post("startup4", tmp_path), "stage A output common mode in band 0 is still outside the band")
+
+
+def test_startup4_slowest_stage_a_case_is_reported(tmp_path):
+    def slow(columns):
+        columns["vacm"][(columns["time"] > 1e-3) & (columns["time"] < 7e-3)] = 0.9
+
+    copy_case("startup4", tmp_path)
+    rewrite(CASES / "startup4" / "startup4_band0.txt", tmp_path / "startup4_band0.txt", slow)
+    result = post("startup4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["a_band0_settle_ms"] == pytest.approx(7.0, abs=0.06)
+    assert values["a_settle_ms"] == values["a_band0_settle_ms"]
+
+
+def test_startup4_band_pin_must_change_once(tmp_path):
+    def stuck(columns):
+        columns["v(band)"] = columns["v(vdd)"].copy()
+
+    copy_case("startup4", tmp_path)
+    rewrite(CASES / "startup4" / "startup4_band1.txt", tmp_path / "startup4_band1.txt", stuck)
+    assert_fails(post("startup4", tmp_path), "band pin does not start at 1 and change once to 0")
+
+
+def test_startup4_power_is_taken_before_the_band_change(tmp_path):
+    def surge(columns):
+        columns["isupply"][columns["time"] > 12.6e-3] *= 10
+
+    copy_case("startup4", tmp_path)
+    rewrite(CASES / "startup4" / "startup4_band1.txt", tmp_path / "startup4_band1.txt", surge)
+    result = post("startup4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["power_band1_uw"] == pytest.approx(
+        STARTUP4_PRINTED["power_band1_uw"], rel=0.005)
+
+
+CM_LOOPS = ("a_node1", "a_out", "b_node1", "b_out")
+CMLOOP4_PRINTED = {
+    "ugf_a_node1_band1_khz": 5.12188, "pm_a_node1_band1_deg": 63.6891,
+    "ugf_a_out_band1_khz": 6.19917, "pm_a_out_band1_deg": 55.2213,
+    "ugf_b_node1_band1_khz": 5.19584, "pm_b_node1_band1_deg": 64.3979,
+    "ugf_b_out_band1_khz": 8.08404, "pm_b_out_band1_deg": 59.1781, "pm_band1_deg": 55.2213,
+    "ugf_a_node1_band0_khz": 1.40383, "pm_a_node1_band0_deg": 78.919,
+    "ugf_a_out_band0_khz": 2.36771, "pm_a_out_band0_deg": 60.4259,
+    "ugf_b_node1_band0_khz": 1.40348, "pm_b_node1_band0_deg": 78.9793,
+    "ugf_b_out_band0_khz": 3.05407, "pm_b_out_band0_deg": 58.8965, "pm_band0_deg": 58.8965}
+
+
+def test_cmloop4_figures(tmp_path):
+    copy_case("cmloop4", tmp_path)
+    result = post("cmloop4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    names = []
+    for band in (1, 0):
+        for loop in CM_LOOPS:
+            names += [f"ugf_{loop}_band{band}_khz", f"pm_{loop}_band{band}_deg"]
+        names.append(f"pm_band{band}_deg")
+    assert list(values) == names
+    assert values == pytest.approx(CMLOOP4_PRINTED, abs=1e-3)
+    for band in (1, 0):
+        assert values[f"pm_band{band}_deg"] == min(values[f"pm_{loop}_band{band}_deg"] for loop in CM_LOOPS)
+
+
+def test_cmloop4_margin_is_the_worst_loop_of_its_band(tmp_path):
+    # stage B's output loop given an extra 60 degrees of lag becomes the worst in band 0
+    def lag(freq, loop):
+        return loop * np.exp(-1j * np.radians(60.0))
+
+    copy_case("cmloop4", tmp_path)
+    rewrite_loop(CASES / "cmloop4" / "cmloop4_b_out_band0.txt", tmp_path / "cmloop4_b_out_band0.txt", lag)
+    result = post("cmloop4", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["pm_b_out_band0_deg"] == pytest.approx(CMLOOP4_PRINTED["pm_b_out_band0_deg"] - 60.0, abs=1e-3)
+    assert values["pm_band0_deg"] == values["pm_b_out_band0_deg"]
+    assert values["pm_band1_deg"] == pytest.approx(CMLOOP4_PRINTED["pm_band1_deg"], abs=1e-3)
+
+
+def test_cmloop4_loop_below_unity_fails(tmp_path):
+    copy_case("cmloop4", tmp_path)
+    rewrite_loop(CASES / "cmloop4" / "cmloop4_a_node1_band1.txt", tmp_path / "cmloop4_a_node1_band1.txt",
+                 lambda freq, loop: loop / 1e3)
+    assert_fails(post("cmloop4", tmp_path), "a_node1 loop in band 1: loop gain is below unity")
+
+
+@pytest.mark.parametrize("name", [f"cmloop4_{loop}_band{band}.txt" for loop in CM_LOOPS for band in (1, 0)])
+def test_cmloop4_missing_record_fails(tmp_path, name):
+    copy_case("cmloop4", tmp_path)
+    (tmp_path / name).unlink()
+    assert_fails(post("cmloop4", tmp_path), f"{name}: no such file")

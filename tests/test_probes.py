@@ -32,7 +32,7 @@ if [ -n "$PROBE_RECORD" ]; then cp "$PROBE_RECORD" "$PROBE_RECORD_NAME"; fi
 
 
 def probes(tmp_path, bench, output="", record=None, errors="", record_name="noise_devices.txt",
-           netlist=CASES / "khub_gm_flat.spice"):
+           netlist=CASES / "khub_gm_flat.spice", band=None):
     tools = tmp_path / "tools"
     tools.mkdir(exist_ok=True)
     (tools / "ngspice").write_text(STAND_IN)
@@ -43,7 +43,8 @@ def probes(tmp_path, bench, output="", record=None, errors="", record_name="nois
                        SIGNOFF_HEADER="/kit/header.spice",
                        SIGNOFF_NETLIST=str(netlist), PROBE_OUTPUT=output, PROBE_ERRORS=errors,
                        PROBE_RECORD=str(record or ""), PROBE_RECORD_NAME=record_name)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "probes.py"), bench], cwd=ROOT,
+    arguments = [bench] + ([band] if band else [])
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "probes.py"), *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
@@ -220,3 +221,97 @@ def test_lsloop_needs_followers_on_one_line(tmp_path):
     assert result.returncode == 1
     assert result.stderr.startswith("lsloop: ") and "is not a one-line transistor" in result.stderr
     assert result.stdout == ""
+
+
+# gm_headroom in band 0: the band pin tied low in the deck, idle units unprobed
+
+GM_HEADROOM_OUTPUT = ("mirror_unit_margin_mv = 21\nmirror_unit_margin_mv = 23\nitune_pin_v = 0.31\n"
+                      "level_shift_v = 0.27\nmr_gate_v = 0.04\nmargin_mv = 121\nmargin_ut = 4.7\n")
+
+
+def banded_netlist(tmp_path):
+    """khub_gm_flat.spice with band among its ports, as the drawn cell has it."""
+    text = (CASES / "khub_gm_flat.spice").read_text()
+    port_line = text.splitlines()[1]
+    assert port_line.endswith(" cmc")
+    path = tmp_path / "khub_gm_band.spice"
+    path.write_text(text.replace(port_line, port_line + " band", 1))
+    return path
+
+
+def dut_line(deck):
+    (line,) = [line for line in deck.splitlines() if line.split()[:1] == ["Xdut"]]
+    return line.split()
+
+
+def probe_sets(path):
+    sets = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["set"]:
+            sets[words[1]] = words[4:-1]
+    return sets
+
+
+def test_gm_headroom_band0_ties_the_band_pin_low(tmp_path):
+    netlist = banded_netlist(tmp_path)
+    result = probes(tmp_path, "gm_headroom", GM_HEADROOM_OUTPUT, band="band0", netlist=netlist)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "# band 0, unprobed without current: mssp, mssn, mtsp, mtsn"
+    assert read_figure_lines(result.stdout)[-1] == ("margin_ut", 4.7)
+
+    # band is khub_gm's last port, and only it moves from vdd to ground
+    plain = dut_line((ROOT / "benches" / "gm_headroom.sp").read_text())
+    tied = dut_line((tmp_path / "run" / "gm_headroom.sp").read_text())
+    ports = read_subcircuits(netlist.read_text())["khub_gm"].ports
+    assert ports[-1] == "band" and plain[-2] == "vdd"
+    assert tied == plain[:-2] + ["0", "khub_gm"]
+
+
+def test_gm_headroom_band0_leaves_out_the_switched_off_units(tmp_path):
+    result = probes(tmp_path, "gm_headroom", GM_HEADROOM_OUTPUT, band="band0",
+                    netlist=banded_netlist(tmp_path))
+    assert result.returncode == 0, result.stderr
+    sets = probe_sets(tmp_path / "run" / "probes.inc")
+    groups = khub_gm_groups(read_subcircuits((CASES / "khub_gm_flat.spice").read_text())).members
+    for name in ("mssp", "mssn", "mtsp", "mtsn"):
+        assert sets[name] == []
+    for name in ("mtp", "mtn", "m1sp", "m1sn", "mnp", "mnn"):
+        assert sets[name] == [device.name for device in groups[name]]
+
+
+@pytest.mark.parametrize("band", [None, "band1"])
+def test_gm_headroom_band1_builds_the_bench_as_it_stands(tmp_path, band):
+    result = probes(tmp_path, "gm_headroom", GM_HEADROOM_OUTPUT, band=band)
+    assert result.returncode == 0, result.stderr
+    assert not result.stdout.startswith("# band 0")
+    deck = (tmp_path / "run" / "gm_headroom.sp").read_text().splitlines()
+    bench = (ROOT / "benches" / "gm_headroom.sp").read_text().splitlines()
+    assert deck[0] == bench[0]
+    assert deck[4:] == bench[1:]
+    sets = probe_sets(tmp_path / "run" / "probes.inc")
+    assert sets["mtsp"] and sets["mssn"]
+
+
+def test_band0_needs_the_band_port(tmp_path):
+    # khub_gm_flat.spice keeps band as an inner net, so the bench's instance has a node too many
+    result = probes(tmp_path, "gm_headroom", GM_HEADROOM_OUTPUT, band="band0")
+    assert result.returncode == 1
+    assert result.stderr.startswith("gm_headroom: ") and "khub_gm has 11 ports" in result.stderr
+    assert result.stdout == ""
+
+
+def test_band0_names_the_band_port(tmp_path):
+    netlist = banded_netlist(tmp_path)
+    netlist.write_text(netlist.read_text().replace(" cmc band\n", " cmc bandin\n", 1))
+    result = probes(tmp_path, "gm_headroom", GM_HEADROOM_OUTPUT, band="band0", netlist=netlist)
+    assert result.returncode == 1
+    assert "khub_gm has no band port" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [["gm_headroom", "band2"], ["gm_headroom", "band0", "band1"], ["band0"]])
+def test_unknown_arguments_print_the_usage(tmp_path, arguments):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "probes.py"), *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: probes.py {gm_dc|gm_headroom|noise_top|lsloop} [band1|band0]")
