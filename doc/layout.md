@@ -4,7 +4,7 @@ Three blocks are drawn, the transconductor, the bias splitter and the capacitor 
 
 ## khub_gm
 
-The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour. The band inverter and the twelve steering switches are standard-vt nfet_01v8 and pfet_01v8 devices, named in full.
+The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour. The band inverter and the eight drain switches are standard-vt nfet_01v8 and pfet_01v8 devices, named in full, and the four source switches are lvt.
 
 ![khub_gm layout](khub_gm_layout.png)
 
@@ -44,7 +44,7 @@ Every net carries a label on its spine or on its track, so the extracted netlist
 
 ### Sizes
 
-The unit count, W and L of every group are set at the top of the script and must agree with cells/khub_gm.spice, or LVS fails. Counts are per side where the schematic has two sides, and MR and its replica count series pairs. The inverter halves and the steering switches are groups of one unit each, sized by size(INV) and size(SW). Rows, channels and spines follow from these values. The script was also run against a resized copy of the schematic (followers 1:8:1, MD 4 and MO 2 per side, six MS units of 1/10, three MK and MKC units, two MR pairs and three CMFB output units), with matching values, and gave no DRC error and an LVS match there too.
+The unit count, W and L of every group are set at the top of the script and must agree with cells/khub_gm.spice, or LVS fails. Counts are per side where the schematic has two sides, and MR and its replica count series pairs. The inverter halves and the steering switches are groups of one unit each, sized by size(INV), size(SW) (the drain switches) and size(PSW) (the source switches). Rows, channels and spines follow from these values. The script was also run against a resized copy of the schematic (followers 1:8:1, MD 4 and MO 2 per side, six MS units of 1/10, three MK and MKC units, two MR pairs and three CMFB output units), with matching values, and gave no DRC error and an LVS match there too.
 
 | variable | meaning |
 |---|---|
