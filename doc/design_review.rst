@@ -233,7 +233,7 @@ The filter as first signed off on the extracted khub_gm was run again outside CI
 Review of the khub4 plan
 ------------------------
 
-The fourth-order version is planned from the same transconductor. Its review asked three changes of khub_gm now (F2, F3, F4), and the rest is covered by khub4's own configuration when it is built.
+The fourth-order version is planned from the same transconductor. Its review asked three changes of khub_gm (F2, F3, F4), and the rest is covered by khub4's own configuration, signoff/khub4.toml.
 
 .. list-table::
    :header-rows: 1
@@ -247,18 +247,18 @@ The fourth-order version is planned from the same transconductor. Its review ask
    * - F1
      - Eight built cells give about 67 uV at tt and 76 uV at fast in the 150 Hz band, and the 40 Hz band is worse unless the cancellation is dropped with the steered units.
      - serious
-     - For khub4: band 0 steers MN to vss with nine M1 units, and the stage Gm and capacitance come from a trade table of three candidates.
-     - khub4's noise rows in both bands and the trade table, when khub4 is built.
+     - Band 0 steers MN to vss with nine M1 units, and the stage Gm and capacitance come from a trade table of three candidates (khub4 candidates below). Every candidate holds 70 uV in both bands at slow and fast, so the switched-capacitance fallback was not needed.
+     - trim4.noise_150_uvrms and trim4.noise_40_uvrms, rows noise150 and noise40 in signoff/khub4.toml; the candidates' table.
    * - F2
      - One cell's HD3 at 100 mV is about -42 dB at slow, which gives about -36 dB of THD in khub4's 40 Hz band.
      - serious
      - Not met. The replica holds the sum of the two MR halves' currents at itune, so the even-order current that a large signal draws through MR lowers its overdrive, a tanh-like compression that falls only as the inversion coefficient rises. Raising it enough lowers MR's gate below what the level shift's sink can hold at fast with a 0.45 V input (see the attempts below). The row stands in signoff/pending with its best figure.
-     - gm_dc.cell_hd3_db, project row cell_hd3 at most -48 dB (-43.4, -42.3 and -45.0 dB at tt, slow and fast).
+     - gm_dc.cell_hd3_db, project row cell_hd3 at most -48 dB (-43.4, -42.3 and -45.0 dB at tt, slow and fast); khub4's rows thd_band1 and thd_band0 (see G1).
    * - F3
      - MS was taken to be the only uncascoded output device, with its conductance near 2% of Gm.
      - serious
      - Not done, because MS is not the conductance that matters. Self-cascoding MS (two 6/0.5 cascodes per side over its 22 units) moved the cell's differential output conductance at slow from 4.73 to 4.81 nS, and replacing MS or the CMFB sinks by ideal sources moved it by under 0.25 nS, so the mirror outputs MO hold most of it. The cascodes also made the filter's operating point fail in ngspice at some trim codes (Design failures, khub_gm), so they were taken out again. The output conductance of MO is left to khub4's design, where the 40 Hz band needs it.
-     - ac.gain_10hz_db (-0.094, -0.145 and -0.058 dB at tt, slow and fast); khub4's gain rows when built.
+     - ac.gain_10hz_db (-0.094, -0.145 and -0.058 dB at tt, slow and fast); khub4's rows gain150, gain40 and their 40-sample rows, and the band-0 cutoff measured by trim4, never scaled from band 1.
    * - F4
      - A sink of lower compliance cannot meet the 0.05 dB target.
      - moderate
@@ -268,7 +268,7 @@ The fourth-order version is planned from the same transconductor. Its review ask
      - In band 0 the output offset grows 2.6 to 4.1 times.
      - minor
      - Reported per band by khub4's trim bench. The level shift removes the conversion of a 50 Hz common mode into the output through the offset (V1).
-     - cm_50hz; khub4's trim bench when built.
+     - cm_50hz; trim4.offset_150_mv and trim4.offset_40_mv in every slow sample, stretch rows offset150_sigma and offset40_sigma.
 
 Review of the repaired filter
 -----------------------------
@@ -297,8 +297,8 @@ The filter with the level shift and all three blocks drawn and extracted was run
    * - W3
      - One cell's HD3 stays at -42.3 dB at slow, the same in a 20 Hz transient as from the DC transfer, and khub4's THD rows in the 40 Hz band rest on this cell.
      - serious
-     - Left to khub4, whose plan puts the high-Q stage first and tries a more linear input and feedback cell in its candidates' table. cell_hd3 stays in signoff/pending.
-     - khub4's THD rows in both bands at every corner, when khub4 is built; gm_dc.cell_hd3_db now.
+     - Left to khub4, whose plan puts the high-Q stage first and tries a more linear input and feedback cell in its candidates' table (see G1). cell_hd3 stays in signoff/pending.
+     - khub4's rows thd_band1 and thd_band0 at every corner; gm_dc.cell_hd3_db.
    * - W4
      - phase_margin (level_shift_stability) and static_harmonics (cell_hd3) had no tests, nor had the lsloop and gm_dc paths of benches/probes.py. Five mutants left pytest green.
      - serious
@@ -307,7 +307,7 @@ The filter with the level shift and all three blocks drawn and extracted was run
    * - W5
      - signoff/pending listed nothing of khub4.
      - minor
-     - A line for khub4 (a key with no colon) until its configuration exists.
+     - A line for khub4 (a key with no colon) until its configuration existed, now replaced by the khub4 rows that are not met.
      - signoff/pending, printed by CI.
 
 MR inversion attempts (F2)
@@ -345,3 +345,98 @@ Each attempt was simulated on the schematic khub_gm alone with ideal bias curren
      - (not taken)
 
 Attempt 1 gains 2 dB at a 10% lower Gm, attempt 2 cannot be biased at fast, and attempt 3 shows that the followers do not limit. -48 dB would need an inversion coefficient about three times the built one.
+
+Review of the khub4 plan against the built cell
+-----------------------------------------------
+
+The khub4 plan was read again against the cell as built with its level shift. Its four findings changed the plan before khub4 was built, and each now has its rows in signoff/khub4.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G1
+     - THD in the 40 Hz band. The cascade keeps about 3.6 dB more third harmonic than one cell in band 0 at 10 Hz (high-Q stage first), so the built cell at -42.3 dB gives about -38.7 dB at slow against -40 dB.
+     - serious
+     - Stage A (Q 1.31) is placed first. A more linear cell was tried in the candidates' table below: MR chains of three units in series with MF at 2/1 reach -43.8 dB of HD3 on one cell and -40.2 dB of band-0 THD at slow, on a schematic copy. It was not adopted here, because khub_gm is drawn and shared with khub, whose cutoff at tt would fall from 246.6 to 225.3 Hz. Band 0's THD row stands in signoff/pending with its figure. Band 1 holds its -40 dB row.
+     - thd4.thd_band1_db and thd4.thd_band0_db, rows thd_band1 and thd_band0 (-40 dB) and the -43 dB stretch rows, at every corner.
+   * - G2
+     - Noise in the 40 Hz band. With the CMFB sinks at full current in band 0, MK's flicker alone would give about 77 uV at slow.
+     - serious
+     - In band 0 the pfet source switches turn off 17 of the 22 MS units and 6 of the 8 CMFB tail units on each side, so MK idles near 1.8 nA and the pair, MK and the cmo diode scale together.
+     - rows noise40 and noise150; noise by device kind in the candidates' table; rows cm_loop_band0, startup_band0 and band_change_to0 for the scaled loop.
+   * - G3
+     - Sign-off time. Measuring both bands at every code in 43 runs would take about 456 CPU-minutes.
+     - serious
+     - trim4 measures both bands at code 011 in one ngspice run, predicts the code from khub's code law and confirms both bands there, adding a neighbour only where a 1% error in the prediction would change the choice. Band and code change by altering the pin sources, so the netlist is parsed once a run. .noise runs at the corners only.
+     - tests/test_trim4.py (targets beyond both ends of the code range, a prediction near a half step and far from it, a missing measure, damaged logs, the worse band in both orders, the deck on a behavioural khub4); the CPU time of every khub4 bench in the closing note of the change.
+   * - G4
+     - Passband gain under mismatch. Two stages double the nominal loss and widen the spread by the square root of two, so the worst of 40 samples may pass -1 dB.
+     - moderate
+     - Measured in every sample in both bands. In the whole khub4 sign-off on the work tree before the final commit, 38 samples gave -0.92 to +0.14 dB in the 150 Hz band and -0.84 to +0.20 dB in the 40 Hz band, inside the 1 dB row but past the 0.7 dB target, and two samples found no trustworthy operating point (Design failures, khub4). A cascode on MO is the next step for the target.
+     - rows gain150_mismatch and gain40_mismatch (40 samples at slow), pending while two samples give no value.
+
+khub4 candidates
+----------------
+
+Three candidates of stage Gm and capacitance were compared at code 011 before the sizes were fixed. Candidate 1 is the first cut: iref enters eleven master units of khub4_bias, so ibias and itune are 0.91 of khub's. Candidate 2 uses thirteen master units (0.77 of khub's). Candidate 3 keeps candidate 1's bias and tries a more linear cell on a schematic copy of khub_gm, with each MR chain three units in series instead of two and MF at 2/1 instead of 16/1, so the itune pin rises by about as much as MR's gate falls. For each candidate the arrays follow from C1 = Q Gm/w0 and C2 = Gm/(Q w0) at 150 Hz (scripts/khub4_caps.py).
+
+Every figure below is from plain ngspice decks run on the work tree on 2026-12-25, outside the project's benches and with the schematic khub_gm, in the application's surroundings. The decks are not kept in the project. Noise is input-referred from .noise with flicker over 0.5 Hz to 150 Hz (band 1) or 40 Hz (band 0). THD is the last whole period of a 100 mV peak tone after 30 ms at 20 Hz (band 1) or 100 ms at 10 Hz (band 0). Power is vdd times the supply current averaged over 1 to 2 ms of a transient, iref included.
+
+.. list-table:: Candidates, code 011
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - candidate 1 (built)
+     - candidate 2
+     - candidate 3
+   * - one cell at tt, Gm (nS)
+     - 129.9
+     - 115.0
+     - 117.3
+   * - one cell at slow, HD3 at 100 mV peak (dB)
+     - -41.8
+     - -41.0
+     - -43.8
+   * - one cell at fast, itune pin with 0.45 V inputs (V)
+     - 0.301
+     - 0.309
+     - 0.307
+   * - MIM units (C1A, C2A, C1B, C2B per half), area
+     - 58, 35, 22, 85; 0.339 mm²
+     - 51, 31, 19, 76; 0.303 mm²
+     - 52, 31, 19, 78; 0.308 mm²
+   * - cutoff at tt, band 1 and band 0 (Hz)
+     - 150.4, 40.69
+     - 149.9, 40.50
+     - 149.9, 40.60
+   * - power at tt, band 1 and band 0 (uW)
+     - 2.91, 1.84
+     - 2.47, 1.56
+     - 2.90, 1.84
+   * - input noise at slow, band 1 and band 0 (uV rms)
+     - 50.4, 52.1
+     - 51.2, 52.7
+     - 55.9, 57.8
+   * - input noise at fast, band 1 and band 0 (uV rms)
+     - 59.2, 58.3
+     - 60.4, 59.5
+     - 65.1, 64.1
+   * - THD at slow, band 1 (20 Hz) and band 0 (10 Hz) (dB)
+     - -41.5, -38.1
+     - -40.7, -37.3
+     - -43.6, -40.2
+
+At fast in band 1, candidate 1's noise splits into the mirror outputs MO (30.9 uV), the mirror diodes MD (30.6 uV), the sources MS (25.1 uV) and the sinks MK (22.7 uV), with MBP, the followers, the cascodes and MR below 15 uV each, added in power. Flicker is 32% of the power at fast and 46% at slow, nearly all of it in MS and MK. In band 0 MS rises to 30.3 uV and the mirrors stay about the same, so band 0's total is within 1 uV of band 1's. Noise hardly depends on the candidate, because it follows the standing current per nanosiemens of Gm and not the capacitance. Candidate 2 saves 0.44 uW for about 1 uV more noise, and candidate 3 costs about 10% more noise for its 10% lower Gm per unit of current.
+
+A copy of candidate 1 with MBD, MBP, MS, MT, MK and MCD at four times their gate area (each unit as two series devices of twice the width) took the noise to 44.8 and 43.5 uV at slow and 53.3 and 51.4 uV at fast, because MS's and MK's flicker falls with the area. It was not adopted, since the rows hold without it and the CM loops were not checked with the larger gates.
+
+THD decides between the candidates. Band 0 lands 3.6 to 3.7 dB above one cell's HD3 in every candidate, as G1 estimated, and only candidate 3's cell is linear enough. Candidate 1 was built, because candidate 3 changes the drawn khub_gm that khub shares, and candidate 2 gives up THD for power that the budget does not need.
+
+On one cell at 9.1 and 18.2 nA, MR chains of three in series with MF at 16/1 reach -43.8 dB but leave the itune pin at 0.230 V at fast with 0.45 V inputs. MF at 8/1 gives 0.256 V and MF at 2/1 0.307 V. Chains of seven in twelve with MF at 2/1 give -44.7 dB with MR's gate at 0.022 V. Chains of four lose the itune pin (0.100 V, or no operating point at all with four chains). Changing itune alone to 1.5, 2.5 and 3 times ibias gives -40.9, -41.3 and -40.2 dB against -41.8 dB at twice ibias.

@@ -22,7 +22,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 | block | file | contents |
 |---|---|---|
-| khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB, drawn by layout/khub_gm.tcl |
+| khub_gm | cells/khub_gm.spice | transconductor and its differential-pair CMFB, drawn by layout/khub_gm.tcl. Its band pin, tied high in khub, selects khub4's 40 Hz band when low |
 | khub_bias | cells/khub_bias.spice | cascoded bias splitter with the trim, drawn by layout/khub_bias.tcl |
 | khub_cap | cells/khub_cap.spice | C1 (17 + 17) and C2 (42 + 42) as anti-parallel halves of 1.46 pF MIM units, node-1 CM compensation (8 units per side), drawn by layout/khub_cap.tcl |
 | khub_biquad | cells/khub_biquad.spice | four khub_gm and one khub_cap |
@@ -101,6 +101,45 @@ Outside CI, on the circuit of the same CI run (commit e8800be, every block extra
 
 The drawn blocks take 327.9 x 362.9 um for khub_gm (118983 um², so about 0.48 mm² for the four cells), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 
+## khub4
+
+khub4 is the fourth-order version of the filter for the same patch. It has two bands, 150 Hz (diagnostic, band pin high) and 40 Hz (monitoring, band pin low), from one set of cells. Two gyrator biquads of the khub_biquad form are cascaded with the Butterworth Q values of a fourth-order filter, 1.307 in stage A and 0.541 in stage B, and the high-Q stage comes first because it keeps the cascade's third harmonic lower at the THD tones. Each stage has four khub_gm cells and its own MIM array, and the bias splitter khub4_bias hands the eight cells their ibias and itune from one trimmed master current.
+
+```
+                 iref (20 nA)   trim2..trim0    band
+                      |              |            |
+              +--------------------------------+  |
+              |           khub4_bias           |  |   eleven master units, so every
+              +--------------------------------+  |   output is 0.91 of khub_bias's
+                 ibias1..8, itune1..8             |
+                      |                           |   (band to all eight cells)
+ inp/inn --[stage A: Q 1.307, C1A, C2A]-- ap/an --[stage B: Q 0.541, C1B, C2B]-- outp/outn --> ADC driver
+```
+
+The band pin changes the division ratio of every khub_gm and not its bias. With band high all twelve unit paths and the cancellation device reach the output mirrors, which is khub's cell. With band low, nine of the twelve M1 units and MN of each half are steered to vss by nfet switches at their drains, so three paths remain with no cancellation and Gm falls to 3/11 of its band-1 value (the band_ratio row holds it within 3%). pfet switches in the sources turn off 17 of the 22 MS units and 6 of the 8 CMFB tail units of each side at the same time, so the output bias and the CMFB sinks follow the smaller mirror current. One trim code serves both bands. The trim search measures both bands at code 011, predicts the code whose worse band lies nearest its target from the code law of khub_bias, and confirms both bands there.
+
+| block | file | contents |
+|---|---|---|
+| khub_gm | cells/khub_gm.spice | the transconductor of khub with its band steering, drawn and extracted |
+| khub4_bias | cells/khub4_bias.spice | khub_bias with eight ibias and itune pairs, schematic |
+| khub4_cap_a, khub4_cap_b | cells/khub4_cap_a.spice, cells/khub4_cap_b.spice | C1 and C2 of each stage as anti-parallel halves of 1.46 pF MIM units, with node 1's CM compensation, written by scripts/khub4_caps.py, schematic |
+| khub4_stage | cells/khub4_stage.spice | four khub_gm on a band line |
+| khub4 | cells/khub4.spice | top level |
+
+Every khub4 bench simulates the extracted khub_gm in all eight instances. khub4_bias and the two arrays are schematics with the kit's devices, and the wiring between the blocks carries estimated loads; their drawings come later. signoff/khub4.toml holds khub4's rows, which are the project's own, at the specification's corners, and its planted fault puts the drain switch of the steered p-side units on the n side's mirror, which the band_ratio row catches.
+
+The ports are khub's with the band pin added.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 to 1.5 V, 0 V |
+| inp, inn | input | 0.5 V common mode, up to 100 mV peak differential, from a 50 kOhm source per side |
+| outp, outn | output | 0.5 V common mode, 1 pF load each |
+| vcm | input | 0.5 V reference, gate load only |
+| iref | input | 20 nA into the pin, drawn from vdd |
+| trim2, trim1, trim0 | input | static code, trim2 is the MSB, default 011 |
+| band | input | static, 1 selects 150 Hz, 0 selects 40 Hz |
+
 ## Running it
 
 On a fresh machine, from the repository root, this installs what the project needs, builds everything, runs the tests and the whole sign-off:
@@ -111,11 +150,11 @@ The tests alone:
 
     python3 -m pytest -q tests
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Six targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and against a DC offset, and overload recovery), `make ecg` (minute-long synthetic ECG records on the model) and `make trim-step` (the settling after a trim code change while running, at tt and fast). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic and the SKY130 PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. While designing, `signoff sim signoff/khub.toml BENCH --corner tt` runs one bench at one corner, and `signoff sim signoff/khub4.toml BENCH --corner tt` does the same for khub4. A deck run by hand outside signoff needs `set ngbehavior=hsa` in its .spiceinit, as signoff's own start-up file has, or ngspice takes minutes to expand khub4's netlist. `make gmid` writes the gm/ID tables used for sizing to build/gmid/. `make model` compiles the Verilog-A model into build/model/khub_gm.osdi, which the benches load through `[spice] osdi`. `make layout` draws khub_gm, khub_bias and khub_cap into build/layout/, and signoff/khub_gm.toml, signoff/khub_bias.toml and signoff/khub_cap.toml check them (DRC, LVS, extraction and one row on each extracted cell). doc/layout.md describes the drawings. Six targets run outside CI: `make crossings` (the capacitance and temperature crossings), `make gm-mismatch` (Gm of khub_gm over 300 samples), `make cmstep` (common-mode current steps against the loop-gain bench), `make linearity` (THD against amplitude and against a DC offset, and overload recovery), `make ecg` (minute-long synthetic ECG records on the model) and `make trim-step` (the settling after a trim code change while running, at tt and fast). `make datasheet` rewrites the generated tables and plots of doc/datasheet.md from the whole run in build/signoff/khub. It and the plotting targets install matplotlib with pip when it is missing.
 
 ## Device probes
 
-The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm, the MR currents and the cell's harmonics), gm_headroom (Vds and Vdsat), lsloop (the level-shift loop, broken at the follower gates) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p12), and noise_top adds the two halves of a cell under one kind (xgm3.mo). The extracted khub_bias is renumbered too, so its devices form one noise group (xbias.all). For lsloop the bench copies the netlist, moves the gate of the follower MF from the itune pin to a new net, and puts a series ac source between the two.
+The drawn khub_gm comes back from extraction flat and with its devices renumbered, so no bench probes a khub_gm device by its instance name. gm_dc (follower gm, the MR currents and the cell's harmonics), gm_headroom (Vds and Vdsat), lsloop (the level-shift loop, broken at the follower gates) and noise_top (output noise by device group) are command benches run by benches/probes.py. It reads the netlist that signoff hands the bench, sorts every khub_gm transistor into a group by its model and the nets at its gate, bulk and channel, and gives the deck one list of instances per group in probes.inc in the run folder. Drain and source may come in either order, because the extraction is free to swap them. The groups are named after the schematic's instances without the unit number (m1p holds XM1p1 to XM1p12), and noise_top adds the two halves of a cell under one kind (xgm3.mo). The extracted khub_bias is renumbered too, so its devices form one noise group (xbias.all). For lsloop the bench copies the netlist, moves the gate of the follower MF from the itune pin to a new net, and puts a series ac source between the two. With a last argument of band0 (khub4's headroom_band0 bench), the deck ties the cell's band pin low and leaves out the switched MS and tail units, which carry no current in the 40 Hz band.
 
 Capacitors are left out of the groups, and a transistor in no group whose drain and source share a net is taken as a shorted dummy. The pin capacitor MCF, whose drain, source and bulk are all on vdd, has a group of its own. Any other element, a transistor that fits no group or two, and a group without a device stop the bench with an error, as does a noise record whose contributions do not add up to its total within 1%. The MR halves and the replica differ only in their series nodes (rp1 to rp6, rn1 to rn6, rr1 to rr3), so those net names must survive the extraction. The drawing labels every net, and the extraction keeps the schematic's names.
 
@@ -125,10 +164,10 @@ Capacitors are left out of the groups, and a transistor in no group whose drain 
 |---|---|
 | cells/ | hand-written SPICE subcircuits |
 | layout/ | the Magic scripts that draw khub_gm, khub_bias and khub_cap, and the procs they share |
-| benches/ | ngspice decks, the trim search, the model bench, the runner of the device-probe benches, the post-processing of the transient benches, and the linearity and ECG benches run by make |
+| benches/ | ngspice decks, the trim searches of khub and khub4, the model bench, the runner of the device-probe benches, the post-processing of the transient benches, and the linearity and ECG benches run by make |
 | khub_meas/ | measurement code: ngspice and netlist readers, khub_gm device groups, cutoff, THD, noise and its groups, settling, worst case, the model fit and the ECG records |
 | model/ | the Verilog-A model of khub_gm and its subcircuit wrapper |
-| scripts/ | the gm/ID sweep, the datasheet generator, the plots and the search for the capacitor map |
+| scripts/ | the gm/ID sweep, the datasheet generator, the plots, the search for the capacitor map and the writer of khub4's capacitor arrays |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures, the layouts and the plots |

@@ -35,6 +35,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Outputs 2% low at slow.** A pfet_01v8 diode at 20 nA needs about 1.0 V of Vsg, which left the summing node at 0.10 V. Fix: a 20/20 pfet_01v8_lvt.
 - **Outputs 1.7% high at tt and 3.8% at fast.** In a plain pfet mirror the two drains sat up to 0.7 V apart. Fix: a pfet self-cascode (40/2 over 20/20).
 
+## khub4
+
+- **The MS share's source switch dropped 2.9 mV at slow** (khub_gm alone, band 1, outputs at 0.5 V). The first drawing used standard-vt pfet_01v8 switches of 1/1, whose threshold is near the 1.2 V supply at slow, so the 42.5 nA of the 17 switched MS units took 2.9 mV (1.7 mV at tt). In weak inversion that lowers the switched units' current by several percent, and with it the CMFB sinks' idle current. In a CI run of that drawing, stopped during khub4, khub's cm_50hz read 30.4 uV in one of its 8 samples at tt against 30 uV. Fix: the four source switches are pfet_01v8_lvt of 4/0.5, which drop 0.12 mV at slow and 0.10 mV at tt. A run of cm_50hz at tt on the redrawn cell gave 9.2 to 22.7 uV. Every sample is a new mismatch draw after a redrawing, so that run does not show how much of the change was the switch.
+- **THD in the 40 Hz band at -38.1 dB at slow, against -40 dB** (thd4, every candidate of the first cut, and -38.08 dB in the whole khub4 sign-off on the work tree before the final commit, with -39.35 dB at tt). The cascade keeps about 3.6 dB more third harmonic than one cell at 10 Hz, and one cell on khub4's bias gives -41.8 dB at slow. A cell with MR chains of three in series and MF at 2/1 reaches -40.2 dB on a schematic copy, but it lowers khub_gm's Gm by 10%, which would move khub's cutoff at tt from 246.6 to 225.3 Hz and needs the drawn cell changed. Not fixed, pending as thd_band0.
+- **Two of the 40 slow samples found no operating point that the trim search trusts** (samples 5 and 17 of the same run). At slow the operating point of khub4 goes through gmin stepping on nearly every code, and in these samples gmin and source stepping both failed, so ngspice took the operating point from a transient. That state had the bias splitter's turn-around node at 0.14 V and the outputs near 0.44 V, with a 150 Hz gain of -130 dB or a cutoff near 10 Hz, so trim4 stops the run. Neither KLU nor 1 TOhm from every node to ground (rshunt) found the right state for sample 5. Whether the circuit has a second DC state there or the solver only takes a bad path is not found. Open, pending under the three mismatch rows.
+
 ## Benches
 
 - **ngspice's inoise_total came out NaN at tt** after `alterparam` and `reset` with a linear noise sweep (decade sweeps and runs without `alterparam` were finite). The trim search now integrates the inoise spectrum itself. It removes any old noise file before the run, and a record cut short fails.
@@ -46,6 +52,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The two offset tones on the transistors took 3 minutes a corner** with the THD row's transient (25 ms of settling, 20 us steps), linearity bench at tt. About 15 s of each run goes to the operating point, where ngspice's gmin stepping fails before source stepping converges. Fix: each offset tone starts from an operating point on its offset, so it settles for 10 ms and steps at 40 us. THD moved by under 0.001 dB, and the two tones now take about 2 minutes (linearity bench at tt and slow, extracted core).
 - **The trim walk read no output common mode (tests/test_trim.py, behavioural filter).** The walk takes the common mode and offset of the chosen code from the operating point that each .ac keeps, instead of a reset and .op of its own, which saves about 13 s a sample. `option keepopinfo` given inside .control was dropped by the next `reset`, so no operating-point plot was kept and the deck stopped. Fix: `.options keepopinfo` stands in the netlist part of the deck. The behavioural filter now shifts its output common mode by 1 mV a code, so a test can tell which code's operating point was read.
 - **ngspice ran no .noise after a `save` list (model bench, tt).** Saving only the nodes that a figure reads made ngspice refuse the noise analysis that follows ("no data saved for Noise analysis"). Fix: `delete all` clears the list before each .noise.
+
+- **Plain ngspice decks of khub4 took about 100 s to expand the netlist** (the first cut at tt, outside signoff). The SKY130 fet subcircuits carry their bin models, so every instance copies them, and the time grew with the square of the instance count (2.4, 9.4 and 55 s for 2, 4 and 8 khub_gm cells). signoff's own start-up file sets `ngbehavior=hsa`, under which the same netlist expands in about 6 s, so benches run through signoff never saw it. Hand-run decks need the same line in their .spiceinit.
+- **khub4's sign-off took 33 minutes on 8 cores** (its spec check, whole run on the work tree before the final commit), against 15. Its 40 slow samples took 150 to 350 s each, nearly all of it in four operating points of 30 to 80 s. The trim search now gives the samples KLU, which has no .noise to break there (34% less time on one sample, the same figures to 7 digits), and the long corner runs of cmloop4, thd4 and startup4 start before the samples. The whole CI run gives the new figure, and the row stands in signoff/pending until it is met.
 
 ## Model
 
