@@ -378,8 +378,8 @@ The khub4 plan was read again against the cell as built with its level shift. It
    * - G4
      - Passband gain under mismatch. Two stages double the nominal loss and widen the spread by the square root of two, so the worst of 40 samples may pass -1 dB.
      - moderate
-     - Measured in every sample in both bands. In the whole khub4 sign-off on the work tree before the final commit, 38 samples gave -0.92 to +0.14 dB in the 150 Hz band and -0.84 to +0.20 dB in the 40 Hz band, inside the 1 dB row but past the 0.7 dB target, and two samples found no trustworthy operating point (Design failures, khub4). A cascode on MO is the next step for the target.
-     - rows gain150_mismatch and gain40_mismatch (40 samples at slow), pending while two samples give no value.
+     - Measured in every sample in both bands. In the trim bench at slow on the final cells (``signoff sim``, 40 samples), the gain spans -0.78 to +0.16 dB in the 150 Hz band and -0.70 to +0.19 dB in the 40 Hz band, inside the 1 dB row and just past the 0.7 dB target in the 150 Hz band. A cascode on MO is the next step for the target.
+     - rows gain150_mismatch and gain40_mismatch (40 samples at slow).
 
 khub4 candidates
 ----------------
