@@ -275,9 +275,9 @@ XSUn mb band un vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XSGn vss bandb un vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steered units to vss in band 0
 XSCn ma band cn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancellation to the other mirror
 XSKn vss bandb cn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cancellation to vss in band 0
-XSSp vsp bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source switch of the MS share: lvt and 4/0.5, so it drops 0.12 mV at slow, where a standard-vt 1/1 dropped 2.9 mV
-XSSn vsn bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MS share, n side
-XSTp vtp bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source switch of six tail units
-XSTn vtn bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail units, n side
+XSSp vsp bandb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switch of the MS share: standard vt, so it leaks nothing at fast when off, and 8/0.5, so it drops 0.23 mV at slow when on
+XSSn vsn bandb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MS share, n side
+XSTp vtp bandb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switch of six tail units
+XSTn vtn bandb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail units, n side
 
 .ends khub_gm

@@ -302,10 +302,10 @@ KHUB_GM_GROUPS = (
     Group("sgn", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "un")),
     Group("scn", "sw", SWITCH_NFET, "band", "vss", ("ma", "cn")),
     Group("skn", "sw", SWITCH_NFET, "bandb", "vss", ("vss", "cn")),
-    Group("ssp", "sw", PFET, "bandb", "vdd", ("vsp", "vdd")),
-    Group("ssn", "sw", PFET, "bandb", "vdd", ("vsn", "vdd")),
-    Group("stp", "sw", PFET, "bandb", "vdd", ("vtp", "vdd")),
-    Group("stn", "sw", PFET, "bandb", "vdd", ("vtn", "vdd")),
+    Group("ssp", "sw", SWITCH_PFET, "bandb", "vdd", ("vsp", "vdd")),
+    Group("ssn", "sw", SWITCH_PFET, "bandb", "vdd", ("vsn", "vdd")),
+    Group("stp", "sw", SWITCH_PFET, "bandb", "vdd", ("vtp", "vdd")),
+    Group("stn", "sw", SWITCH_PFET, "bandb", "vdd", ("vtn", "vdd")),
 )
 
 

@@ -32,7 +32,7 @@ set size(MBF)  {1  0.42 20}  ;# sink bias
 set size(MCF)  {2  20   12}  ;# pin capacitor
 set size(INV)  {1  1    1}   ;# band inverter, each half
 set size(SW)   {1  1    1}   ;# steering switch
-set size(PSW)  {1  4    0.5} ;# pfet source switch, lvt
+set size(PSW)  {1  8    0.5} ;# pfet source switch
 
 # floorplan (um)
 set row_limit 240   ;# an array wraps into more rows past this width
@@ -99,10 +99,10 @@ group SUn  SW   nfet_01v8 {mb band un vss}
 group SGn  SW   nfet_01v8 {vss bandb un vss}
 group SCn  SW   nfet_01v8 {ma band cn vss}
 group SKn  SW   nfet_01v8 {vss bandb cn vss}
-group SSp  PSW  pfet {vsp bandb vdd vdd}
-group SSn  PSW  pfet {vsn bandb vdd vdd}
-group STp  PSW  pfet {vtp bandb vdd vdd}
-group STn  PSW  pfet {vtn bandb vdd vdd}
+group SSp  PSW  pfet_01v8 {vsp bandb vdd vdd}
+group SSn  PSW  pfet_01v8 {vsn bandb vdd vdd}
+group STp  PSW  pfet_01v8 {vtp bandb vdd vdd}
+group STn  PSW  pfet_01v8 {vtn bandb vdd vdd}
 
 # floorplan, bottom up
 set rows {}

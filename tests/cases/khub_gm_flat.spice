@@ -134,8 +134,8 @@ X65 outp ma yop vss sky130_fd_pr__nfet_01v8_lvt
 + ps=32.58 w=16 l=0.5 nf=1 as=4.64 ad=4.64 pd=32.58
 X66 mid g rp2 mid sky130_fd_pr__pfet_01v8_lvt
 + as=0.1218 pd=1.42 w=0.42 ps=1.42 ad=0.1218 nf=1 l=20
-X67 vdd bandb vsp vdd sky130_fd_pr__pfet_01v8_lvt
-+ nf=1 pd=8.58 w=4 ps=8.58 as=1.16 ad=1.16 l=0.5
+X67 vdd bandb vsp vdd sky130_fd_pr__pfet_01v8
++ nf=1 pd=16.58 w=8 ps=16.58 as=2.32 ad=2.32 l=0.5
 X68 sn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt
 + l=20 ps=1.42 pd=1.42 ad=0.1218 nf=1 as=0.1218 w=0.42
 X69 vss cmc ykn vss sky130_fd_pr__nfet_01v8_lvt
@@ -188,8 +188,8 @@ X92 sp g rp4 mid sky130_fd_pr__pfet_01v8_lvt
 + as=0.1218 pd=1.42 l=20 w=0.42 ad=0.1218 ps=1.42 nf=1
 X93 vdd ibias sp vdd sky130_fd_pr__pfet_01v8_lvt
 + w=0.42 l=20 as=0.1218 nf=1 pd=1.42 ps=1.42 ad=0.1218
-X94 vdd bandb vtp vdd sky130_fd_pr__pfet_01v8_lvt
-+ as=1.16 ad=1.16 nf=1 w=4 pd=8.58 ps=8.58 l=0.5
+X94 vdd bandb vtp vdd sky130_fd_pr__pfet_01v8
++ as=2.32 ad=2.32 nf=1 w=8 pd=16.58 ps=16.58 l=0.5
 X95 tn outn vss tn sky130_fd_pr__pfet_01v8_lvt
 + ad=4.64 as=4.64 pd=32.58 l=4 ps=32.58 w=16 nf=1
 X96 outp ibias vsp vdd sky130_fd_pr__pfet_01v8_lvt
@@ -326,8 +326,8 @@ X161 sp inp cp sp sky130_fd_pr__pfet_01v8_lvt
 + nf=1 as=5.8 pd=40.58 ps=40.58 w=20 l=12 ad=5.8
 X162 vdd ibias sp vdd sky130_fd_pr__pfet_01v8_lvt
 + ad=0.1218 w=0.42 ps=1.42 nf=1 as=0.1218 pd=1.42 l=20
-X163 vdd bandb vsn vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=4 ad=1.16 l=0.5 nf=1 ps=8.58 as=1.16 pd=8.58
+X163 vdd bandb vsn vdd sky130_fd_pr__pfet_01v8
++ w=8 ad=2.32 l=0.5 nf=1 ps=16.58 as=2.32 pd=16.58
 X164 vtp ibias tp vdd sky130_fd_pr__pfet_01v8_lvt
 + ad=0.1218 w=0.42 pd=1.42 as=0.1218 ps=1.42 nf=1 l=20
 X165 vdd ibias sp vdd sky130_fd_pr__pfet_01v8_lvt
@@ -466,8 +466,8 @@ X231 vss cmc ykn vss sky130_fd_pr__nfet_01v8_lvt
 + ad=0.1218 nf=1 l=16 w=0.42 pd=1.42 as=0.1218 ps=1.42
 X232 vdd ibias outn vdd sky130_fd_pr__pfet_01v8_lvt
 + ad=0.1218 l=20 pd=1.42 ps=1.42 as=0.1218 w=0.42 nf=1
-X233 vtn bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt
-+ l=0.5 w=4 as=1.16 pd=8.58 ps=8.58 nf=1 ad=1.16
+X233 vtn bandb vdd vdd sky130_fd_pr__pfet_01v8
++ l=0.5 w=8 as=2.32 pd=16.58 ps=16.58 nf=1 ad=2.32
 X234 vss fb g vss sky130_fd_pr__nfet_01v8_lvt
 + pd=1.42 ps=1.42 ad=0.1218 l=16 nf=1 as=0.1218 w=0.42
 X235 yon mb outn vss sky130_fd_pr__nfet_01v8_lvt

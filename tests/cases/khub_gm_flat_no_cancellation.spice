@@ -96,8 +96,8 @@ X46 vss ma ydp vss sky130_fd_pr__nfet_01v8_lvt
 + ad=4.64 ps=32.58 nf=1 l=16 as=4.64 pd=32.58 w=16
 X47 vdd ibias sn vdd sky130_fd_pr__pfet_01v8_lvt
 + l=20 pd=1.42 nf=1 w=0.42 ps=1.42 as=0.1218 ad=0.1218
-X48 vsn bandb vdd vdd sky130_fd_pr__pfet_01v8_lvt
-+ as=1.16 l=0.5 w=4 ad=1.16 ps=8.58 pd=8.58 nf=1
+X48 vsn bandb vdd vdd sky130_fd_pr__pfet_01v8
++ as=2.32 l=0.5 w=8 ad=2.32 ps=16.58 pd=16.58 nf=1
 X49 rn1 g mid mid sky130_fd_pr__pfet_01v8_lvt
 + nf=1 ps=1.42 w=0.42 ad=0.1218 as=0.1218 l=20 pd=1.42
 X50 outn ibias vsn vdd sky130_fd_pr__pfet_01v8_lvt
@@ -186,8 +186,8 @@ X91 sp g rp5 mid sky130_fd_pr__pfet_01v8_lvt
 + l=20 pd=1.42 nf=1 as=0.1218 ad=0.1218 ps=1.42 w=0.42
 X92 vdd ibias sp vdd sky130_fd_pr__pfet_01v8_lvt
 + as=0.1218 pd=1.42 l=20 w=0.42 ad=0.1218 ps=1.42 nf=1
-X93 vdd bandb vtp vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=4 l=0.5 as=1.16 nf=1 pd=8.58 ps=8.58 ad=1.16
+X93 vdd bandb vtp vdd sky130_fd_pr__pfet_01v8
++ w=8 l=0.5 as=2.32 nf=1 pd=16.58 ps=16.58 ad=2.32
 X94 yop ma outp vss sky130_fd_pr__nfet_01v8_lvt
 + as=4.64 ad=4.64 nf=1 w=16 pd=32.58 ps=32.58 l=0.5
 X95 vsp ibias outp vdd sky130_fd_pr__pfet_01v8_lvt
@@ -378,8 +378,8 @@ X187 tn ibias vtn vdd sky130_fd_pr__pfet_01v8_lvt
 + ps=1.42 nf=1 pd=1.42 l=20 as=0.1218 ad=0.1218 w=0.42
 X188 rp4 g mid mid sky130_fd_pr__pfet_01v8_lvt
 + w=0.42 pd=1.42 as=0.1218 ad=0.1218 l=20 nf=1 ps=1.42
-X189 vdd bandb vsp vdd sky130_fd_pr__pfet_01v8_lvt
-+ as=1.16 pd=8.58 nf=1 ad=1.16 l=0.5 w=4 ps=8.58
+X189 vdd bandb vsp vdd sky130_fd_pr__pfet_01v8
++ as=2.32 pd=16.58 nf=1 ad=2.32 l=0.5 w=8 ps=16.58
 X190 un inn sn sn sky130_fd_pr__pfet_01v8_lvt
 + ad=5.8 ps=40.58 l=12 w=20 as=5.8 pd=40.58 nf=1
 X191 vss outp tp tp sky130_fd_pr__pfet_01v8_lvt
@@ -462,8 +462,8 @@ X229 vdd ibias tp vdd sky130_fd_pr__pfet_01v8_lvt
 + as=0.1218 ad=0.1218 nf=1 ps=1.42 l=20 w=0.42 pd=1.42
 X230 vsn ibias outn vdd sky130_fd_pr__pfet_01v8_lvt
 + ps=1.42 pd=1.42 as=0.1218 l=20 nf=1 w=0.42 ad=0.1218
-X231 vdd bandb vtn vdd sky130_fd_pr__pfet_01v8_lvt
-+ ad=1.16 nf=1 l=0.5 w=4 pd=8.58 as=1.16 ps=8.58
+X231 vdd bandb vtn vdd sky130_fd_pr__pfet_01v8
++ ad=2.32 nf=1 l=0.5 w=8 pd=16.58 as=2.32 ps=16.58
 X232 vss fb g vss sky130_fd_pr__nfet_01v8_lvt
 + ad=0.1218 l=16 pd=1.42 ps=1.42 as=0.1218 w=0.42 nf=1
 X233 outn mb yon vss sky130_fd_pr__nfet_01v8_lvt

@@ -37,7 +37,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## khub4
 
-- **The MS share's source switch dropped 2.9 mV at slow** (khub_gm alone, band 1, outputs at 0.5 V). The first drawing used standard-vt pfet_01v8 switches of 1/1, whose threshold is near the 1.2 V supply at slow, so the 42.5 nA of the 17 switched MS units took 2.9 mV (1.7 mV at tt). In weak inversion that lowers the switched units' current by several percent, and with it the CMFB sinks' idle current. In a CI run of that drawing, stopped during khub4, khub's cm_50hz read 30.4 uV in one of its 8 samples at tt against 30 uV. Fix: the four source switches are pfet_01v8_lvt of 4/0.5, which drop 0.12 mV at slow and 0.10 mV at tt. A run of cm_50hz at tt on the redrawn cell gave 9.2 to 22.7 uV. Every sample is a new mismatch draw after a redrawing, so that run does not show how much of the change was the switch.
+- **The MS share's source switch dropped 2.9 mV at slow, and an lvt switch leaked at fast** (khub_gm alone, outputs at 0.5 V). The first drawing used standard-vt pfet_01v8 switches of 1/1, whose threshold is near the 1.2 V supply at slow, so the 42.5 nA of the 17 switched MS units took 2.9 mV in band 1 (1.7 mV at tt). In weak inversion that lowers the switched units' current by several percent, and with it the CMFB sinks' idle current. In a CI run of that drawing, stopped during khub4, khub's cm_50hz read 30.4 uV in one of its 8 samples at tt against 30 uV. lvt switches of 4/0.5 dropped 0.12 mV, but when off in band 0 at fast they held the MS share's sources only 75 mV below vdd, so a few nA still flowed. In the whole CI run of commit 8631404, khub4's band-0 noise at fast read 160 uV and the output common mode did not settle after a band change at fast. Fix: standard-vt switches of 8/0.5, which drop 0.23 mV at slow when on and, when off at fast, let the MS share's sources fall 346 mV below vdd, as the 1/1 switch did. Every sample is a new mismatch draw after a redrawing, so the cm_50hz figures of the runs do not show how much of each change was the switch.
 - **THD in the 40 Hz band at -38.1 dB at slow, against -40 dB** (thd4, every candidate of the first cut, and -38.08 dB in the whole khub4 sign-off on the work tree before the final commit, with -39.35 dB at tt). The cascade keeps about 3.6 dB more third harmonic than one cell at 10 Hz, and one cell on khub4's bias gives -41.8 dB at slow. A cell with MR chains of three in series and MF at 2/1 reaches -40.2 dB on a schematic copy, but it lowers khub_gm's Gm by 10%, which would move khub's cutoff at tt from 246.6 to 225.3 Hz and needs the drawn cell changed. Not fixed, pending as thd_band0.
 - **Two of the 40 slow samples found no operating point that the trim search trusts** (samples 5 and 17 of a whole khub4 run on the work tree, with the standard-vt source switches of the entry above). At slow the operating point of khub4 went through gmin stepping on nearly every code, and in these samples gmin and source stepping both failed, so ngspice took the operating point from a transient. That state had the bias splitter's turn-around node at 0.14 V and the outputs near 0.44 V, with a 150 Hz gain of -130 dB or a cutoff near 10 Hz, so trim4 stopped the run. Neither KLU nor 1 TOhm from every node to ground (rshunt) found the right state for sample 5. After the source switches became lvt, `signoff sim signoff/khub4.toml trim4 --corner slow` found an operating point in all 40 samples (gain -0.78 to +0.16 dB in the 150 Hz band and -0.70 to +0.19 dB in the 40 Hz band, all 40 in window). The samples are new mismatch draws after the redrawing, and the cause was not isolated, so trim4 still stops a run whose operating point comes from a transient.
 

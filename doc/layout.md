@@ -4,7 +4,7 @@ Three blocks are drawn, the transconductor, the bias splitter and the capacitor 
 
 ## khub_gm
 
-The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour. The band inverter and the eight drain switches are standard-vt nfet_01v8 and pfet_01v8 devices, named in full, and the four source switches are lvt.
+The transconductor is built from pfet_01v8_lvt and nfet_01v8_lvt devices. A bare pfet or nfet in a `group` line means the lvt flavour. The band inverter and the twelve steering switches are standard-vt nfet_01v8 and pfet_01v8 devices, named in full.
 
 ![khub_gm layout](khub_gm_layout.png)
 
