@@ -42,21 +42,21 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit ff94fea with an empty HOME on 2026-12-25 (exit 0 in 14.7 minutes on 8 cores; khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS). The commits after it change only documents and the Makefile's sim-tt list. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit 104abfc with an empty HOME on 2026-12-25 (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The commits after it change only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | cutoff at code 011 (Hz) | 190 to 320 | 246.7 | 231.6 | 257.0 | met |
 | trimmed cutoff (Hz) | 230 to 270 | 246.7 | 247.7 | 257.0 | met |
-| gain at 10 Hz (dB) | -1 to +1 | -0.09 | -0.15 | -0.06 | met |
-| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.57 to +0.26 | | met |
+| gain at 10 Hz (dB) | -1 to +1 | -0.09 | -0.14 | -0.06 | met |
+| gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.45 to +0.13 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |
 | THD, 20 Hz, 100 mV peak (dB) | at most -40 | -52.5 | -50.7 | -54.5 | met (stretch -50 met) |
-| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 48.1 | 45.0 | 53.8 | met (stretch 40 missed) |
+| input-referred noise, 0.5 to 250 Hz (uV rms) | at most 70 | 48.0 | 44.9 | 53.8 | met (stretch 40 missed) |
 | supply power (uW) | at most 3 | 1.65 | | | met |
 | 40 Hz gain in transient (dB) | -1 to +1 | -0.21 | | | met |
 | 2 kHz against 40 Hz (dB) | at least 30 | 35.7 | 36.4 | 35.2 | met |
-| CM loop phase margin, worst loop (deg) | at least 45 | 66.5 | 67.3 | 66.0 | met |
+| CM loop phase margin, worst loop (deg) | at least 45 | 66.4 | 67.3 | 66.0 | met |
 | start-up (ms) | at most 10 | 1.04 | 1.19 | 0.87 | met |
 | model against transistors on the cutoff (%) | at most 3 | 0.19 | 0.24 | 0.16 | met |
 
@@ -66,31 +66,31 @@ The project's own rows are in the same run:
 |---|---|---|---|---|---|
 | saturation margin (UT) | at least 4 | 9.49 | 6.75 | 4.03 | met |
 | itune pin, inputs at 0.45 V (V) | at least 0.25 | 0.381 | 0.435 | 0.296 | met |
-| level-shift loop phase margin, worst cell (deg) | at least 45 | 55.6 | 57.8 | 56.9 | met |
+| level-shift loop phase margin, worst cell (deg) | at least 45 | 55.5 | 57.8 | 56.9 | met |
 | MR's gates settled after power-up (ms) | at most 10 | 1.30 | 1.47 | 1.14 | met |
-| the same, iref 3 ms late (ms) | at most 10 | 4.29 | 4.46 | 4.17 | met |
+| the same, iref 3 ms late (ms) | at most 10 | 4.29 | 4.47 | 4.17 | met |
 | 10 Hz gain change, input CM 0.45 to 0.55 V (dB) | at most 0.05 | 0.005 | 0.034 | 0.030 | met |
-| 50 Hz output for a 100 mV peak 50 Hz input CM, 8 samples (uV) | at most 30 | 9.2 to 22.7 | | | met |
+| 50 Hz output for a 100 mV peak 50 Hz input CM, 8 samples (uV) | at most 30 | 10.7 to 21.7 | | | met |
 | one cell's HD3, 100 mV peak (dB) | at most -48 | -43.4 | -42.3 | -45.0 | missed, pending |
 | Gm change with input CM (%/mV) | within 0.3 | 0.0005 | 0.0033 | 0.0034 | met |
-| trim span up, code 111 over 011 | at least 1.21 | 1.266 | 1.266 | 1.266 | met |
+| trim span up, code 111 over 011 | at least 1.21 | 1.266 | 1.265 | 1.265 | met |
 | trim span down, code 000 over 011 | at most 0.84 | 0.774 | 0.775 | 0.775 | met |
 | model filter cutoff at code 011 (Hz) | 190 to 320 | 246.2 | 231.0 | 256.6 | met |
 | model against transistors on THD (dB) | at most 3, stretch | 0.29 | 0.52 | 0.34 | met |
-| model against transistors on noise (%) | at most 10, stretch | 1.8 | 2.1 | 1.8 | met |
-| THD at code 000 (dB) | at most -40 | -48.6 | -46.8 | -50.5 | met |
+| model against transistors on noise (%) | at most 10, stretch | 1.8 | 1.9 | 1.8 | met |
+| THD at code 000 (dB) | at most -40 | -48.6 | -46.7 | -50.5 | met |
 | THD at code 111 (dB) | at most -40 | -56.3 | -54.4 | -58.3 | met |
 | start-up, iref 3 ms late, outputs (ms) | at most 10 | 4.03 | 4.18 | 3.91 | met |
-| start-up, iref 3 ms late, node 1 (ms) | at most 10 | 4.03 | 4.19 | 3.91 | met |
+| start-up, iref 3 ms late, node 1 (ms) | at most 10 | 4.04 | 4.19 | 3.92 | met |
 | bias output error down to 0.25 V on itune (%) | at most 1 | 0.031 | 0.028 | 0.038 | met |
-| output noise at code 011 (uV rms) | at most 70, stretch | 43.4 | 40.7 | 48.8 | met |
-| untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.11 | | missed by 1% |
+| output noise at code 011 (uV rms) | at most 70, stretch | 43.4 | 40.6 | 48.8 | met |
+| untrimmed offset, sigma of 40 slow samples (mV) | at most 8, stretch | | 8.96 | | missed by 12% |
 
-The untrimmed differential output offset over the 40 slow samples of the same run has a mean of -0.8 mV, a sigma of 8.11 mV and a range of -17.5 to +14.1 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
+The untrimmed differential output offset over the 40 slow samples of the same run has a mean of -0.1 mV, a sigma of 8.96 mV and a range of -20.2 to +15.9 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
 
-The same run spent 10.6 minutes on khub's rows and 2.6 minutes on its two planted faults. Its benches used 76 CPU-minutes, most of them in the trim search (28), the model bench (10), the model's cutoff bench (6) and the transient tones (tran 8, thd_codes 4.4, cm_50hz 4.3, thd 3.3). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.8 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
+The same run spent 10.0 minutes on khub's rows and 2.6 minutes on its two planted faults. Its benches used 75 CPU-minutes, most of them in the trim search (25), the model bench (10), the model's cutoff bench (6) and the transient tones (tran 8, thd_codes 4.8, cm_50hz 4.6, thd 3.1). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.85 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
 
-Outside CI, on the circuit of the same CI run (commit e8800be, every block extracted) and on 2026-12-25:
+Outside CI, on the circuit of an earlier CI run (commit e8800be, before khub_gm had its band steering, every block extracted) and on 2026-12-25:
 
 - `make gm-mismatch` gives a khub_gm Gm of 139.13 nS mean and 1.77 nS sigma over 300 mismatch samples at tt (sigma/mean 1.27%), on the extracted cell with ideal bias currents. The target exits non-zero because cell_hd3 misses in every sample.
 - `make crossings` gives an untrimmed cutoff of 205.1 Hz at ss, 1.2 V, 70 C with capacitance high, 289.4 Hz at ff, 1.5 V, 0 C with capacitance low, and 202.2 Hz at ff, 1.2 V, 70 C with capacitance high. The trim search brings them to 247.0 Hz (code 110), 247.1 Hz (code 001) and 255.9 Hz (code 111), with 52.1, 46.3 and 51.6 uV rms of noise. The itune pin stays at 0.287 V or more and the saturation margin at 4.03 UT or more. The target exits non-zero because the stretch noise row and cell_hd3 (-43.0 to -45.0 dB) miss there too.
@@ -99,7 +99,7 @@ Outside CI, on the circuit of the same CI run (commit e8800be, every block extra
 - `make trim-step` changes the code from 011 to 111 and from 111 to 000 under a 20 Hz, 50 mV tone at tt and fast. The output departs from the new code's settled waveform by at most 2.9 mV and is back within 1 mV in 1.0 ms, and the output common mode dips to 0.448 V and is back within 5 mV in 0.3 ms. No latch.
 - `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code, with the model fitted on the extracted netlist, in 27 to 38 s of ngspice CPU time on a shared machine. Against an ideal Butterworth at the same cutoff, the rms error is 18.9 to 22.0 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
-The drawn blocks take 320.9 x 405.3 um for khub_gm with its band steering (130078 um², so about 0.52 mm² for the four cells of khub and 1.04 mm² for the eight of khub4), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
+The drawn blocks take 320.9 x 409.3 um for khub_gm with its band steering (131361 um², so about 0.53 mm² for the four cells of khub and 1.05 mm² for the eight of khub4), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 
 ## khub4
 
