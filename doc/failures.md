@@ -41,6 +41,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **THD in the 40 Hz band at -38.1 dB at slow, against -40 dB** (thd4, every candidate of the first cut, and -38.08 dB in the whole khub4 sign-off on the work tree before the final commit, with -39.35 dB at tt). The cascade keeps about 3.6 dB more third harmonic than one cell at 10 Hz, and one cell on khub4's bias gives -41.8 dB at slow. A cell with MR chains of three in series and MF at 2/1 reaches -40.2 dB on a schematic copy, but it lowers khub_gm's Gm by 10%, which would move khub's cutoff at tt from 246.6 to 225.3 Hz and needs the drawn cell changed. Not fixed, pending as thd_band0.
 - **Two of the 40 slow samples found no operating point that the trim search trusts** (samples 5 and 17 of a whole khub4 run on the work tree, with the standard-vt source switches of the entry above). At slow the operating point of khub4 went through gmin stepping on nearly every code, and in these samples gmin and source stepping both failed, so ngspice took the operating point from a transient. That state had the bias splitter's turn-around node at 0.14 V and the outputs near 0.44 V, with a 150 Hz gain of -130 dB or a cutoff near 10 Hz, so trim4 stopped the run. Neither KLU nor 1 TOhm from every node to ground (rshunt) found the right state for sample 5. After the source switches became lvt, `signoff sim signoff/khub4.toml trim4 --corner slow` found an operating point in all 40 samples (gain -0.78 to +0.16 dB in the 150 Hz band and -0.70 to +0.19 dB in the 40 Hz band, all 40 in window). The samples are new mismatch draws after the redrawing, and the cause was not isolated, so trim4 still stops a run whose operating point comes from a transient.
 
+- **startup4 did not finish at tt and slow** (whole CI run of 104abfc, signoff's 30-minute limit), after the source switches became standard-vt 8/0.5. With lvt 4/0.5 switches it finished at every corner. Cause not found, not fixed; pending.
+- **Slow sample 29 of trim4 found no trustworthy operating point** in the same run, as samples 5 and 17 did before. Not fixed; pending.
+
 ## Benches
 
 - **ngspice's inoise_total came out NaN at tt** after `alterparam` and `reset` with a linear noise sweep (decade sweeps and runs without `alterparam` were finite). The trim search now integrates the inoise spectrum itself. It removes any old noise file before the run, and a record cut short fails.
