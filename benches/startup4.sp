@@ -5,7 +5,12 @@
 
 * KLU takes about a third less time than the default solver on this netlist, with the
 * same operating point and AC response to 1 ppm. No .noise runs here, which KLU breaks.
-.option klu
+* Gear integration: while ref climbs through the bias sinks' threshold, the inner nodes
+* of their 20 um stacks carry picoamps, and one node of a stack jumps to 0.6 to 0.9 V
+* between neighbours near 0.1 to 0.3 V. Under the trapezoidal rule the step then falls to
+* nanoseconds and the run does not end (slow and tt); gear passes the same event with
+* ordinary steps.
+.option klu method=gear
 
 Vsupply vdd 0 pwl(0 0 100u {vdd})
 Iref vdd iref pwl(0 0 100u 20n)
