@@ -15,6 +15,17 @@ Iref vdd iref 20n
 Vdin din 0 dc 0
 Vband band 0 {vdd}
 
+* Starting guess for the sixteen operating points, as in fixture4.spice: without it each
+* goes through gmin stepping. The solution is still ngspice's own.
+.nodeset v(xbias.ref)=0.64 v(xbias.sum)=0.66 v(iref)=0.56
+.nodeset v(n1ap)=0.5 v(n1an)=0.5 v(ap)=0.5 v(an)=0.5 v(n1bp)=0.5 v(n1bn)=0.5 v(outp)=0.5 v(outn)=0.5
+.nodeset v(ibias1)=0.57 v(ibias2)=0.57 v(ibias3)=0.57 v(ibias4)=0.57
+.nodeset v(ibias5)=0.57 v(ibias6)=0.57 v(ibias7)=0.57 v(ibias8)=0.57
+.nodeset v(itune1)=0.5 v(itune2)=0.5 v(itune3)=0.5 v(itune4)=0.5
+.nodeset v(itune5)=0.5 v(itune6)=0.5 v(itune7)=0.5 v(itune8)=0.5
+.nodeset v(cmoa1)=0.48 v(cmoa2)=0.48 v(cmoa3)=0.48 v(cmoa4)=0.48
+.nodeset v(cmob1)=0.48 v(cmob2)=0.48 v(cmob3)=0.48 v(cmob4)=0.48
+
 Xbias vdd 0 iref trim0 trim1 trim2 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8
 + itune1 itune2 itune3 itune4 itune5 itune6 itune7 itune8 khub4_bias
 
