@@ -163,12 +163,16 @@ def model_environment(osdi, folder):
         stale.unlink()
 
 
-def run_deck(folder, name, deck, complete=None):
-    """Run one deck in batch mode in folder and return its output.
+def corner_run():
+    """True at a corner, where signoff sets no seed; a mismatch sample has one."""
+    return not os.environ.get("SIGNOFF_SEED", "").strip()
+
+
+def run_batch(folder, name, deck):
+    """Run one deck in batch mode in folder and return ngspice's (stdout, stderr).
 
     The deck goes to NAME.sp and ngspice's output to NAME.log and NAME.err. A
-    non-zero exit or any line starting with "error" raises OutputError, as does
-    an output that never prints "COMPLETE = 1" when complete is given.
+    non-zero exit raises OutputError.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -182,9 +186,19 @@ def run_deck(folder, name, deck, complete=None):
     (folder / f"{name}.err").write_text(result.stderr)
     if result.returncode != 0:
         raise OutputError(f"ngspice exited with {result.returncode} on {name}; see {folder / (name + '.err')}")
-    for line in (result.stderr + result.stdout).splitlines():
+    return result.stdout, result.stderr
+
+
+def run_deck(folder, name, deck, complete=None):
+    """Run one deck with run_batch and return its output.
+
+    Any line starting with "error" raises OutputError, as does an output that
+    never prints "COMPLETE = 1" when complete is given.
+    """
+    stdout, stderr = run_batch(folder, name, deck)
+    for line in (stderr + stdout).splitlines():
         if line.strip().lower().startswith("error"):
             raise OutputError(f"ngspice on {name}: {line.strip()}")
-    if complete is not None and read_figures(result.stdout, f"{name} output").get(complete) != 1:
+    if complete is not None and read_figures(stdout, f"{name} output").get(complete) != 1:
         raise OutputError(f"{name} output is truncated (no {complete} line)")
-    return result.stdout
+    return stdout

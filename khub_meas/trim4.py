@@ -1,6 +1,7 @@
 """khub4 trim search: one code for both bands, predicted from code 011 and confirmed."""
 
 import re
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -51,8 +52,12 @@ def label(band):
 # Search in ngspice
 #
 # The deck mirrors search() below. Each code is measured in both bands, band 1
-# first, by alter of the band and trim sources and with no reset, so the netlist
-# is parsed once and the mismatch draw made at parse time is kept.
+# first. alterparam sets the band and the code, and reset rebuilds the circuit,
+# which keeps the mismatch draw made when the netlist was read. Each operating
+# point then starts afresh from fixture4's nodeset. An alter of the band and trim
+# sources without reset started each one from the last, in the other band, and
+# at slow about one sample in 40 found no operating point by gmin or source
+# stepping.
 #
 # A failed meas keeps its vector as it was, so each figure has a name of its own
 # and a sentinel first. meas rounds its result to 7 digits and prints it so, and
@@ -64,10 +69,9 @@ def label(band):
 # refuse .noise, hence delete all before it.
 _MEASURE = """\
       destroy all
-      alter vband dc = {band_volts}
-      alter vtrim2 dc = $&trim2_volts
-      alter vtrim1 dc = $&trim1_volts
-      alter vtrim0 dc = $&trim0_volts
+      alterparam band = {band}
+      alterparam code = $k
+      reset
       ac dec {per_decade} {sweep_low} {sweep_high}
       let gain = {response}
       let gain_{name}_code$k = -1000
@@ -91,15 +95,26 @@ _MEASURE = """\
 
 _NOISE = """\
   destroy all
-  alter vband dc = {band_volts}
-  alter vtrim2 dc = $&trim2_volts
-  alter vtrim1 dc = $&trim1_volts
-  alter vtrim0 dc = $&trim0_volts
+  alterparam band = {band}
+  alterparam code = $k
+  reset
   delete all
   noise v(outp,outn) vdin lin {points} {low} {high}
   setplot previous
   wrdata {record} inoise_spectrum
 """
+
+# the best measured code, kept, with its worse band's error, kept_worse; a
+# later code must beat it by TIE
+_KEPT = """\
+let kept = -1
+let kept_worse = 1e30
+foreach k 0 1 2 3 4 5 6 7
+  if worse[$k] < kept_worse - {tie}
+    let kept = $k
+    let kept_worse = worse[$k]
+  end
+end"""
 
 _CONTROL = """\
 .options keepopinfo
@@ -124,9 +139,6 @@ while $searching > 0
   * every wanted code in both bands
   foreach k 0 1 2 3 4 5 6 7
     if wanted[$k] > measured[$k]
-      let trim2_volts = {vdd} * floor($k / 4)
-      let trim1_volts = {vdd} * (floor($k / 2) - 2 * floor($k / 4))
-      let trim0_volts = {vdd} * ($k - 2 * floor($k / 2))
 {measure}
       let measured[$k] = 1
       if fc_{band1}[$k] > 0
@@ -196,14 +208,7 @@ while $searching > 0
         end
       end
       if $full = 0
-        let kept = -1
-        let kept_worse = 1e30
-        foreach k 0 1 2 3 4 5 6 7
-          if worse[$k] < kept_worse - {tie}
-            let kept = $k
-            let kept_worse = worse[$k]
-          end
-        end
+{kept_inner}
         set keep = "$&kept"
         foreach step -1 1
           let adjacent = $keep + $step
@@ -237,22 +242,12 @@ while $searching > 0
 end
 
 * best measured code
-let kept = -1
-let kept_worse = 1e30
-foreach k 0 1 2 3 4 5 6 7
-  if worse[$k] < kept_worse - {tie}
-    let kept = $k
-    let kept_worse = worse[$k]
-  end
-end
+{kept}
 echo "trim4_full_search = $full"
 echo "trim4_code = $&kept"
 if kept >= 0
   if {noise} = 1
     set k = "$&kept"
-    let trim2_volts = {vdd} * floor($k / 4)
-    let trim1_volts = {vdd} * (floor($k / 2) - 2 * floor($k / 4))
-    let trim0_volts = {vdd} * ($k - 2 * floor($k / 2))
 {noise_runs}
   end
 end
@@ -271,25 +266,25 @@ def noise_record(band):
     return f"noise_{label(band)}.txt"
 
 
-def control(vdd, noise=True):
+def control(noise=True):
     """The deck's .control section: code 011, the predicted codes, and .noise with noise set."""
-    vdd = float(vdd)
     measure = "".join(_MEASURE.format(
-        name=label(band), band_volts=f"{vdd * band:g}", per_decade=SWEEP_PER_DECADE,
+        name=label(band), band=band, per_decade=SWEEP_PER_DECADE,
         sweep_low=f"{SWEEP_HZ[band][0]:g}", sweep_high=f"{SWEEP_HZ[band][1]:g}",
         response=RESPONSE, reference=f"{REFERENCE_HZ[band]:g}",
         stopband=f"{STOPBAND_HZ[band]:g}") for band in BANDS)
     noise_runs = "".join(_NOISE.format(
-        band_volts=f"{vdd * band:g}", points=noise_points(band), low=f"{NOISE_LOW_HZ:g}",
+        band=band, points=noise_points(band), low=f"{NOISE_LOW_HZ:g}",
         high=f"{TARGET_HZ[band]:g}", record=noise_record(band)) for band in BANDS)
     law = "\n".join(f"let law[{code}] = {ratio!r}" for code, ratio in enumerate(CODE_LAW))
+    kept = _KEPT.format(tie=f"{TIE:g}")
     return _CONTROL.format(
-        law=law, start=DEFAULT_CODE, vdd=f"{vdd:g}", band1=label(1), band0=label(0),
+        kept=kept, kept_inner=textwrap.indent(kept, " " * 8), law=law, start=DEFAULT_CODE, band1=label(1), band0=label(0),
         measure=measure.rstrip("\n"), low_scale=repr(SCALES[0]), high_scale=repr(SCALES[1]),
         tie=f"{TIE:g}", margin=f"{MARGIN:g}", noise=int(bool(noise)), noise_runs=noise_runs.rstrip("\n"))
 
 
-def build_deck(header, netlist, root, vdd, noise=True):
+def build_deck(header, netlist, root, noise=True):
     """Deck for one corner or sample: the trim search, then .noise at the kept code with noise set."""
     root = Path(root).resolve()
     lines = [
@@ -308,7 +303,7 @@ def build_deck(header, netlist, root, vdd, noise=True):
     # a run without noise (a mismatch sample) uses it
     if not noise:
         lines[-1:-1] = [".options klu"]
-    return "\n".join(lines) + "\n" + control(vdd, noise)
+    return "\n".join(lines) + "\n" + control(noise)
 
 
 _MEAS_FAILURE = re.compile(r"^Error: measure\s+(gain|loss|fc_line)_(150|40)_code\d\b")

@@ -360,7 +360,7 @@ def behavioural_search(folder, fc_150, fc_40, noise=True, **khub4):
         "Vsupply vdd 0 {vdd}",
         "Iref vdd iref 20n",
         "Vdin din 0 dc 0 ac 1",
-        trim4.control(1.3, noise),
+        trim4.control(noise),
     ])
     (folder / "trim4.sp").write_text(deck)
     (folder / ".spiceinit").write_text(trim4.SPICEINIT)
@@ -395,7 +395,9 @@ def test_deck_on_a_behavioural_filter(tmp_path, fc_150, fc_40, measured, code):
         for band, corner in ((1, fc_150), (0, fc_40)):
             expected = fourth_order_cutoff(corner * trim4.CODE_LAW[chosen])
             assert run.fc_hz[band, chosen] == pytest.approx(expected, rel=2e-3)
-            assert run.vcm_v[band, chosen] == pytest.approx(0.5 + chosen * 1e-3, abs=1e-9)
+            # fixture4's nodeset starts the outputs at 0.5 V, and Newton's method stops
+            # within its tolerance (0.05 uV here), far inside the 1 mV between codes
+            assert run.vcm_v[band, chosen] == pytest.approx(0.5 + chosen * 1e-3, abs=1e-6)
             assert run.gain_db[band, chosen] == pytest.approx(0, abs=1e-3)
     records = {band: read_wrdata(tmp_path / trim4.noise_record(band), ["inoise_spectrum"], scale="frequency")
                for band in trim4.BANDS}
@@ -442,15 +444,16 @@ def test_deck_leaves_out_a_code_without_cutoff(tmp_path):
 
 
 def test_deck_shape():
-    deck = trim4.build_deck("/kit/header.spice", "/run/cells.spice", ROOT, 1.2)
+    deck = trim4.build_deck("/kit/header.spice", "/run/cells.spice", ROOT)
     assert f".include {ROOT / 'benches' / 'fixture4.spice'}" in deck
     assert ".options keepopinfo\n.control" in deck
-    assert "alter vband dc = 1.2\n" in deck and "alter vband dc = 0\n" in deck
+    assert "alterparam band = 1\n" in deck and "alterparam band = 0\n" in deck
+    assert deck.count("alterparam code = $k\n      reset\n") == 2
     assert "ac dec 50 10 700" in deck and "ac dec 50 5 200" in deck
     assert "noise v(outp,outn) vdin lin 300 0.5 150" in deck
     assert "noise v(outp,outn) vdin lin 80 0.5 40" in deck
-    assert "reset" not in deck and "alterparam" not in deck
-    sample = trim4.build_deck("/kit/header.spice", "/run/cells.spice", ROOT, 1.2, noise=False)
+    assert "alter v" not in deck
+    sample = trim4.build_deck("/kit/header.spice", "/run/cells.spice", ROOT, noise=False)
     assert "if 0 = 1" in sample
     assert ".options klu\n" in sample and "klu" not in deck
     assert deck.rstrip().endswith(".end")
@@ -493,7 +496,7 @@ def test_bench_at_a_corner(tmp_path):
     values = printed(result)
     assert float(values["code"]) == 3
     assert float(values["noise_40_uvrms"]) == pytest.approx(resistor_noise(40), rel=1e-3)
-    assert "alter vband dc = 1.3" in (tmp_path / "run" / "trim4.sp").read_text()
+    assert "alterparam band = 0" in (tmp_path / "run" / "trim4.sp").read_text()
 
 
 def test_bench_in_a_sample(tmp_path):
