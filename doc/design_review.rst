@@ -373,12 +373,12 @@ The khub4 plan was read again against the cell as built with its level shift. It
    * - G3
      - Sign-off time. Measuring both bands at every code in 43 runs would take about 456 CPU-minutes.
      - serious
-     - trim4 measures both bands at code 011 in one ngspice run, predicts the code from khub's code law and confirms both bands there, adding a neighbour only where a 1% error in the prediction would change the choice. Band and code change by altering the pin sources, so the netlist is parsed once a run. .noise runs at the corners only.
+     - trim4 measures both bands at code 011 in one ngspice run, predicts the code from khub's code law and confirms both bands there, adding a neighbour only where a 1% error in the prediction would change the choice. Band and code change by alterparam and reset, which keep the sample's mismatch draw, so every operating point starts afresh from the nodeset of the bench's fixture (with alter of the pin sources and no reset, about one slow sample in 40 found no operating point). .noise runs at the corners only.
      - tests/test_trim4.py (targets beyond both ends of the code range, a prediction near a half step and far from it, a missing measure, damaged logs, the worse band in both orders, the deck on a behavioural khub4); the CPU time of every khub4 bench in the closing note of the change.
    * - G4
      - Passband gain under mismatch. Two stages double the nominal loss and widen the spread by the square root of two, so the worst of 40 samples may pass -1 dB.
      - moderate
-     - Measured in every sample in both bands. In the trim bench at slow on the final cells (``signoff sim``, 40 samples), the gain spans -0.78 to +0.16 dB in the 150 Hz band and -0.70 to +0.19 dB in the 40 Hz band, inside the 1 dB row and just past the 0.7 dB target in the 150 Hz band. A cascode on MO is the next step for the target.
+     - Measured in every sample in both bands. In the whole khub4 sign-off on the work tree at commit 0b35d6d (40 slow samples), the gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band, inside the 1 dB row and past the 0.7 dB target in both bands. A cascode on MO is the next step for the target.
      - rows gain150_mismatch and gain40_mismatch (40 samples at slow).
 
 khub4 candidates

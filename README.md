@@ -140,6 +140,42 @@ The ports are khub's with the band pin added.
 | trim2, trim1, trim0 | input | static code, trim2 is the MSB, default 011 |
 | band | input | static, 1 selects 150 Hz, 0 selects 40 Hz |
 
+### khub4 results
+
+Every figure below is from one whole `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d on 2026-12-25, with only documents changed since (SIGNOFF OPEN, with only the pending row thd_band0 failing, and the planted fault caught). Every bench simulates the extracted khub_gm in all eight instances; khub4_bias and the two capacitor arrays are schematics. The rows are the project's own, with the bounds of the khub4 plan. Power is judged at tt and printed at every corner by the start-up bench.
+
+| row | bound | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| cutoff at code 011, 150 Hz band (Hz) | 114 to 192 | 148.6 | 139.0 | 155.2 | met |
+| cutoff at code 011, 40 Hz band (Hz) | 30.4 to 51.2 | 40.29 | 37.77 | 42.02 | met |
+| trimmed cutoff, 150 Hz band (Hz) | 138 to 162 | 148.6 | 148.6 | 144.0 | met |
+| trimmed cutoff, 40 Hz band (Hz) | 36.8 to 43.2 | 40.29 | 40.39 | 38.95 | met |
+| passband gain, 150 Hz band (dB) | -1 to +1 | -0.18 | -0.29 | -0.11 | met |
+| passband gain, 40 Hz band (dB) | -1 to +1 | -0.15 | -0.25 | -0.09 | met |
+| attenuation at 4 fc, 150 Hz band (dB) | at least 45 | 47.6 | 46.8 | 49.3 | met |
+| attenuation at 4 fc, 40 Hz band (dB) | at least 45 | 47.2 | 46.4 | 48.8 | met |
+| THD, 20 Hz, 100 mV peak, 150 Hz band (dB) | at most -40 (target -43) | -43.1 | -41.5 | -44.8 | met (target -43 missed) |
+| THD, 10 Hz, 100 mV peak, 40 Hz band (dB) | at most -40 (target -43) | -39.4 | -38.1 | -40.9 | missed, pending |
+| input-referred noise, 150 Hz band (uV rms) | at most 70 | 55.5 | 53.2 | 61.9 | met |
+| input-referred noise, 40 Hz band (uV rms) | at most 70 | 53.3 | 51.3 | 58.8 | met |
+| supply power, 150 Hz band (uW) | at most 3 | 2.93 |  |  | met |
+| supply power, 40 Hz band (uW) | at most 3 | 1.84 |  |  | met |
+| start-up, 150 Hz band (ms) | at most 10 | 1.62 | 1.84 | 1.43 | met |
+| start-up, 40 Hz band (ms) | at most 10 | 1.81 | 2.10 | 1.57 | met |
+| band change 1 to 0, output CM back (ms) | at most 10 | 0.269 | 0.223 | 0.266 | met |
+| band change 0 to 1, output CM back (ms) | at most 10 | 0.049 | 0.040 | 0.066 | met |
+| stage A's output CM, slowest of the four cases (ms) | at most 10 | 1.91 | 2.26 | 1.60 | met |
+| CM loop phase margin, worst loop, 150 Hz band (deg) | at least 45 | 57.0 | 57.3 | 55.7 | met |
+| CM loop phase margin, worst loop, 40 Hz band (deg) | at least 45 | 58.9 | 60.2 | 57.6 | met |
+| Gm in band 0 over band 1 | 0.2645 to 0.2809 | 0.2704 | 0.2703 | 0.2709 | met |
+| saturation margin, 150 Hz band (UT) | at least 4 | 9.49 | 6.75 | 4.03 | met |
+| saturation margin, 40 Hz band (UT) | at least 4 | 9.56 | 6.78 | 4.05 | met |
+| itune pin, 40 Hz band, inputs at 0.45 V (V) | at least 0.25 | 0.380 | 0.434 | 0.295 | met |
+
+Over the 40 slow mismatch samples of the same run, each trimmed in both bands at its own code (code 100 or 101), the passband gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band (rows at -1 to +1 dB, met), and all 40 samples have both trimmed cutoffs and output common modes in window (row at least 95%, met). The untrimmed differential output offset at code 011 has a sigma of 11.8 mV in the 150 Hz band and 17.7 mV in the 40 Hz band, against khub's 8 mV; it is reported and not judged. THD in the 40 Hz band misses at slow and tt, because the cascade keeps about 3.6 dB more third harmonic than one cell; doc/design_review.rst has the three candidates and signoff/pending the attempts.
+
+The same run spent 7.3 minutes on khub4's rows and 10 s on its planted fault, on 8 cores. Its benches used 55 CPU-minutes: the trim search 31 (43 runs, the longest 85 s), thd4 12, startup4 10, cmloop4 1.7 and the rest under 0.2.
+
 ## Running it
 
 On a fresh machine, from the repository root, this installs what the project needs, builds everything, runs the tests and the whole sign-off:

@@ -68,14 +68,14 @@ The whole CI run of 2026-12-25 on commit d2a9930 gave SIGNOFF PASS for `signoff 
 | extracted wiring capacitance | 8900 fF |
 | Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00047 to 0.0034 %/mV over the three corners |
 
-With band steering drawn, `signoff run signoff/khub_gm.toml` on the work tree of 2026-12-25 (before commit) gave SIGNOFF PASS in 32 s, with the planted fault caught by LVS:
+With band steering drawn and the standard-vt 8/0.5 source switches, the whole CI run of 2026-12-25 on commit 104abfc gave SIGNOFF PASS for `signoff run signoff/khub_gm.toml`, with the planted fault caught by LVS:
 
 | figure | value |
 |---|---|
-| drawn size | 320.9 x 402.3 um (129113 um²) |
+| drawn size | 320.9 x 409.3 um (131359 um²) |
 | devices matched by LVS | 259 and the 12 ports, dummies dropped |
-| extracted wiring capacitance | 9542 fF |
-| Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00056 to 0.0034 %/mV over the three corners |
+| extracted wiring capacitance | 9580 fF |
+| Gm change per mV of input common mode on the extracted cell, limit ±0.3 %/mV | 0.00054 to 0.0034 %/mV over the three corners |
 
 signoff/khub.toml carries the layout key of khub_gm, so every bench of the filter simulates the extracted cell in all four instances.
 
