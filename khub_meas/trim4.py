@@ -54,10 +54,9 @@ def label(band):
 # The deck mirrors search() below. Each code is measured in both bands, band 1
 # first. alterparam sets the band and the code, and reset rebuilds the circuit,
 # which keeps the mismatch draw made when the netlist was read. Each operating
-# point then starts afresh from fixture4's nodeset. An alter of the band and trim
-# sources without reset started each one from the last, in the other band, and
-# at slow about one sample in 40 found no operating point by gmin or source
-# stepping.
+# point then starts afresh from fixture4's nodeset. With an alter of the band and
+# trim sources and no reset, about one slow sample in 40 found no operating point
+# by gmin or source stepping.
 #
 # A failed meas keeps its vector as it was, so each figure has a name of its own
 # and a sentinel first. meas rounds its result to 7 digits and prints it so, and

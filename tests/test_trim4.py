@@ -529,3 +529,11 @@ def test_bench_fails_on_a_truncated_log(tmp_path):
     assert result.returncode == 1
     assert result.stderr.startswith("trim4: trim4 output is truncated")
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("band", trim4.BANDS)
+def test_noise_sweep_lands_on_both_band_edges(band):
+    points = trim4.noise_points(band)
+    last = trim4.NOISE_LOW_HZ + (points - 1) * trim4.NOISE_STEP_HZ
+    assert last == pytest.approx(trim4.TARGET_HZ[band], abs=1e-9)
+    assert points == {1: 300, 0: 80}[band]
