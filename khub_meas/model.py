@@ -177,10 +177,17 @@ def _number(value):
     return f"{value:.6e}"
 
 
+def _trim_code(code):
+    """code as a whole number of 0 to 7; any other would drive a trim pin outside the supply."""
+    if code not in range(8):
+        raise ValueError(f"trim code {code!r} is not one of 0 to 7")
+    return int(code)
+
+
 def cell_deck(header, netlist, code=DEFAULT_CODE):
     return _CELL.format(
         header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-        trim=_TRIM.format(code=code),
+        trim=_TRIM.format(code=_trim_code(code)),
         sweep=SWEEP_RANGE_V, sweep_end=SWEEP_RANGE_V + FIT_STEP_V / 2, fit_step=FIT_STEP_V,
         out=OUTPUT_RANGE_V, out_end=OUTPUT_RANGE_V + OUTPUT_STEP_V / 2, out_step=OUTPUT_STEP_V,
         ac_hz=CAPACITANCE_HZ, ac_hz2=2 * CAPACITANCE_HZ, noise_low=NOISE_FIT_HZ[0] / 2, noise_high=NOISE_FIT_HZ[1] * 2)
@@ -209,7 +216,7 @@ def transistor_filter_deck(header, netlist, root, code=DEFAULT_CODE, source=None
     """The whole filter on transistors; by default the model bench's ac, noise and THD runs."""
     root = Path(root).resolve()
     return _TRANSISTOR_FILTER.format(
-        header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=root, code=code,
+        header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=root, code=_trim_code(code),
         source=source or tone_source()) + (control or _filter_control("transistor"))
 
 
@@ -240,7 +247,7 @@ def model_filter_deck(header, root, params, capacitors, code=DEFAULT_CODE, sourc
     root = Path(root).resolve()
     return _MODEL_FILTER.format(
         header=Path(header).resolve(), params=param_lines(params), root=root,
-        capacitors=Path(capacitors).resolve(), code=code,
+        capacitors=Path(capacitors).resolve(), code=_trim_code(code),
         source=source or tone_source()) + (control or _filter_control("model"))
 
 
