@@ -108,7 +108,8 @@ def subcircuit_text(text, name, where="netlist"):
             if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
                 start = number
         elif keyword == ".subckt":
-            raise NetlistError(f"{where}: .subckt {words[1]} opens inside {name}")
+            inner = words[1] if len(words) > 1 else "without a name"
+            raise NetlistError(f"{where}: .subckt {inner} opens inside {name}")
         elif keyword == ".ends":
             return "\n".join(lines[start:number + 1]) + "\n"
     if start is None:

@@ -22,6 +22,9 @@ def read_contributions(path):
         raise OutputError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise OutputError(f"{path}: truncated (last line has no end of line)")
+    for line in text.splitlines():
+        if line.strip() and "=" not in line:
+            raise OutputError(f"{path}: '{line.strip()}' is no 'name = value' line")
     figures = read_figures(text, str(path))
     if TOTAL not in figures:
         raise OutputError(f"{path}: no {TOTAL} line")

@@ -224,3 +224,158 @@ def test_bench_needs_the_netlist(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_NETLIST" in result.stderr
     assert not (tmp_path / "ecg.sp").exists()
+
+
+# beat shape
+
+# angle (rad), amplitude and width of P, Q, R, S and T, as McSharry et al. tabulate them
+PAPER_WAVES = [
+    (-math.pi / 3, 1.2, 0.25),
+    (-math.pi / 12, -5.0, 0.1),
+    (0.0, 30.0, 0.1),
+    (math.pi / 12, -7.5, 0.1),
+    (math.pi / 2, 0.75, 0.4),
+]
+
+
+def closed_form(phase):
+    total = 0.0
+    for angle, amplitude, width in PAPER_WAVES:
+        distance = min((phase - angle + 2 * math.pi * turn for turn in range(-2, 3)), key=abs)
+        total += amplitude * width ** 2 * math.exp(-distance ** 2 / (2 * width ** 2))
+    return total
+
+
+@pytest.mark.parametrize("phase", [0.0, -math.pi / 3, -math.pi / 12, math.pi / 12, math.pi / 2,
+                                   1.0, -2.0, 2.8, math.pi, -math.pi, 4.0, -5.5])
+def test_beat_shape_matches_the_closed_form(phase):
+    assert float(ecg.beat_shape(phase)) == pytest.approx(closed_form(phase), rel=1e-12, abs=1e-15)
+
+
+def test_beat_shape_repeats_every_turn():
+    phase = np.linspace(-math.pi, math.pi, 1001)
+    one_turn = ecg.beat_shape(phase)
+    for turns in (-3, -1, 1, 4):
+        assert np.allclose(ecg.beat_shape(phase + 2 * math.pi * turns), one_turn, rtol=0, atol=1e-12)
+
+
+def test_beat_shape_wraps_at_half_a_turn():
+    assert float(ecg.beat_shape(math.pi)) == pytest.approx(float(ecg.beat_shape(-math.pi)), abs=1e-15)
+    assert float(ecg.beat_shape(math.pi - 1e-9)) == pytest.approx(
+        float(ecg.beat_shape(-math.pi + 1e-9)), abs=1e-11)
+
+    # just past -pi the T wave is only pi/2 + 0.05 away, the other way round, and the
+    # other four waves are below 1e-15 there
+    t_wave = 0.75 * 0.4 ** 2 * math.exp(-(math.pi / 2 + 0.05) ** 2 / (2 * 0.4 ** 2))
+    assert float(ecg.beat_shape(-math.pi + 0.05)) == pytest.approx(t_wave, rel=1e-9)
+
+
+def test_beat_shape_peaks_at_the_r_wave():
+    phase = np.linspace(-math.pi, math.pi, 200001)
+    shape = ecg.beat_shape(phase)
+    peak = np.argmax(shape)
+    assert abs(phase[peak]) < 2e-3
+    assert shape[peak] == pytest.approx(30.0 * 0.1 ** 2, rel=0.02)
+    assert np.max(shape[np.abs(phase) > 0.3]) < 0.5 * shape[peak]
+
+    # Q and S pull below the baseline either side of R
+    assert ecg.beat_shape(-math.pi / 12) < 0
+    assert ecg.beat_shape(math.pi / 12) < 0
+
+
+def test_beat_shape_takes_scalars_lists_and_arrays():
+    scalar = ecg.beat_shape(0.5)
+    assert np.ndim(scalar) == 0
+    assert float(scalar) == pytest.approx(closed_form(0.5), rel=1e-12)
+    assert float(ecg.beat_shape(0)) == float(ecg.beat_shape(0.0))
+
+    listed = ecg.beat_shape([0.0, 0.5, -1.0])
+    assert isinstance(listed, np.ndarray) and listed.shape == (3,)
+    assert listed[1] == float(scalar)
+
+    grid = np.array([[0.0, 0.5, 1.0], [-1.0, -2.0, 3.0]])
+    kept = grid.copy()
+    shaped = ecg.beat_shape(grid)
+    assert shaped.shape == grid.shape
+    assert np.array_equal(grid, kept)
+    for index in np.ndindex(grid.shape):
+        assert shaped[index] == float(ecg.beat_shape(grid[index]))
+
+
+# RR intervals
+
+SEEDS = range(8)
+
+
+@pytest.fixture(scope="module")
+def tachograms():
+    return [ecg.rr_intervals(5000, 0.9, 0.05, np.random.default_rng(seed)) for seed in SEEDS]
+
+
+def test_rr_intervals_count():
+    for count in (0, 1, 7, 200):
+        intervals = ecg.rr_intervals(count, 0.9, 0.05, np.random.default_rng(1))
+        assert intervals.shape == (count,)
+        assert intervals.dtype == float
+
+
+def test_rr_intervals_repeat_for_one_seed():
+    first = ecg.rr_intervals(200, 0.9, 0.05, np.random.default_rng(21))
+    again = ecg.rr_intervals(200, 0.9, 0.05, np.random.default_rng(21))
+    other = ecg.rr_intervals(200, 0.9, 0.05, np.random.default_rng(22))
+    assert np.array_equal(first, again)
+    assert not np.allclose(first, other)
+
+    # the tones are drawn before the count matters, so a shorter draw is the start of a longer one
+    shorter = ecg.rr_intervals(50, 0.9, 0.05, np.random.default_rng(21))
+    assert np.array_equal(shorter, first[:50])
+
+
+def test_rr_intervals_without_variation_are_the_mean():
+    intervals = ecg.rr_intervals(100, 0.85, 0.0, np.random.default_rng(4))
+    assert np.all(intervals == 0.85)
+
+
+def test_rr_interval_mean_and_spread(tachograms):
+    # The mean comes out low by about variation squared (0.25% here), because the tones
+    # are read at the beat times and short intervals are read more often. 0.5% covers it.
+    for seed, intervals in zip(SEEDS, tachograms):
+        assert np.mean(intervals) == pytest.approx(0.9, rel=5e-3), seed
+        assert np.std(intervals) / np.mean(intervals) == pytest.approx(0.05, rel=0.1), seed
+
+
+def test_rr_intervals_stay_positive():
+    # 0.15 keeps the sum of the tone amplitudes (5.6) times the variation below 1
+    for seed in SEEDS:
+        intervals = ecg.rr_intervals(1000, 0.9, 0.15, np.random.default_rng(seed))
+        assert np.all(intervals > 0), seed
+
+
+@pytest.mark.xfail(reason="rr_intervals does not bound the modulation, so near a variation of "
+                          "0.45 some draws hold negative intervals; only synthetic() refuses them",
+                   strict=False)
+def test_rr_intervals_stay_positive_at_the_largest_variation():
+    for seed in SEEDS:
+        intervals = ecg.rr_intervals(200, 1.0, 0.45, np.random.default_rng(seed))
+        assert np.all(intervals > 0), seed
+
+
+def test_rr_spectrum_has_the_two_bands(tachograms):
+    ratios = []
+    for seed, intervals in zip(SEEDS, tachograms):
+        # beat number to time by the mean interval
+        spacing = np.mean(intervals)
+        power = np.abs(np.fft.rfft(intervals - spacing)) ** 2
+        frequency = np.fft.rfftfreq(intervals.size, spacing)
+        low = np.abs(frequency - ecg.LOW_BAND_HZ) < 5 * ecg.BAND_SPREAD_HZ
+        high = np.abs(frequency - ecg.HIGH_BAND_HZ) < 5 * ecg.BAND_SPREAD_HZ
+
+        assert (power[low].sum() + power[high].sum()) / power.sum() > 0.95, seed
+        for band, centre in ((low, ecg.LOW_BAND_HZ), (high, ecg.HIGH_BAND_HZ)):
+            centroid = np.sum(frequency[band] * power[band]) / np.sum(power[band])
+            assert abs(centroid - centre) < 2 * ecg.BAND_SPREAD_HZ, seed
+        ratios.append(power[low].sum() / power[high].sum())
+
+    # one draw of eight tones a band lands within 25% of the ratio, the average within 10%
+    assert np.all(np.abs(np.array(ratios) / ecg.LOW_HIGH_RATIO - 1) < 0.25)
+    assert np.mean(ratios) == pytest.approx(ecg.LOW_HIGH_RATIO, rel=0.1)

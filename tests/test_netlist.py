@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from khub_meas.netlist import (KHUB_GM_GROUPS, NetlistError, group_devices, khub_gm_groups,
-                               probe_include, read_netlist, read_subcircuits)
+                               move_gates, probe_include, read_netlist, read_subcircuits,
+                               subcircuit_text)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -131,3 +132,138 @@ def test_bench_fails_on_a_netlist_without_a_group(tmp_path):
     assert result.returncode == 1
     assert result.stderr.startswith("gm_dc: khub_gm: no device found for group mnp")
     assert result.stdout == ""
+
+
+# gates moved for the loop benches
+
+FLAT = (CASES / "khub_gm_flat.spice").read_text()
+
+
+def joined(text, keep=()):
+    """Netlist text with continuation lines joined, except for the elements named in keep."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines[-1].split()[0].lower() not in keep:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+ONE_LINE = joined(FLAT)
+GROUPS = khub_gm_groups(read_subcircuits(ONE_LINE))
+FOLLOWERS = [device.name for device in GROUPS.members["mf"]]
+LEVEL_SHIFT = FOLLOWERS + [device.name for device in GROUPS.members["mfs"]]
+
+
+def changed_lines(before, after):
+    assert len(before.splitlines()) == len(after.splitlines())
+    return [(old, new) for old, new in zip(before.splitlines(), after.splitlines()) if old != new]
+
+
+def test_move_gates_moves_only_the_named_gates():
+    moved = move_gates(ONE_LINE, "khub_gm", LEVEL_SHIFT, "lsb")
+    changes = changed_lines(ONE_LINE, moved)
+    assert sorted(old.split()[0].lower() for old, _ in changes) == sorted(LEVEL_SHIFT)
+    for old, new in changes:
+        words = old.split()
+        words[2] = "lsb"
+        assert new == " ".join(words)
+    assert moved.endswith(".ends\n")
+
+
+def test_move_gates_leaves_other_subcircuits_and_the_top_level_alone():
+    name = FOLLOWERS[0].upper()
+    other = (f".subckt pin_load itune vss\n{name} vss itune vss vss sky130_fd_pr__nfet_01v8_lvt"
+             f" w=1 l=1\n.ends\n{name} a itune b b sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n")
+    text = ONE_LINE + other
+    moved = move_gates(text, "khub_gm", FOLLOWERS, "lsb")
+    assert moved.endswith(other)
+    assert len(changed_lines(text, moved)) == len(FOLLOWERS)
+
+
+def test_move_gates_ignores_case():
+    expected = move_gates(ONE_LINE, "khub_gm", FOLLOWERS, "lsb")
+    assert move_gates(ONE_LINE, "KHUB_GM", [name.upper() for name in FOLLOWERS], "lsb") == expected
+    upper = ONE_LINE.replace(".subckt khub_gm", ".SUBCKT KHUB_GM").replace(".ends", ".ENDS")
+    changes = changed_lines(upper, move_gates(upper, "khub_gm", FOLLOWERS, "lsb"))
+    assert [new for _, new in changes] == [new for _, new in changed_lines(ONE_LINE, expected)]
+
+
+def test_move_gates_keeps_other_continued_elements_as_written():
+    text = joined(FLAT, keep={"x0", "x1"})
+    assert "\n+ " in text
+    moved = move_gates(text, "khub_gm", FOLLOWERS, "lsb")
+    assert len(changed_lines(text, moved)) == len(FOLLOWERS)
+
+
+def test_move_gates_refuses_continued_elements():
+    with pytest.raises(NetlistError, match=f"khub_gm: {FOLLOWERS[0].upper()} is not a one-line transistor"):
+        move_gates(FLAT, "khub_gm", FOLLOWERS, "lsb")
+
+
+def test_move_gates_refuses_an_element_too_short_for_a_transistor():
+    with pytest.raises(NetlistError, match="C7 is not a one-line transistor"):
+        move_gates(ONE_LINE, "khub_gm", ["C7"], "lsb")
+
+
+@pytest.mark.parametrize("subcircuit, names, message", [
+    ("khub_gm", ["X999"], "khub_gm: no x999 to move"),
+    ("khub_gm", FOLLOWERS + ["X999", "X998"], "khub_gm: no x998, x999 to move"),
+    ("khub_bias", FOLLOWERS, f"khub_bias: no {FOLLOWERS[0]} to move"),
+    ("khub_gm", [], "no transistor named to move"),
+])
+def test_move_gates_refuses_names_it_cannot_find(subcircuit, names, message):
+    with pytest.raises(NetlistError, match=message):
+        move_gates(ONE_LINE, subcircuit, names, "lsb")
+
+
+def test_move_gates_refuses_a_repeated_transistor():
+    follower = next(line for line in ONE_LINE.splitlines()
+                    if line.split()[:1] == [FOLLOWERS[0].upper()])
+    text = ONE_LINE.replace(follower, follower + "\n" + follower)
+    with pytest.raises(NetlistError, match=f"{FOLLOWERS[0].upper()} appears twice"):
+        move_gates(text, "khub_gm", FOLLOWERS, "lsb")
+
+
+# one subcircuit's text
+
+TWO_CELLS = """\
+* two cells and a top level
+.subckt khub_gm2 a b
+R1 a b 1k
+.ends
+.SUBCKT Khub_Gm a b
++ c
+XA a b c c sky130_fd_pr__pfet_01v8_lvt
++ w=1 l=1
+.ENDS Khub_Gm
+X1 n1 n2 n3 Khub_Gm
+"""
+
+
+def test_subcircuit_text_of_the_flat_netlist():
+    text = subcircuit_text(FLAT, "khub_gm")
+    assert text == "".join(line + "\n" for line in FLAT.splitlines()[1:])
+    assert read_subcircuits(text) == read_subcircuits(FLAT)
+
+
+def test_subcircuit_text_keeps_the_cell_as_written():
+    expected = ".SUBCKT Khub_Gm a b\n+ c\nXA a b c c sky130_fd_pr__pfet_01v8_lvt\n+ w=1 l=1\n.ENDS Khub_Gm\n"
+    assert subcircuit_text(TWO_CELLS, "khub_gm") == expected
+    assert subcircuit_text(TWO_CELLS, "KHUB_GM2") == ".subckt khub_gm2 a b\nR1 a b 1k\n.ends\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWO_CELLS, "cells.spice: no subcircuit khub_bias"),
+    (".subckt khub_bias a b\nR1 a b 1k\n", "cells.spice: khub_bias has no .ends"),
+    (".subckt khub_bias a b\n.subckt inner a\n.ends\n.ends\n", ".subckt inner opens inside khub_bias"),
+])
+def test_subcircuit_text_refuses_a_damaged_netlist(text, message):
+    with pytest.raises(NetlistError, match=message):
+        subcircuit_text(text, "khub_bias", "cells.spice")
+
+
+def test_subcircuit_text_refuses_a_nameless_inner_subckt():
+    with pytest.raises(NetlistError):
+        subcircuit_text(".subckt khub_bias a b\n.subckt\n.ends\n", "khub_bias")

@@ -4,7 +4,7 @@ import pytest
 
 from khub_meas import OutputError
 from khub_meas.netlist import khub_gm_groups, read_netlist
-from khub_meas.noise import noise_figures, noise_groups, ranked, summary
+from khub_meas.noise import noise_figures, noise_groups, ranked, read_contributions, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -116,3 +116,84 @@ def test_extracted_bias_devices_form_one_group():
     from khub_meas.noise import group_key
     assert group_key("xkhub.xbias.x17", {}) == "xbias.all"
     assert group_key("xkhub.xbias.xa0.xm3", {}) == "xa0.m"
+
+
+# contributions as read from ngspice's print all
+
+CAPTURE = CASES / "helpers_noise_devices.txt"
+BSIM4_SOURCES = {"1overf", "corl", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps",
+                 "rbsb", "rd", "rg", "rs"}
+
+
+def test_captured_record_reads():
+    total, sources, element_totals = read_contributions(CAPTURE)
+    assert total == 3.036919e-06
+    instances = {"xkhub.xcore.x139", "xkhub.xcore.x191", "xkhub.xbias.xa0.xm2"}
+    assert set(sources) == {(instance, source) for instance in instances for source in BSIM4_SOURCES}
+    assert sources[("xkhub.xcore.x139", "1overf")] == 2.659111e-06
+    assert sources[("xkhub.xcore.x191", "id")] == 3.589204e-08
+    assert sources[("xkhub.xbias.xa0.xm2", "rd")] == 0.0
+    assert element_totals == {"rinp": 1.110194e-08}
+
+
+def test_input_referred_lines_are_passed_over(tmp_path):
+    text = CAPTURE.read_text()
+    output_only = "".join(line + "\n" for line in text.splitlines() if not line.startswith("inoise"))
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(output_only)
+    assert read_contributions(path) == read_contributions(CAPTURE)
+
+
+def test_element_totals_need_their_own_sources(tmp_path):
+    text = CAPTURE.read_text() + ("onoise_total_r_load = 2e-08\nonoise_total_r_load_1overf = 0.0\n"
+                                  "onoise_total_r_load_thermal = 2e-08\nonoise_total_vin = 1e-08\n")
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(text)
+    _, _, element_totals = read_contributions(path)
+    assert element_totals == {"rinp": 1.110194e-08, "r_load": 2e-08}
+
+
+def edited_capture(tmp_path, edit):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(edit(CAPTURE.read_text()))
+    return path
+
+
+X139_ID = "onoise_total.m.xkhub.xcore.x139.msky130_fd_pr__nfet_01v8_lvt.id = 9.688552e-08"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "", "empty file"),
+    (lambda text: "\n \n", "empty file"),
+    (lambda text: text.rstrip("\n"), "truncated"),
+    (lambda text: text[:text.index(X139_ID) + 40], "truncated"),
+    (lambda text: text.replace(X139_ID, X139_ID.replace("e-08", "x-08")), "is not a number"),
+    (lambda text: text.replace(X139_ID, X139_ID + " 1.0e-08"), "has no single value"),
+    (lambda text: text.replace(X139_ID, X139_ID.split("=")[0] + "="), "has no single value"),
+    (lambda text: text.replace(X139_ID, X139_ID.replace("9.688552e-08", "nan")), "not finite"),
+    (lambda text: text.replace(X139_ID, X139_ID + "\n" + X139_ID), "printed twice"),
+    (lambda text: text + text, "printed twice"),
+    (lambda text: "".join(line + "\n" for line in text.splitlines()
+                          if not line.startswith("onoise_total =")), "no onoise_total line"),
+    (lambda text: "".join(line + "\n" for line in text.splitlines() if line.startswith("inoise")),
+     "no onoise_total line"),
+    (lambda text: text + "onoise_total.r.xkhub.r1 = 1e-08\n", "is no transistor noise source"),
+    (lambda text: text.replace(".msky130_fd_pr__nfet_01v8_lvt.id", ".mnlvt.id"),
+     "is no transistor noise source"),
+    (lambda text: text.replace(X139_ID, X139_ID.replace(".id =", ".id.extra =")),
+     "is no transistor noise source"),
+])
+def test_damaged_capture_fails(tmp_path, edit, message):
+    with pytest.raises(OutputError, match=message):
+        read_contributions(edited_capture(tmp_path, edit))
+
+
+def test_missing_capture_fails(tmp_path):
+    with pytest.raises(OutputError, match="no such file"):
+        read_contributions(tmp_path / "noise_devices.txt")
+
+
+def test_line_without_equals_sign_fails(tmp_path):
+    path = edited_capture(tmp_path, lambda text: text.replace(X139_ID, X139_ID.replace(" =", "")))
+    with pytest.raises(OutputError):
+        read_contributions(path)

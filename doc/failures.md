@@ -72,5 +72,6 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 - **The startup bench holds the input common mode and the 0.5 V reference from t = 0** while vdd ramps, so for the first microseconds current flows back into the supply (down to -2.2 uA at fast, startup bench of the whole CI run). It moves neither the settling time nor the power window. Not changed.
 - **The model's cell DC sweep falls back to gmin stepping at about 160 of its 181 points** (model bench at tt, extracted core), so it takes 90 to 100 s of the model and model_fc benches' time at tt. A limit of 500 iterations a point instead of ngspice's default changed nothing. A coarser or shorter sweep would move the fitted parameters, so it is not changed.
+- **rr_intervals can draw negative RR intervals at a large variation** (tests/test_ecg.py, seeds 4 and 6 at a relative variation of 0.45 with 200 beats). Nothing bounds the sum of the tachogram's tones, so an interval can fall below zero once the variation passes about 0.18. synthetic() refuses a record whose shortest interval is under half the mean, and the ECG benches use 0.03 to 0.04, so no record in use is affected. The test stands as an expected failure until the modulation is bounded.
 
 The rows still missed stand, with their best figures, in signoff/pending.
