@@ -42,7 +42,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit 104abfc with an empty HOME on 2026-12-25 (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The commits after it change only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit 00cfda6 with an empty HOME on 2026-12-25, which passed in 22.4 minutes on 8 cores (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The commits after it change only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The project's own rows are in the same run:
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of -0.1 mV, a sigma of 8.96 mV and a range of -20.2 to +15.9 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
 
-The same run spent 10.0 minutes on khub's rows and 2.6 minutes on its two planted faults. Its benches used 75 CPU-minutes, most of them in the trim search (25), the model bench (10), the model's cutoff bench (6) and the transient tones (tran 8, thd_codes 4.8, cm_50hz 4.6, thd 3.1). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.85 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
+The same run spent 10.2 minutes on khub's rows and 2.7 minutes on its two planted faults. Its benches used 76 CPU-minutes, most of them in the trim search (26), the model bench (10), the model's cutoff bench (6) and the transient tones (tran 8, cm_50hz 5.2, thd_codes 5.0, thd 3.1). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.85 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
 
 Outside CI, on the circuit of an earlier CI run (commit e8800be, before khub_gm had its band steering, every block extracted) and on 2026-12-25:
 
@@ -142,7 +142,7 @@ The ports are khub's with the band pin added.
 
 ### khub4 results
 
-Every figure below is from one whole `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d on 2026-12-25, with only documents changed since (SIGNOFF OPEN, with only the pending row thd_band0 failing, and the planted fault caught). Every bench simulates the extracted khub_gm in all eight instances; khub4_bias and the two capacitor arrays are schematics. The rows are the project's own, with the bounds of the khub4 plan. Power is judged at tt and printed at every corner by the start-up bench.
+Every figure below is from the same whole `.ci/run` of commit 00cfda6 (khub4 SIGNOFF OPEN, with only the pending row thd_band0 failing, and the planted fault caught). A `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d gave the same figures. Every bench simulates the extracted khub_gm in all eight instances; khub4_bias and the two capacitor arrays are schematics. The rows are the project's own, with the bounds of the khub4 plan. Power is judged at tt and printed at every corner by the start-up bench.
 
 | row | bound | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ Every figure below is from one whole `signoff run signoff/khub4.toml` on the wor
 
 Over the 40 slow mismatch samples of the same run, each trimmed in both bands at its own code (code 100 or 101), the passband gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band (rows at -1 to +1 dB, met), and all 40 samples have both trimmed cutoffs and output common modes in window (row at least 95%, met). The untrimmed differential output offset at code 011 has a sigma of 11.8 mV in the 150 Hz band and 17.7 mV in the 40 Hz band, against khub's 8 mV; it is reported and not judged. THD in the 40 Hz band misses at slow and tt, because the cascade keeps about 3.6 dB more third harmonic than one cell; doc/design_review.rst has the three candidates and signoff/pending the attempts.
 
-The same run spent 7.3 minutes on khub4's rows and 10 s on its planted fault, on 8 cores. Its benches used 55 CPU-minutes: the trim search 31 (43 runs, the longest 85 s), thd4 12, startup4 10, cmloop4 1.7 and the rest under 0.2.
+The same run spent 7.8 minutes on khub4's rows and 11 s on its planted fault, on 8 cores. Its benches used 58 CPU-minutes: the trim search 32 (43 runs, the longest 87 s), thd4 12.5, startup4 10.9, cmloop4 1.7 and the rest under 0.2.
 
 ## Running it
 

@@ -57,7 +57,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **ngspice ran no .noise after a `save` list (model bench, tt).** Saving only the nodes that a figure reads made ngspice refuse the noise analysis that follows ("no data saved for Noise analysis"). Fix: `delete all` clears the list before each .noise.
 
 - **Plain ngspice decks of khub4 took about 100 s to expand the netlist** (the first cut at tt, outside signoff). The SKY130 fet subcircuits carry their bin models, so every instance copies them, and the time grew with the square of the instance count (2.4, 9.4 and 55 s for 2, 4 and 8 khub_gm cells). signoff's own start-up file sets `ngbehavior=hsa`, under which the same netlist expands in about 6 s, so benches run through signoff never saw it. Hand-run decks need the same line in their .spiceinit.
-- **khub4's sign-off took 33 minutes on 8 cores** (its spec check, whole run on the work tree before the final commit), against 15. Its 40 slow samples took 150 to 350 s each, nearly all of it in four operating points of 30 to 80 s. The trim search now gives the samples KLU, which has no .noise to break there (34% less time on one sample, the same figures to 7 digits), and the long corner runs of cmloop4, thd4 and startup4 start before the samples. That was not enough: the whole CI run of 104abfc spent 41 minutes on khub4's rows, with startup4 timed out at tt and slow. Together with the gear integration of startup4 and the nodeset and reset of the trim search (both above), the rows now take 7.3 minutes (whole `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d), and the samples 20 to 85 s each.
+- **khub4's sign-off took 33 minutes on 8 cores** (its spec check, whole run on the work tree before the final commit), against 15. Its 40 slow samples took 150 to 350 s each, nearly all of it in four operating points of 30 to 80 s. The trim search now gives the samples KLU, which has no .noise to break there (34% less time on one sample, the same figures to 7 digits), and the long corner runs of cmloop4, thd4 and startup4 start before the samples. That was not enough: the whole CI run of 104abfc spent 41 minutes on khub4's rows, with startup4 timed out at tt and slow. Together with the gear integration of startup4 and the nodeset and reset of the trim search (both above), the rows now take 7.3 minutes (whole `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d) and 7.8 minutes in the whole CI run of 00cfda6, and the samples 20 to 87 s each.
 
 ## Model
 
