@@ -2,7 +2,7 @@
 
 import re
 
-from .spice import OutputError, read_figures, read_text
+from .spice import OutputError, read_figure_lines, read_figures, read_text
 
 TOTAL = "onoise_total"
 SUM_TOLERANCE = 0.01
@@ -22,9 +22,10 @@ def read_contributions(path):
         raise OutputError(f"{path}: empty file")
     if not text.endswith("\n"):
         raise OutputError(f"{path}: truncated (last line has no end of line)")
-    for line in text.splitlines():
-        if line.strip() and "=" not in line:
-            raise OutputError(f"{path}: '{line.strip()}' is no 'name = value' line")
+    # print all writes nothing else, and read_figures passes over any other line
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(read_figure_lines(text, str(path))) != len(lines):
+        raise OutputError(f"{path}: a line is not 'name = value'")
     figures = read_figures(text, str(path))
     if TOTAL not in figures:
         raise OutputError(f"{path}: no {TOTAL} line")

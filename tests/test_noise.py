@@ -197,3 +197,9 @@ def test_line_without_equals_sign_fails(tmp_path):
     path = edited_capture(tmp_path, lambda text: text.replace(X139_ID, X139_ID.replace(" =", "")))
     with pytest.raises(OutputError):
         read_contributions(path)
+
+
+def test_line_with_a_malformed_name_fails(tmp_path):
+    path = edited_capture(tmp_path, lambda text: text.replace(X139_ID, "9" + X139_ID))
+    with pytest.raises(OutputError):
+        read_contributions(path)
