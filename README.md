@@ -172,7 +172,7 @@ Every figure below is from the same whole `.ci/run` of commit 00cfda6 (khub4 SIG
 | saturation margin, 40 Hz band (UT) | at least 4 | 9.56 | 6.78 | 4.05 | met |
 | itune pin, 40 Hz band, inputs at 0.45 V (V) | at least 0.25 | 0.380 | 0.434 | 0.295 | met |
 
-Over the 40 slow mismatch samples of the same run, each trimmed in both bands at its own code (code 100 or 101), the passband gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band (rows at -1 to +1 dB, met), and all 40 samples have both trimmed cutoffs and output common modes in window (row at least 95%, met). The untrimmed differential output offset at code 011 has a sigma of 11.8 mV in the 150 Hz band and 17.7 mV in the 40 Hz band, against khub's 8 mV; it is reported and not judged. THD in the 40 Hz band misses at slow and tt, because the cascade keeps about 3.6 dB more third harmonic than one cell; doc/design_review.rst has the three candidates and signoff/pending the attempts.
+Over the 40 slow mismatch samples of the same run, each trimmed in both bands at its own code (code 100 or 101), the passband gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band (rows at -1 to +1 dB, met), and all 40 samples have both trimmed cutoffs and output common modes in window (row at least 95%, met). The untrimmed differential output offset at code 011 has a sigma of 11.8 mV in the 150 Hz band and 17.7 mV in the 40 Hz band, against khub's 8 mV; it is reported and not judged. THD in the 40 Hz band misses at slow and tt, because the cascade keeps about 3.6 dB more third harmonic than one cell; doc/design_review.rst has the three candidates and signoff/pending the attempts. Two targets of the khub4 plan are missed without a row: input noise of 60 uV rms (61.9 uV at fast in the 150 Hz band), and gain within 0.7 dB in every sample (-0.75 and -0.80 dB at worst).
 
 The same run spent 7.8 minutes on khub4's rows and 11 s on its planted fault, on 8 cores. Its benches used 58 CPU-minutes: the trim search 32 (43 runs, the longest 87 s), thd4 12.5, startup4 10.9, cmloop4 1.7 and the rest under 0.2.
 

@@ -41,8 +41,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **THD in the 40 Hz band at -38.1 dB at slow, against -40 dB** (thd4, every candidate of the first cut, and -38.08 dB in the whole khub4 sign-off on the work tree before the final commit, with -39.35 dB at tt). The cascade keeps about 3.6 dB more third harmonic than one cell at 10 Hz, and one cell on khub4's bias gives -41.8 dB at slow. A cell with MR chains of three in series and MF at 2/1 reaches -40.2 dB on a schematic copy, but it lowers khub_gm's Gm by 10%, which would move khub's cutoff at tt from 246.6 to 225.3 Hz and needs the drawn cell changed. Not fixed, pending as thd_band0.
 - **Two of the 40 slow samples found no operating point that the trim search trusts** (samples 5 and 17 of a whole khub4 run on the work tree, with the standard-vt source switches of the entry above). At slow the operating point of khub4 went through gmin stepping on nearly every code, and in these samples gmin and source stepping both failed, so ngspice took the operating point from a transient. That state had the bias splitter's turn-around node at 0.14 V and the outputs near 0.44 V, with a 150 Hz gain of -130 dB or a cutoff near 10 Hz, so trim4 stopped the run. Neither KLU nor 1 TOhm from every node to ground (rshunt) found the right state for sample 5. After the source switches became lvt, `signoff sim signoff/khub4.toml trim4 --corner slow` found an operating point in all 40 samples (gain -0.78 to +0.16 dB in the 150 Hz band and -0.70 to +0.19 dB in the 40 Hz band, all 40 in window). The samples are new mismatch draws after the redrawing, and the cause was not isolated, so trim4 still stops a run whose operating point comes from a transient.
 
-- **startup4 did not finish at tt and slow** (whole CI run of 104abfc, signoff's 30-minute limit), after the source switches became standard-vt 8/0.5. Cause: while the bias reference node climbs through the sinks' threshold (it charges the gates of 26 sink stacks from 18 nA, so it takes about 1 ms at slow), the inner nodes of the 20 um stacks carry picoamps, and one node of a stack jumps to 0.6 to 0.9 V between neighbours at 0.1 to 0.3 V (slow, 0.8 to 0.93 ms; the jump moves up the stack). Under the trapezoidal rule the time step fell to a few nanoseconds at 0.93 ms and the record stopped advancing. Why the lvt switches did not meet it is not known. Fix: startup4 integrates with gear, which passes the same jump with ordinary steps. The two records then took 191 s at tt (`signoff sim`), and 206 s at slow and 191 s at fast (plain ngspice on the decks that signoff wrote, with signoff's start-up lines), with every row met.
-- **Trim search samples took their operating point from a transient** (slow sample 29 in the whole CI run of 104abfc, samples 5 and 17 in an earlier run). At slow, Newton's method did not converge from ngspice's default start on khub4 (the corner and two samples tried), nor on one khub4 stage with ideal bias currents, while one khub_gm and khub4_bias alone converge directly. So every operating point went through gmin stepping (20 to 30 s each at slow), and in a few samples gmin and source stepping both failed and the transient operating point settled with the outputs off 0.5 V and a 150 Hz gain near -127 dB. The operating point of sample 29 at that code, solved on its own, converged by gmin stepping to the right state. Fix, in two parts. A .nodeset on the bias nodes, the cells' bias pins, the filter nodes and the stages' common-mode lines (fixture4.spice, and the same on cmloop4's netlist), with the values of the slow operating point: a fresh operating point then converges directly in 7 to 9 s at slow. But the search changed band and code with alter and no reset, and with the nodeset 3 of 40 slow samples (1 of 40 once the common-mode lines were added) still found none. Sample 7's first operating point converged directly when solved on its own, fell back to gmin stepping after one alter of the band source to the value it already had, and found no operating point after the search's four alters (band and trim sources, each to its own value). So the state that alter leaves is the likely cause; it was not traced further. The search now sets band and code with alterparam and rebuilds the circuit with reset, which keeps the sample's mismatch draw, so every operating point starts afresh from the nodeset. Slow sample 27, which had failed, then ran its whole search in 29 s with no gmin stepping, where the alter version took 54 s with six gmin-stepping passes.
+- **startup4 did not finish at tt and slow** (whole CI run of 104abfc, signoff's 30-minute limit), after the source switches became standard-vt 8/0.5. Cause: while the bias reference node climbs through the sinks' threshold (it charges the gates of 26 sink stacks from 18 nA, so it takes about 1 ms at slow), the inner nodes of the 20 um stacks carry picoamps, and one node of a stack jumps to 0.6 to 0.9 V between neighbours at 0.1 to 0.3 V (slow, 0.8 to 0.93 ms; the jump moves up the stack). Under the trapezoidal rule the time step fell to a few nanoseconds at 0.93 ms and the record stopped advancing. Why the lvt switches did not meet it is not known. Fix: startup4 integrates with gear, which passes the same jump with ordinary steps. The two records then took 191 s at tt (`signoff sim`, extracted khub_gm), and 206 s at slow and 191 s at fast (plain ngspice on the decks that signoff wrote, with signoff's start-up lines), with every row met.
+- **Trim search samples took their operating point from a transient** (slow sample 29 in the whole CI run of 104abfc, samples 5 and 17 in an earlier run). At slow, Newton's method did not converge from ngspice's default start on khub4 (the corner and two samples tried), nor on one khub4 stage with ideal bias currents, while one khub_gm and khub4_bias alone converge directly. So every operating point went through gmin stepping (20 to 30 s each at slow), and in a few samples gmin and source stepping both failed and the transient operating point settled with the outputs off 0.5 V and a 150 Hz gain near -127 dB. The operating point of sample 29 at that code, solved on its own, converged by gmin stepping to the right state. Fix, in two parts. A .nodeset on the bias nodes, the cells' bias pins, the filter nodes and the stages' common-mode lines (fixture4.spice, and the same on cmloop4's netlist), with the values of the slow operating point: a fresh operating point then converges directly in 7 to 9 s at slow (plain ngspice on decks that signoff wrote, extracted khub_gm). But the search changed band and code with alter and no reset, and with the nodeset 3 of 40 slow samples (1 of 40 once the common-mode lines were added) still found none. Sample 7's first operating point converged directly when solved on its own, fell back to gmin stepping after one alter of the band source to the value it already had, and found no operating point after the search's four alters (band and trim sources, each to its own value). So the state that alter leaves is the likely cause; it was not traced further. The search now sets band and code with alterparam and rebuilds the circuit with reset, which keeps the sample's mismatch draw, so every operating point starts afresh from the nodeset. Slow sample 27, which had failed, then ran its whole search in 29 s with no gmin stepping, where the alter version took 54 s with six gmin-stepping passes.
 
 ## Benches
 
@@ -54,6 +54,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The trim-step bench read 139 ms for the common mode to settle after the step to 000 (tt and fast, extracted core).** A 50 mV tone at 20 Hz alone takes the output common mode down to 0.4950 V at twice the tone frequency, just outside a 5 mV band about 0.5 V, so the time back within that band was set by the last tone peak of the record and not by the step. Fix: the bench times the common mode against its own settled waveform, as it does the differential output, and fails when the settled average lies more than 5 mV from 0.5 V.
 - **The two offset tones on the transistors took 3 minutes a corner** with the THD row's transient (25 ms of settling, 20 us steps), linearity bench at tt. About 15 s of each run goes to the operating point, where ngspice's gmin stepping fails before source stepping converges. Fix: each offset tone starts from an operating point on its offset, so it settles for 10 ms and steps at 40 us. THD moved by under 0.001 dB, and the two tones now take about 2 minutes (linearity bench at tt and slow, extracted core).
 - **The trim walk read no output common mode (tests/test_trim.py, behavioural filter).** The walk takes the common mode and offset of the chosen code from the operating point that each .ac keeps, instead of a reset and .op of its own, which saves about 13 s a sample. `option keepopinfo` given inside .control was dropped by the next `reset`, so no operating-point plot was kept and the deck stopped. Fix: `.options keepopinfo` stands in the netlist part of the deck. The behavioural filter now shifts its output common mode by 1 mV a code, so a test can tell which code's operating point was read.
+- **Three readers and deck writers accepted bad input** (tests written for them, on stand-in cells and captured records). The model decks took any trim code, so code 8 drove trim2 to twice vdd. read_contributions passed over a line that was not "name = value", so a noise source could drop out of the sum unseen. subcircuit_text raised IndexError on a .subckt line without a name inside the cell. Fix: the decks refuse a code outside 0 to 7, read_contributions fails unless every line is a figure, and subcircuit_text raises its own netlist error.
 - **ngspice ran no .noise after a `save` list (model bench, tt).** Saving only the nodes that a figure reads made ngspice refuse the noise analysis that follows ("no data saved for Noise analysis"). Fix: `delete all` clears the list before each .noise.
 
 - **Plain ngspice decks of khub4 took about 100 s to expand the netlist** (the first cut at tt, outside signoff). The SKY130 fet subcircuits carry their bin models, so every instance copies them, and the time grew with the square of the instance count (2.4, 9.4 and 55 s for 2, 4 and 8 khub_gm cells). signoff's own start-up file sets `ngbehavior=hsa`, under which the same netlist expands in about 6 s, so benches run through signoff never saw it. Hand-run decks need the same line in their .spiceinit.
