@@ -47,7 +47,7 @@ Every figure below is from one whole `.ci/run` on a clean clone of commit 00cfda
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | cutoff at code 011 (Hz) | 190 to 320 | 246.7 | 231.6 | 257.0 | met |
-| trimmed cutoff (Hz) | 230 to 270 | 246.7 | 247.7 | 257.0 | met |
+| trimmed cutoff, code chosen at the corner's supply and temperature (Hz) | 230 to 270 | 246.7 | 247.7 | 257.0 | met |
 | gain at 10 Hz (dB) | -1 to +1 | -0.09 | -0.14 | -0.06 | met |
 | gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.45 to +0.13 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |

@@ -75,11 +75,13 @@ The cutoff is proportional to Gm, and Gm follows the tuning current. khub_bias m
 
 The ratio of one code's cutoff to another's hardly moves between corners, so the cutoff table in the results can be used to trim a part from one measurement:
 
-1. Measure the -3 dB frequency at code 011, relative to the gain at 10 Hz.
+1. Measure the -3 dB frequency at code 011, relative to the gain at 10 Hz, at the supply and temperature at which the filter will be used.
 2. Scale it by each code's ratio to code 011 in the table and pick the code that lands nearest 250 Hz. The lower code wins a tie.
 3. Program that code on the trim pins and measure the cutoff again to confirm it.
 
 For example, a part that measures 234 Hz at code 011 is near the slow corner, where code 100 gives about 7% more than code 011, so it trims to about 250 Hz at code 100. The trim bench makes the same choice. It starts at code 011 and steps toward 250 Hz until a code reaches or passes it, then keeps the nearer of the last two codes. At each corner it also measures the other codes and checks that none of them lies nearer, and a mismatch sample that meets a code without a cutoff, or a step that moves the cutoff the wrong way, has every code measured instead.
+
+The trimmed figures in the results hold with the code chosen at the supply and temperature of use, as the trim bench chooses it at each corner. At a fixed code the cutoff falls as the temperature rises, so a code programmed at 1.3 V and 27 C can leave the 230 to 270 Hz window at 70 C: on an earlier cut of khub_gm, before its band steering, code 011 fell by 11% from 0 to 70 C both at ss and 1.2 V with capacitance high and at ff and 1.5 V with capacitance low (`make crossings` on commit e8800be, against the slow and fast corners of the whole CI run of d2a9930 on the same cells).
 
 Note that the code scales the bias currents of the cells as well as the tuning currents, so the supply current rises with the code. The power row is judged at code 011 only. The offset is not trimmed at all and is reported untrimmed.
 
@@ -315,7 +317,7 @@ The bench then runs the transistor filter and the model filter at code 011 and c
 
 ## Linearity and overload
 
-These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI on commit e8800be (the circuit of the whole CI run) at tt and slow, on the extracted khub_gm, khub_bias and khub_cap, in about 10 minutes on two cores. Each corner first fits the model at that corner as the model bench does. It then sweeps the input amplitude, and a DC offset under the 100 mV tone, on the model filter and runs the transistors at the ends of each sweep.
+These come from `make linearity` (benches/linearity.py), run once on 2026-12-25 outside CI on commit e8800be (an earlier cut of khub_gm, before its band steering) at tt and slow, on the extracted khub_gm, khub_bias and khub_cap, in about 10 minutes on two cores. Each corner first fits the model at that corner as the model bench does. It then sweeps the input amplitude, and a DC offset under the 100 mV tone, on the model filter and runs the transistors at the ends of each sweep.
 
 ![THD against input amplitude](thd_amplitude.png)
 
@@ -366,7 +368,7 @@ While the input is held, the output common mode of the transistor filter sinks t
 
 The trim pins are static inputs. The code is meant to be programmed before the filter is used, and a part is not expected to change it while a signal is being recorded. A change does not harm the filter, but the output needs a little time to settle on its new waveform.
 
-`make trim-step` (benches/trim_step.sp) was run once on 2026-12-25 outside CI on commit e8800be (the circuit of the whole CI run) at tt and fast, on the whole filter with khub_gm, khub_bias and khub_cap extracted (capacitance only), in about 10 minutes on two cores. The filter takes a 20 Hz, 50 mV peak differential tone. The trim pins are switched by 5 us edges between 0 V and vdd, from 011 to 111 at 25 ms and from 111 to 000 at 175 ms. Both steps fall on zero crossings of the tone, where the two codes' waveforms lie furthest apart.
+`make trim-step` (benches/trim_step.sp) was run once on 2026-12-25 outside CI on commit e8800be (an earlier cut of khub_gm, before its band steering) at tt and fast, on the whole filter with khub_gm, khub_bias and khub_cap extracted (capacitance only), in about 10 minutes on two cores. The filter takes a 20 Hz, 50 mV peak differential tone. The trim pins are switched by 5 us edges between 0 V and vdd, from 011 to 111 at 25 ms and from 111 to 000 at 175 ms. Both steps fall on zero crossings of the tone, where the two codes' waveforms lie furthest apart.
 
 Each step is measured against the settled waveform of the new code, which is fitted (offset and the first five harmonics of 20 Hz) over the last two periods before the next step or the end of the record. The fits of those two periods agree within 1 nV. A run without the change cannot serve as the reference, because the phase at 20 Hz differs between codes, so the old code's waveform stays more than 1 mV from the new one near every zero crossing.
 
@@ -387,7 +389,7 @@ Note that a 50 mV tone alone moves the output common mode at twice its frequency
 
 ![Synthetic ECG record](ecg_record.png)
 
-The figures below are from one `make ecg` run on 2026-12-25 on commit e8800be (the circuit of the whole CI run), with the record's seed fixed at 1. The trimmed code and the transistor cutoff come from the transistors with every block extracted, and the rest from the model filter fitted on that netlist.
+The figures below are from one `make ecg` run on 2026-12-25 on commit e8800be (an earlier cut of khub_gm, before its band steering), with the record's seed fixed at 1. The trimmed code and the transistor cutoff come from the transistors with every block extracted, and the rest from the model filter fitted on that netlist.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
