@@ -42,12 +42,12 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit 00cfda6 with an empty HOME on 2026-12-25, which passed in 22.4 minutes on 8 cores (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). A later whole `.ci/run` of commit a5e12b4, whose code differs only in the noise-record reader, passed in 25.2 minutes with the same figures. The commits after it change only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md, and doc/datasheet.md carries the same run's tables with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit 57d2e8d with an empty HOME on 2026-12-26, which passed in 43.0 minutes on 8 cores (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The earlier whole `.ci/run`s of commits 00cfda6 and a5e12b4 ran the same cells and benches. The commit after 57d2e8d changes only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md. The generated tables and plots of doc/datasheet.md were made from the same run by `make datasheet`, with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | cutoff at code 011 (Hz) | 190 to 320 | 246.7 | 231.6 | 257.0 | met |
-| trimmed cutoff, code chosen at the corner's supply and temperature (Hz) | 230 to 270 | 246.7 | 247.7 | 257.0 | met |
+| trimmed cutoff, code chosen at the corner's own supply and temperature (Hz) | 230 to 270 | 246.7 | 247.7 | 257.0 | met |
 | gain at 10 Hz (dB) | -1 to +1 | -0.09 | -0.14 | -0.06 | met |
 | gain at 10 Hz, 40 mismatch samples (dB) | -1 to +1 | | -0.45 to +0.13 | | met |
 | trimmed cutoff and output CM in window, 40 samples | at least 38 of 40 | | 40 of 40 | | met |
@@ -56,7 +56,7 @@ Every figure below is from one whole `.ci/run` on a clean clone of commit 00cfda
 | supply power (uW) | at most 3 | 1.65 | | | met |
 | 40 Hz gain in transient (dB) | -1 to +1 | -0.21 | | | met |
 | 2 kHz against 40 Hz (dB) | at least 30 | 35.7 | 36.4 | 35.2 | met |
-| CM loop phase margin, worst loop (deg) | at least 45 | 66.4 | 67.3 | 66.0 | met |
+| CM loop phase margin, worst loop (deg) | at least 45 | 66.4 | 67.3 | 63.5 | met |
 | start-up (ms) | at most 10 | 1.04 | 1.19 | 0.87 | met |
 | model against transistors on the cutoff (%) | at most 3 | 0.19 | 0.24 | 0.16 | met |
 
@@ -88,7 +88,7 @@ The project's own rows are in the same run:
 
 The untrimmed differential output offset over the 40 slow samples of the same run has a mean of -0.1 mV, a sigma of 8.96 mV and a range of -20.2 to +15.9 mV. It is reported and not judged. One cell's HD3 misses the bound that the fourth-order version needs, because the replica holds the sum of MR's currents fixed and so compresses MR at large signals. doc/design_review.rst and signoff/pending give the analysis and the three attempts made on it.
 
-The same run spent 10.2 minutes on khub's rows and 2.7 minutes on its two planted faults. Its benches used 76 CPU-minutes, most of them in the trim search (26), the model bench (10), the model's cutoff bench (6) and the transient tones (tran 8, cm_50hz 5.2, thd_codes 5.0, thd 3.1). The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.85 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
+The same run spent 21.5 minutes on khub's rows and 5.1 minutes on its two planted faults. Its benches used 163 CPU-minutes, most of them in the trim search (57), the model bench (22), the model's cutoff bench (11.5) and the transient tones (tran 18, thd_codes 10.4, cm_50hz 8.8, thd 7.5). Each bench's runs took 1.4 to 2.6 times as long as the same decks in the run of 00cfda6, where the rows took 10.2 minutes and the benches 76 CPU-minutes, so with the same decks the difference lies in the machine's speed. The trim search starts at code 011 and walks toward 250 Hz until a code reaches or passes it, so a mismatch sample simulates two or three codes (2.85 on average over the 40 slow samples) and runs no noise analysis. At the corners it also measures the other codes for the span rows and the per-code table, runs .noise at the chosen code and checks that no other code lies nearer 250 Hz. A sample whose walk meets a code without a cutoff, or a code that moves the cutoff the wrong way, has every code measured and prints full_search = 1 (none did in this run).
 
 Outside CI, on the circuit of an earlier CI run (commit e8800be, before khub_gm had its band steering, every block extracted) and on 2026-12-25:
 
@@ -99,7 +99,7 @@ Outside CI, on the circuit of an earlier CI run (commit e8800be, before khub_gm 
 - `make trim-step` changes the code from 011 to 111 and from 111 to 000 under a 20 Hz, 50 mV tone at tt and fast. The output departs from the new code's settled waveform by at most 2.9 mV and is back within 1 mV in 1.0 ms, and the output common mode dips to 0.448 V and is back within 5 mV in 0.3 ms. No latch.
 - `make ecg` runs a minute of synthetic ECG through the model filter at each corner's trimmed code, with the model fitted on the extracted netlist, in 27 to 38 s of ngspice CPU time on a shared machine. Against an ideal Butterworth at the same cutoff, the rms error is 18.9 to 22.0 uV and the R peaks come through within 0.2% in amplitude and 0.06 ms in time.
 
-The drawn blocks take 320.9 x 409.3 um for khub_gm with its band steering (131361 um², so about 0.53 mm² for the four cells of khub and 1.05 mm² for the eight of khub4), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
+The drawn blocks take 320.9 x 409.3 um for khub_gm with its band steering (131359 um², so about 0.53 mm² for the four cells of khub and 1.05 mm² for the eight of khub4), 432.6 x 217.5 um for khub_bias (94105 um²) and 523.2 x 381.3 um for khub_cap (199521 um², 134 MIM units of 26.85 um in a ring of 53 dummies), from the sign-off of each block in the same CI run. Area is reported, never judged. doc/layout.md describes the three drawings, doc/design_review.rst maps every review finding to the bench that covers it, with the candidates that were simulated for noise and linearity, and doc/failures.md lists the design failures met on the way.
 
 ## khub4
 
@@ -142,7 +142,7 @@ The ports are khub's with the band pin added.
 
 ### khub4 results
 
-Every figure below is from the same whole `.ci/run` of commit 00cfda6 (khub4 SIGNOFF OPEN, with only the pending row thd_band0 failing, and the planted fault caught). A `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d gave the same figures. Every bench simulates the extracted khub_gm in all eight instances; khub4_bias and the two capacitor arrays are schematics. The rows are the project's own, with the bounds of the khub4 plan. Power is judged at tt and printed at every corner by the start-up bench.
+Every figure below is from the same whole `.ci/run` of commit 57d2e8d (khub4 SIGNOFF OPEN, with only the pending row thd_band0 failing, and the planted fault caught). The whole `.ci/run` of 00cfda6 and a `signoff run signoff/khub4.toml` on the work tree at commit 0b35d6d gave the same figures. Every bench simulates the extracted khub_gm in all eight instances; khub4_bias and the two capacitor arrays are schematics. The rows are the project's own, with the bounds of the khub4 plan. Power is judged at tt and printed at every corner by the start-up bench.
 
 | row | bound | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ Every figure below is from the same whole `.ci/run` of commit 00cfda6 (khub4 SIG
 
 Over the 40 slow mismatch samples of the same run, each trimmed in both bands at its own code (code 100 or 101), the passband gain spans -0.75 to +0.32 dB in the 150 Hz band and -0.80 to +0.40 dB in the 40 Hz band (rows at -1 to +1 dB, met), and all 40 samples have both trimmed cutoffs and output common modes in window (row at least 95%, met). The untrimmed differential output offset at code 011 has a sigma of 11.8 mV in the 150 Hz band and 17.7 mV in the 40 Hz band, against khub's 8 mV; it is reported and not judged. THD in the 40 Hz band misses at slow and tt, because the cascade keeps about 3.6 dB more third harmonic than one cell; doc/design_review.rst has the three candidates and signoff/pending the attempts. Two targets of the khub4 plan are missed without a row: input noise of 60 uV rms (61.9 uV at fast in the 150 Hz band), and gain within 0.7 dB in every sample (-0.75 and -0.80 dB at worst).
 
-The same run spent 7.8 minutes on khub4's rows and 11 s on its planted fault, on 8 cores. Its benches used 58 CPU-minutes: the trim search 32 (43 runs, the longest 87 s), thd4 12.5, startup4 10.9, cmloop4 1.7 and the rest under 0.2.
+The same run spent 13.6 minutes on khub4's rows and 19 s on its planted fault, on 8 cores. Its benches used 103 CPU-minutes: the trim search 59 (43 runs, the longest 168 s), thd4 21.7, startup4 18.9, cmloop4 3.2 and the rest under 0.3. In the run of 00cfda6 the same decks took 58 CPU-minutes and the rows 7.8 minutes.
 
 ## Running it
 

@@ -113,54 +113,54 @@ Mismatch rows are judged on 40 fixed-seed samples at the slow corner. Their tabl
 
 _Made by `make datasheet` (scripts/datasheet.py and scripts/datasheet_plots.py) from one whole sign-off run. Edit the prose outside these markers only._
 
-Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-25 14:08 UTC (its file time). Tables made on the tree at `525c8a1`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub.toml`, verdict OPEN, report dated 2026-12-26 06:05 UTC (its file time). Tables made on the tree at `57d2e8d`, whose decks and cells are the ones the run recorded.
 
 ### Filter
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_untrimmed | Hz | 190 to 320 | 231.5 | slow | 246.5 | 231.5 | 256.8 | met | extracted |
-| fc_trimmed | Hz | 230 to 270 | 256.8 | fast | 246.5 | 247.6 | 256.8 | met | extracted |
-| passband_gain | dB | -1 to 1 | -0.145 | slow | -0.09429 | -0.145 | -0.05789 | met | extracted |
-| thd | dB | at most -40 | -50.68 | slow | -52.54 | -50.68 | -54.52 | met | extracted |
-| thd_stretch | dB | at most -50 | -50.68 | slow | -52.54 | -50.68 | -54.52 | met, stretch | extracted |
-| noise | uV rms | at most 70 | 53.81 | fast | 48.13 | 45.12 | 53.81 | met | extracted |
-| noise_stretch | uV rms | at most 40 | 53.81 | fast | 48.13 | 45.12 | 53.81 | missed, stretch | extracted |
-| power | uW | at most 3 | 1.65 | tt | 1.65 |  |  | met | extracted |
-| model_agreement | % | at most 3 | 0.248 | slow | 0.1838 | 0.248 | 0.1582 | met | model against extracted |
-| function_passband | dB | -1 to 1 | -0.2087 | tt | -0.2087 |  |  | met | extracted |
-| function_stopband | dB | at least 30 | 35.27 | fast | 35.67 | 36.41 | 35.27 | met | extracted |
-| cm_stability | deg | at least 45 | 63.47 | fast | 66.31 | 67.27 | 63.47 | met | extracted |
-| startup | ms | at most 10 | 1.186 | slow | 1.039 | 1.186 | 0.8673 | met | extracted |
+| fc_untrimmed | Hz | 190 to 320 | 231.6 | slow | 246.7 | 231.6 | 257 | met | extracted |
+| fc_trimmed | Hz | 230 to 270 | 257 | fast | 246.7 | 247.7 | 257 | met | extracted |
+| passband_gain | dB | -1 to 1 | -0.1448 | slow | -0.09427 | -0.1448 | -0.0578 | met | extracted |
+| thd | dB | at most -40 | -50.69 | slow | -52.55 | -50.69 | -54.53 | met | extracted |
+| thd_stretch | dB | at most -50 | -50.69 | slow | -52.55 | -50.69 | -54.53 | met, stretch | extracted |
+| noise | uV rms | at most 70 | 53.76 | fast | 48.04 | 44.9 | 53.76 | met | extracted |
+| noise_stretch | uV rms | at most 40 | 53.76 | fast | 48.04 | 44.9 | 53.76 | missed, stretch | extracted |
+| power | uW | at most 3 | 1.649 | tt | 1.649 |  |  | met | extracted |
+| model_agreement | % | at most 3 | 0.2377 | slow | 0.1857 | 0.2377 | 0.1633 | met | model against extracted |
+| function_passband | dB | -1 to 1 | -0.2089 | tt | -0.2089 |  |  | met | extracted |
+| function_stopband | dB | at least 30 | 35.25 | fast | 35.65 | 36.39 | 35.25 | met | extracted |
+| cm_stability | deg | at least 45 | 63.54 | fast | 66.44 | 67.26 | 63.54 | met | extracted |
+| startup | ms | at most 10 | 1.186 | slow | 1.041 | 1.186 | 0.8688 | met | extracted |
 | gm_sign |  | at least 1 | 1 | tt | 1 | 1 | 1 | met | extracted |
-| gm_headroom | UT | at least 4 | 4.025 | fast | 9.492 | 6.748 | 4.025 | met | extracted |
+| gm_headroom | UT | at least 4 | 4.025 | fast | 9.492 | 6.747 | 4.025 | met | extracted |
 | itune_headroom | V | at least 0.25 | 0.2958 | fast | 0.3807 | 0.4346 | 0.2958 | met | extracted |
-| level_shift_stability | deg | at least 45 | 55.87 | tt | 55.87 | 58.11 | 57.2 | met | extracted |
-| level_shift_startup | ms | at most 10 | 1.469 | slow | 1.296 | 1.469 | 1.135 | met | extracted |
-| level_shift_startup_late | ms | at most 10 | 4.464 | slow | 4.289 | 4.464 | 4.173 | met | extracted |
+| level_shift_stability | deg | at least 45 | 55.52 | tt | 55.52 | 57.77 | 56.94 | met | extracted |
+| level_shift_startup | ms | at most 10 | 1.474 | slow | 1.299 | 1.474 | 1.136 | met | extracted |
+| level_shift_startup_late | ms | at most 10 | 4.469 | slow | 4.292 | 4.469 | 4.174 | met | extracted |
 | cell_hd3 | dB | at most -48 | -42.28 | slow | -43.39 | -42.28 | -45 | missed, pending | extracted |
-| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003378 | fast | 0.0004675 | 0.003315 | 0.003378 | met | extracted |
-| trim_span_up |  | at least 1.21 | 1.266 | slow | 1.266 | 1.266 | 1.266 | met | extracted |
-| trim_span_down |  | at most 0.84 | 0.7752 | slow | 0.7743 | 0.7752 | 0.775 | met | extracted |
-| thd_code000 | dB | at most -40 | -46.75 | slow | -48.55 | -46.75 | -50.53 | met | extracted |
-| thd_code111 | dB | at most -40 | -54.44 | slow | -56.31 | -54.44 | -58.32 | met | extracted |
-| startup_late | ms | at most 10 | 4.183 | slow | 4.033 | 4.183 | 3.912 | met | extracted |
-| startup_late_node1 | ms | at most 10 | 4.19 | slow | 4.035 | 4.19 | 3.915 | met | extracted |
+| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003417 | fast | 0.0005395 | 0.003332 | 0.003417 | met | extracted |
+| trim_span_up |  | at least 1.21 | 1.265 | slow | 1.266 | 1.265 | 1.265 | met | extracted |
+| trim_span_down |  | at most 0.84 | 0.7753 | slow | 0.7744 | 0.7753 | 0.7751 | met | extracted |
+| thd_code000 | dB | at most -40 | -46.75 | slow | -48.56 | -46.75 | -50.54 | met | extracted |
+| thd_code111 | dB | at most -40 | -54.44 | slow | -56.32 | -54.44 | -58.33 | met | extracted |
+| startup_late | ms | at most 10 | 4.182 | slow | 4.035 | 4.182 | 3.913 | met | extracted |
+| startup_late_node1 | ms | at most 10 | 4.19 | slow | 4.037 | 4.19 | 3.916 | met | extracted |
 | bias_compliance | % | at most 1 | 0.03807 | fast | 0.03119 | 0.02804 | 0.03807 | met | extracted |
-| model_fc_untrimmed | Hz | 190 to 320 | 230.9 | slow | 246.1 | 230.9 | 256.4 | met | model |
-| model_thd_agreement | dB | at most 3 | 0.5265 | slow | 0.2969 | 0.5265 | 0.3386 | met, stretch | model against extracted |
-| model_noise_agreement | % | at most 10 | 2.252 | slow | 1.889 | 2.252 | 1.886 | met, stretch | model against extracted |
-| noise_contributors | uV rms | at most 70 | 48.87 | fast | 43.47 | 40.76 | 48.87 | met, stretch | extracted |
-| cm_gain_change | dB | at most 0.05 | 0.03387 | slow | 0.00494 | 0.03387 | 0.03026 | met | extracted |
+| model_fc_untrimmed | Hz | 190 to 320 | 231 | slow | 246.2 | 231 | 256.6 | met | model |
+| model_thd_agreement | dB | at most 3 | 0.5249 | slow | 0.294 | 0.5249 | 0.335 | met, stretch | model against extracted |
+| model_noise_agreement | % | at most 10 | 1.942 | slow | 1.752 | 1.942 | 1.824 | met, stretch | model against extracted |
+| noise_contributors | uV rms | at most 70 | 48.82 | fast | 43.38 | 40.57 | 48.82 | met, stretch | extracted |
+| cm_gain_change | dB | at most 0.05 | 0.03389 | slow | 0.00495 | 0.03389 | 0.03028 | met | extracted |
 
 Mismatch rows, over the samples of the run:
 
 | row | unit | limit | judged on | value | worst sample | mean | sigma | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| passband_gain_mismatch | dB | -1 to 1 | each of 40 | -0.633 | -0.633 (slow sample 15) | -0.1509 | 0.1666 | met | extracted |
+| passband_gain_mismatch | dB | -1 to 1 | each of 40 | -0.4481 | -0.4481 (slow sample 13) | -0.1266 | 0.1421 | met | extracted |
 | mismatch_yield |  | at least 0.95 | mean of 40 | 1 | 1 (slow sample 1) | 1 | 0 | met | extracted |
-| offset_sigma | mV | at most 8 | sigma of 40 | 8.481 | 23.54 (slow sample 10) | 0.6323 | 8.481 | missed, stretch | extracted |
-| cm_50hz | uV | at most 30 | each of 8 | 20.66 | 20.66 (tt sample 6) | 15.22 | 4.552 | met | extracted |
+| offset_sigma | mV | at most 8 | sigma of 40 | 8.957 | 15.92 (slow sample 8) | -0.08148 | 8.957 | missed, stretch | extracted |
+| cm_50hz | uV | at most 30 | each of 8 | 21.68 | 21.68 (tt sample 6) | 16.54 | 4.147 | met | extracted |
 
 Conditions of each row:
 
@@ -206,11 +206,11 @@ Conditions of each row:
 
 ### khub_gm as drawn
 
-Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-25 14:10 UTC (its file time). Tables made on the tree at `525c8a1`, whose decks and cells are the ones the run recorded.
+Run: `signoff run signoff/khub_gm.toml`, verdict PASS, report dated 2026-12-26 06:21 UTC (its file time). Tables made on the tree at `57d2e8d`, whose decks and cells are the ones the run recorded.
 
 | row | unit | limit | worst | at | tt | slow | fast | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003378 | fast | 0.0004675 | 0.003315 | 0.003378 | met | extracted |
+| gm_cm_sensitivity | %/mV | -0.3 to 0.3 | 0.003417 | fast | 0.0005395 | 0.003332 | 0.003417 | met | extracted |
 
 Conditions of each row:
 
@@ -222,14 +222,14 @@ Conditions of each row:
 
 | code | tt (Hz) | slow (Hz) | fast (Hz) |
 |---|---|---|---|
-| 000 | 190.9 | 179.5 | 199 |
-| 001 | 210.2 | 197.5 | 219.1 |
-| 010 | 228.7 | 214.9 | 238.3 |
-| 011 | **246.5** | 231.5 | **256.8** |
-| 100 | 263.7 | **247.6** | 274.7 |
-| 101 | 280.3 | 263.1 | 291.9 |
-| 110 | 296.4 | 278.2 | 308.7 |
-| 111 | 312 | 293 | 325 |
+| 000 | 191 | 179.6 | 199.2 |
+| 001 | 210.4 | 197.6 | 219.3 |
+| 010 | 228.9 | 215 | 238.5 |
+| 011 | **246.7** | 231.6 | **257** |
+| 100 | 263.8 | **247.7** | 274.9 |
+| 101 | 280.4 | 263.2 | 292.1 |
+| 110 | 296.5 | 278.3 | 308.9 |
+| 111 | 312.2 | 293 | 325.2 |
 
 The code that the search chose at each corner is in bold. Source: extracted.
 
@@ -237,7 +237,7 @@ The code that the search chose at each corner is in bold. Source: extracted.
 
 | corner | samples | mean (mV) | sigma (mV) | range (mV) | source |
 |---|---|---|---|---|---|
-| slow | 40 | 0.6323 | 8.481 | -14.53 to 23.54 | extracted |
+| slow | 40 | -0.08148 | 8.957 | -20.22 to 15.92 | extracted |
 
 The offset is v(outp) - v(outn) at the trimmed code with no differential input, and sigma is the sample standard deviation.
 
@@ -245,15 +245,15 @@ The offset is v(outp) - v(outn) at the trimmed code with no differential input, 
 
 | parameter | unit | tt | slow | fast |
 |---|---|---|---|---|
-| gm0 | nS | 139 | 148.3 | 126.9 |
-| alpha1 | 1/V | -6.356e-8 | -5.217e-8 | 2.852e-8 |
+| gm0 | nS | 139 | 148.3 | 126.8 |
+| alpha1 | 1/V | 7.605e-8 | -4.38e-8 | 2.008e-9 |
 | alpha2 | 1/V² | -2.518 | -2.865 | -2.076 |
-| gout | nS | 2.917 | 4.701 | 1.621 |
-| cin | fF | 2392 | 2392 | 2429 |
-| cout | fF | 1113 | 1113 | 1109 |
-| tau | us | 10.16 | 9.807 | 10.86 |
-| sth | A²/Hz | 2.732e-26 | 2.414e-26 | 3.146e-26 |
-| kf | A² | 5.635e-25 | 6.949e-25 | 4.754e-25 |
+| gout | nS | 2.917 | 4.699 | 1.62 |
+| cin | fF | 2384 | 2384 | 2421 |
+| cout | fF | 1078 | 1079 | 1073 |
+| tau | us | 10.38 | 10.02 | 11.11 |
+| sth | A²/Hz | 2.73e-26 | 2.41e-26 | 3.145e-26 |
+| kf | A² | 5.626e-25 | 6.927e-25 | 4.75e-25 |
 | vdfit | mV | 280 | 265 | 300 |
 | vdknee | mV | 127.4 | 124.5 | 126 |
 
@@ -263,9 +263,9 @@ Fitted by the model bench on the extracted core at code 011, one fit per corner.
 
 | item | value | source |
 |---|---|---|
-| khub_gm drawn size | 327.9 x 362.9 um | bounding box of build/layout/khub_gm.gds |
-| khub_gm area | 118983 um² | `signoff run signoff/khub_gm.toml`, 2026-12-25 14:10 UTC |
-| four khub_gm | 0.476 mm² | four times the cell |
+| khub_gm drawn size | 320.9 x 409.3 um | bounding box of build/layout/khub_gm.gds |
+| khub_gm area | 131359 um² | `signoff run signoff/khub_gm.toml`, 2026-12-26 06:21 UTC |
+| four khub_gm | 0.525 mm² | four times the cell |
 | MIM plate | 0.0966 mm² in 134 units | schematic (cells/khub_cap.spice), before spacing and wiring |
 
 ### Figures
