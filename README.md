@@ -42,7 +42,7 @@ With equal Gm the biquad gives w0 = Gm/sqrt(C1 C2) and Q = sqrt(C1/C2), so C2 = 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of commit 57d2e8d with an empty HOME on 2026-12-26, which passed in 43.0 minutes on 8 cores (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The earlier whole `.ci/run`s of commits 00cfda6 and a5e12b4 ran the same cells and benches. The commit after 57d2e8d changes only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md. The generated tables and plots of doc/datasheet.md were made from the same run by `make datasheet`, with the source of each figure.
+Every figure below is from one whole `.ci/run` on a clean clone of commit 57d2e8d with an empty HOME on 2026-12-26, which passed in 43.0 minutes on 8 cores (khub SIGNOFF OPEN with only the pending row cell_hd3 failing and both planted circuit faults caught; khub_gm, khub_bias and khub_cap SIGNOFF PASS; khub4 in its own section below). The earlier whole `.ci/run`s of commits 00cfda6 and a5e12b4 ran the same cells and benches. The commits after 57d2e8d change only documents. The corners are tt (1.3 V, 27 C), slow (ss, 1.2 V, 0 C, capacitance high) and fast (ff, 1.5 V, 70 C, capacitance low). Every bench simulates the extracted khub_gm in all four instances, the extracted khub_bias and the extracted khub_cap (capacitance only). Only the wiring between the blocks (khub_biquad and khub) stays schematic, with its estimated loads. The run leaves the full table in build/signoff/khub/spec/table.md. The generated tables and plots of doc/datasheet.md were made from the same run by `make datasheet`, with the source of each figure.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|

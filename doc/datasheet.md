@@ -81,7 +81,7 @@ The ratio of one code's cutoff to another's hardly moves between corners, so the
 
 For example, a part that measures 234 Hz at code 011 is near the slow corner, where code 100 gives about 7% more than code 011, so it trims to about 250 Hz at code 100. The trim bench makes the same choice. It starts at code 011 and steps toward 250 Hz until a code reaches or passes it, then keeps the nearer of the last two codes. At each corner it also measures the other codes and checks that none of them lies nearer, and a mismatch sample that meets a code without a cutoff, or a step that moves the cutoff the wrong way, has every code measured instead.
 
-The trimmed figures in the results hold with the code chosen at the supply and temperature of use, as the trim bench chooses it at each corner. At a fixed code the cutoff falls as the temperature rises, so a code programmed at 1.3 V and 27 C can leave the 230 to 270 Hz window at 70 C: on an earlier cut of khub_gm, before its band steering, code 011 fell by 11% from 0 to 70 C both at ss and 1.2 V with capacitance high and at ff and 1.5 V with capacitance low (`make crossings` on commit e8800be, against the slow and fast corners of the whole CI run of d2a9930 on the same cells).
+The trimmed figures in the results hold with the code chosen at the supply and temperature of use, as the trim bench chooses it at each corner. At a fixed code the cutoff falls as the temperature rises, so a code programmed at 1.3 V and 27 C can leave the 230 to 270 Hz window at 70 C: on an earlier cut of khub_gm, before its band steering, code 011 fell by 11% from 0 to 70 C both at ss and 1.2 V with capacitance high and at ff and 1.5 V with capacitance low (`make crossings` on commit e8800be, against the slow and fast corners of the whole CI run of d2a9930 on the same cells, both with every block extracted).
 
 Note that the code scales the bias currents of the cells as well as the tuning currents, so the supply current rises with the code. The power row is judged at code 011 only. The offset is not trimmed at all and is reported untrimmed.
 
